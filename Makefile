@@ -1,0 +1,54 @@
+# nespi: build every layout, netlist and model from source, then sign off.
+
+PYTHON ?= .venv/bin/python
+BASE_PYTHON ?= python3
+SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+CONFIG = signoff/wakeup.toml
+SPIRAL_GDS = build/gds/nespi_spiral.gds
+SPIRAL_INPUTS = build/gds/nespi_spiral.inputs.json
+SPIRAL_MEASURED = build/spiral/nespi_spiral.measured.json
+SPIRAL_MODEL = build/models/inductor.spice
+SPIRAL_EXTRACTED = build/extracted/nespi_spiral.spice
+
+.PHONY: all venv spiral check-spiral unit test signoff clean
+
+all: venv spiral signoff
+
+# venvs
+venv: .venv/installed .venv-hdl21/installed
+
+.venv/installed: requirements.txt pyproject.toml
+	$(BASE_PYTHON) -m venv .venv
+	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	.venv/bin/pip install -q --disable-pip-version-check --no-deps -e . --config-settings editable_mode=compat
+	touch $@
+
+.venv-hdl21/installed: requirements-hdl21.txt
+	$(BASE_PYTHON) -m venv .venv-hdl21
+	.venv-hdl21/bin/pip install -q --disable-pip-version-check -r requirements-hdl21.txt
+	touch $@
+
+# spiral: the build reads only the measured GDS, so a faulted copy still builds
+spiral:
+	$(PYTHON) -m nespi spiral gds -o $(SPIRAL_GDS)
+	$(PYTHON) -m nespi spiral measure $(SPIRAL_GDS) -o $(SPIRAL_MEASURED)
+	$(PYTHON) -m nespi spiral model --geometry $(SPIRAL_MEASURED) --spice $(SPIRAL_MODEL) --extracted $(SPIRAL_EXTRACTED)
+
+check-spiral:
+	$(PYTHON) -m nespi spiral check $(SPIRAL_MEASURED) $(SPIRAL_INPUTS)
+
+# tests and sign-off
+unit: venv
+	$(PYTHON) -m pytest -q tests
+
+test: unit signoff
+
+signoff: spiral
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""nespi: SKY130 layout library and wake-up front end."""

@@ -1,0 +1,289 @@
+"""nespi_spiral: octagonal met5 spiral, met4 underpass, patterned poly shield on VSS."""
+
+import dataclasses
+import json
+import math
+from pathlib import Path
+
+import klayout.db as db
+
+from ..layers import layer
+from ..stack import read_stack
+from . import geometry
+from .geometry import DBU, GRID, to_dbu
+
+CELL = "nespi_spiral"
+
+# shield contacts and tie, um
+LICON = 0.17
+LICON_SPACE = 0.17
+LICON_POLY = 0.12
+MCON = 0.17
+MCON_PITCH = 0.5
+MCON_METAL = 0.06
+NPC_LICON = 0.1
+TAP_LICON = 0.2
+PSDM_TAP = 0.125
+
+
+@dataclasses.dataclass(frozen=True)
+class Params:
+    n: int = 8
+    w: float = 10.0
+    s: float = 2.0
+    r: float = 190.0
+    shield: bool = True
+    strip: float = 1.5
+    slot: float = 0.5
+    margin: float = 5.0      # shield beyond the outer turn
+    frame: float = 5.0       # width of the shield's li1 and met1 tie
+    lead: float = 20.0       # ports below the frame
+
+
+def check_params(p, stack):
+    """Refuse geometry that breaks a rule, naming the parameter and the rule."""
+    met5 = stack.met5
+    if not isinstance(p.n, int) or isinstance(p.n, bool):
+        raise ValueError(f"n = {p.n!r} must be a whole number of turns")
+    for name in ("n", "w", "s", "r", "strip", "slot", "margin", "frame", "lead"):
+        value = getattr(p, name)
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} = {value!r} must be a positive number")
+    if p.w < met5.min_width:
+        raise ValueError(f"w = {p.w} um is under met5's minimum width of {met5.min_width} um")
+    if p.s < met5.min_space:
+        raise ValueError(f"s = {p.s} um is under met5's minimum spacing of {met5.min_space} um")
+    if p.strip < 2 * LICON_POLY + LICON:
+        raise ValueError(f"strip = {p.strip} um cannot hold a poly contact ({2 * LICON_POLY + LICON:.2f} um)")
+    if p.slot < 0.21:
+        raise ValueError(f"slot = {p.slot} um is under poly's minimum spacing of 0.21 um")
+    if round(p.slot / DBU) % (2 * GRID):
+        raise ValueError(f"slot = {p.slot} um must be a multiple of 0.01 um, so the slot centres on the grid")
+    if p.frame < 2.0:
+        raise ValueError(f"frame = {p.frame} um is too narrow for the shield's contact rows (2 um)")
+    for name in ("w", "s", "r", "strip", "slot", "margin", "frame", "lead"):
+        to_dbu(getattr(p, name), name)
+    pitch = p.w + p.s
+    if p.n * pitch - p.s >= p.r:
+        raise ValueError(f"n = {p.n} turns of w = {p.w} um and s = {p.s} um need r over "
+                         f"{p.n * pitch - p.s:g} um, more than r = {p.r} um allows")
+
+
+def _box(x1, y1, x2, y2):
+    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def _um(value):
+    return round(value / DBU)
+
+
+def _cut_array(x1, y1, x2, y2, size, space, margin):
+    """Square cuts centred in a box, on the grid; all in dbu."""
+    cuts = []
+    counts = []
+    for low, high in ((x1, x2), (y1, y2)):
+        room = high - low - 2 * margin
+        count = max(0, (room + space) // (size + space))
+        counts.append(count)
+    if not all(counts):
+        return cuts
+    span_x = counts[0] * size + (counts[0] - 1) * space
+    span_y = counts[1] * size + (counts[1] - 1) * space
+    x0 = GRID * ((x1 + x2 - span_x) // (2 * GRID))
+    y0 = GRID * ((y1 + y2 - span_y) // (2 * GRID))
+    for i in range(counts[0]):
+        for j in range(counts[1]):
+            x = x0 + i * (size + space)
+            y = y0 + j * (size + space)
+            cuts.append(db.Box(x, y, x + size, y + size))
+    return cuts
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+        self.indices = {}
+
+    def shapes(self, name):
+        if name not in self.indices:
+            self.indices[name] = self.layout.layer(*layer(name))
+        return self.cell.shapes(self.indices[name])
+
+    def port(self, name, metal, box):
+        self.shapes(f"{metal}.pin").insert(box)
+        self.shapes(f"{metal}.label").insert(db.Text(name, db.Trans(box.center())))
+
+
+def _via4_array(draw, box, stack):
+    via = stack.via4
+    size, space = _um(via.size), _um(via.space)
+    margin = _um(max(via.enclosure_above, via.enclosure_below))
+    for cut in _cut_array(box.left, box.bottom, box.right, box.top, size, space, margin):
+        draw.shapes("via4.drawing").insert(cut)
+
+
+def _strips(half, frame_out, strip, slot, gap):
+    """Right-quadrant strips as (y_low, y_high, x_start, x_end); y = 0 is a slot centre."""
+    pitch = strip + slot
+    rows = []
+    y = slot // 2
+    while y + strip <= half - pitch:
+        for low, high in ((y, y + strip), (-y - strip, -y)):
+            start = max(abs(low), abs(high)) + gap
+            rows.append((low, high, start, frame_out - 200))
+        y += pitch
+    return sorted(rows)
+
+
+def _quadrant_boxes(rows, quadrant):
+    boxes = []
+    for low, high, start, end in rows:
+        if quadrant == "right":
+            boxes.append(_box(start, low, end, high))
+        elif quadrant == "left":
+            boxes.append(_box(-end, low, -start, high))
+        elif quadrant == "top":
+            boxes.append(_box(low, start, high, end))
+        else:
+            boxes.append(_box(low, -end, high, -start))
+    return boxes
+
+
+def _licons(box, along_x, band_low, band_high, strip):
+    """Poly contacts of one strip end, inside the frame band."""
+    size, space, edge = _um(LICON), _um(LICON_SPACE), _um(LICON_POLY)
+    if along_x:
+        return _cut_array(band_low, box.bottom, band_high, box.top, size, space, edge)
+    return _cut_array(box.left, band_low, box.right, band_high, size, space, edge)
+
+
+def _draw_shield(draw, p, half, frame_out, gap_half):
+    strip, slot = _um(p.strip), _um(p.slot)
+    rows = _strips(half, frame_out, strip, slot, gap=slot)
+    poly = db.Region()
+    contacts = db.Region()
+    band_low = half + _um(0.6)
+    band_high = band_low + _um(1.2)
+    for quadrant in ("right", "left", "top", "bottom"):
+        for box in _quadrant_boxes(rows, quadrant):
+            poly.insert(box)
+            along_x = quadrant in ("right", "left")
+            sign = 1 if quadrant in ("right", "top") else -1
+            low, high = sorted((sign * band_low, sign * band_high))
+            for cut in _licons(box, along_x, low, high, strip):
+                contacts.insert(cut)
+    draw.shapes("poly.drawing").insert(poly)
+    draw.shapes("licon1.drawing").insert(contacts)
+    npc = _frame_region(half + _um(0.2), frame_out - _um(0.2), gap_half)
+    draw.shapes("npc.drawing").insert(npc)
+
+
+def _frame_region(inner, outer, gap_half):
+    """Square ring between two half-sizes, cut at the top centre so it closes no loop."""
+    ring = db.Region(_box(-outer, -outer, outer, outer)) - db.Region(_box(-inner, -inner, inner, inner))
+    return ring - db.Region(_box(-gap_half, 0, gap_half, outer + GRID))
+
+
+def _frame_cuts(inner, outer, gap_half, size, pitch, margin):
+    """Two rows of mcons along the middle of each frame bar, off the corners and the gap."""
+    cuts = db.Region()
+    middle = (inner + outer) // 2
+    rows = (GRID * ((middle - pitch // 2 - size // 2) // GRID), GRID * ((middle + pitch // 2 - size // 2) // GRID))
+    start = GRID * ((-inner + margin) // GRID)
+    for along in range(start, inner - margin - size, pitch):
+        for row in rows:
+            if not (along + size < -gap_half - margin or along > gap_half + margin):
+                top = []
+            else:
+                top = [db.Box(along, row, along + size, row + size)]
+            for box in top + [db.Box(along, -row - size, along + size, -row),
+                              db.Box(row, along, row + size, along + size),
+                              db.Box(-row - size, along, -row, along + size)]:
+                cuts.insert(box)
+    return cuts
+
+
+def _draw_tie(draw, p, half, frame_out, port_y, gap_half):
+    """li1 and met1 frame, the VSS stub down to the port and its substrate tap."""
+    inner = half
+    li = _frame_region(inner, frame_out, gap_half)
+    met1 = _frame_region(inner, frame_out, gap_half)
+    stub_half = _um(4.0)
+    stub = db.Region(_box(-stub_half, port_y, stub_half, -frame_out))
+    draw.shapes("met1.drawing").insert((met1 + stub).merged())
+
+    size, pitch, margin = _um(MCON), _um(MCON_PITCH), _um(0.3)
+    draw.shapes("mcon.drawing").insert(_frame_cuts(inner, frame_out, gap_half, size, pitch, margin))
+
+    # substrate tap under the stub, away from the npc band
+    tap = _box(-stub_half + _um(0.5), port_y + _um(4.0), stub_half - _um(0.5), -frame_out - _um(2.0))
+    draw.shapes("tap.drawing").insert(tap)
+    draw.shapes("psdm.drawing").insert(tap.enlarged(_um(PSDM_TAP), _um(PSDM_TAP)))
+    tap_li = tap.enlarged(-_um(0.05), -_um(0.05))
+    draw.shapes("li1.drawing").insert(li + db.Region(tap_li))
+    draw.shapes("licon1.drawing").insert(db.Region(_cut_array(
+        tap.left, tap.bottom, tap.right, tap.top, _um(LICON), _um(LICON_SPACE) * 2, _um(TAP_LICON))))
+    draw.shapes("mcon.drawing").insert(db.Region(_cut_array(
+        tap_li.left, tap_li.bottom, tap_li.right, tap_li.top, size, _um(0.3), _um(0.2))))
+    draw.port("VSS", "met1", _box(-stub_half, port_y, stub_half, port_y + _um(2.0)))
+
+
+def draw(p=Params(), stack=None, layout=None):
+    """The spiral as a klayout.db cell; returns (layout, cell, record)."""
+    stack = stack or read_stack()
+    check_params(p, stack)
+    layout = layout or db.Layout()
+    layout.dbu = DBU
+    cell = layout.create_cell(CELL)
+    pen = Drawing(layout, cell)
+
+    n, w, s, r = p.n, to_dbu(p.w, "w"), to_dbu(p.s, "s"), to_dbu(p.r, "r")
+    half = r + to_dbu(p.margin, "margin")
+    frame_out = half + to_dbu(p.frame, "frame")
+    port_y = -frame_out - to_dbu(p.lead, "lead")
+    gap_half = to_dbu(p.slot, "slot") // 2
+    pad = w
+
+    coil = geometry.turns(n, w, s, r, pad, port_y)
+    pen.shapes("met5.drawing").insert(db.Polygon([db.Point(x, y) for x, y in coil.polygon]))
+    pen.port("P1", "met5", _box(coil.lead_x, port_y, coil.lead_x + w, port_y + _um(2.0)))
+
+    # underpass from the inner end down past the outer turn, then up to the P2 lead
+    left, right = coil.end_x - pad, coil.end_x
+    top_pad = _box(left, coil.inner_bottom, right, coil.inner_top)
+    exit_top = -r - s
+    exit_pad = _box(left, exit_top - pad, right, exit_top)
+    pen.shapes("met4.drawing").insert(_box(left, exit_pad.bottom, right, top_pad.top))
+    _via4_array(pen, top_pad, stack)
+    _via4_array(pen, exit_pad, stack)
+    pen.shapes("met5.drawing").insert(_box(left, port_y, right, exit_top))
+    pen.port("P2", "met5", _box(left, port_y, right, port_y + _um(2.0)))
+
+    if p.shield:
+        _draw_shield(pen, p, half, frame_out, gap_half)
+    _draw_tie(pen, p, half, frame_out, port_y, gap_half)
+
+    record = {
+        "cell": CELL,
+        "generator": "nespi.spiral.layout",
+        "n": p.n, "w": p.w, "s": p.s, "r": p.r,
+        "shield": {"present": p.shield, "strip": p.strip, "slot": p.slot,
+                   "half_size": half * DBU, "frame": p.frame},
+        "underpass": {"width": pad * DBU, "length": (top_pad.top - exit_pad.bottom) * DBU},
+        "leads": {"p1_x": coil.lead_x * DBU, "p2_x": left * DBU, "port_y": port_y * DBU},
+    }
+    return layout, cell, record
+
+
+def write(path, p=Params(), stack=None):
+    """Write the GDS and, beside it, the generator's inputs as JSON."""
+    layout, cell, record = draw(p, stack)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    path.with_suffix(".inputs.json").write_text(json.dumps(record, indent=2) + "\n")
+    return record
+
+
+if __name__ == "__main__":
+    write("build/gds/nespi_spiral.gds")

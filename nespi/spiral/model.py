@@ -1,0 +1,350 @@
+"""Lumped pi model of the spiral (inductor thesis, chapter 6) from its geometry and the kit's stack.
+
+Series branch Ls + Rs(f) with Cp across it, and at each port Cox in series with
+Rsub || Csub to VSS. Ls is the modified Wheeler formula of the coil article
+(formula 1, table 1) plus the self inductance of the leads and the underpass
+(inductor thesis eq. 6.1). Rs is eq. 6.20 with the effective skin depth
+(t/w)^(1/3) delta of section 6.2.2. With the patterned shield, Rsub is the
+shield's own resistance to its tie and Csub its capacitance to the substrate.
+"""
+
+import dataclasses
+import math
+
+import numpy as np
+
+from ..stack import TNOM
+from . import layout as spiral_layout
+
+MU0 = 4e-7 * math.pi
+EPS0 = 8.854e-12
+EPS_SI = 11.7
+K1, K2 = 2.25, 3.55          # octagon, coil article table 1
+F_MODEL = 0.85e9
+OCTAGON = 16 * math.tan(math.pi / 8)   # perimeter over apothem
+
+
+@dataclasses.dataclass(frozen=True)
+class Shield:
+    strip: float        # um
+    slot: float         # um
+    half_size: float    # um, centre to the frame's inner edge
+    frame: float        # um, width of the li1 and met1 tie
+
+
+@dataclasses.dataclass(frozen=True)
+class Geometry:
+    n: int
+    w: float
+    s: float
+    r: float
+    underpass_width: float
+    underpass_length: float
+    lead1: float        # met5 below the outer turn, P1 side
+    lead2: float        # met5 below the outer turn, P2 side
+    vias: int           # via4 cuts at each underpass end
+    shield: Shield = None
+
+    @property
+    def inner(self):
+        return self.r - self.n * self.w - (self.n - 1) * self.s
+
+    def outer_edge(self, k):
+        return self.r - k * (self.w + self.s)
+
+    def turn_length(self, k):
+        return OCTAGON * (self.outer_edge(k) - self.w / 2)
+
+    @property
+    def spiral_length(self):
+        return sum(self.turn_length(k) for k in range(self.n))
+
+    @classmethod
+    def from_params(cls, p=spiral_layout.Params(), stack=None):
+        """The geometry the generator draws for these parameters."""
+        if stack:
+            spiral_layout.check_params(p, stack)
+        via = stack.via4 if stack else None
+        size, space, margin = (via.size, via.space, max(via.enclosure_above, via.enclosure_below)) if via else (0.8, 0.8, 0.31)
+        per_side = max(0, int((p.w - 2 * margin + space) // (size + space)))
+        inner = p.r - p.n * p.w - (p.n - 1) * p.s
+        below = p.margin + p.frame + p.lead
+        return cls(
+            n=p.n, w=p.w, s=p.s, r=p.r,
+            underpass_width=p.w, underpass_length=p.r + p.s + p.w - inner,
+            lead1=below, lead2=below - p.s, vias=per_side * per_side,
+            shield=Shield(p.strip, p.slot, p.r + p.margin, p.frame) if p.shield else None,
+        )
+
+    @classmethod
+    def from_measurement(cls, measured):
+        """The geometry measured in a GDS by nespi.spiral.measure."""
+        try:
+            shield = measured["shield"]
+            underpass = measured["underpass"]
+            leads = measured["leads"]
+            up = measured["rays"]["up"]
+            return cls(
+                n=int(measured["n"]), w=float(np.mean(up["widths"])),
+                s=float(np.mean(up["spacings"])) if up["spacings"] else 0.0,
+                r=float(measured["r"]),
+                underpass_width=float(underpass["width"]), underpass_length=float(underpass["length"]),
+                lead1=float(leads["P1"]["length"]), lead2=float(leads["P2"]["length"]),
+                vias=int(min(underpass["via4"].values())),
+                shield=Shield(float(shield["strip_min"]), float(shield["slot_min"]), float(shield["half_size"]),
+                              float(shield["frame"]["width"])) if shield["present"] else None,
+            )
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f"measurement lacks or garbles {error}") from None
+
+
+@dataclasses.dataclass(frozen=True)
+class Piece:
+    """A straight run of one metal, written as the kit's resistor device."""
+    name: str
+    metal: str
+    width: float
+    length: float
+
+
+def greenhouse_self(length, width, thickness):
+    """Self inductance of a straight bar in H (inductor thesis eq. 6.1, lengths in um)."""
+    if length <= 0:
+        return 0.0
+    wt = width + thickness
+    return 0.2e-9 * length * 1e-3 * (math.log(2 * length / wt) + 0.50049 + wt / (3 * length))
+
+
+def wheeler(n, d_out, d_in):
+    """Modified Wheeler inductance of an octagon in H (coil article formula 1), diameters in um."""
+    d_avg = (d_out + d_in) / 2
+    fill = (d_out - d_in) / (d_out + d_in)
+    return K1 * MU0 * n * n * d_avg * 1e-6 / (1 + K2 * fill)
+
+
+def skin_factor(f, thickness, width, resistivity):
+    """Rs/Rdc of a bar (inductor thesis eq. 6.20 with delta_1D = (t/w)^(1/3) delta)."""
+    if f <= 0:
+        return 1.0
+    delta = math.sqrt(resistivity / (math.pi * f * MU0)) * 1e6
+    x = thickness / ((thickness / width) ** (1 / 3) * delta)
+    if x < 1e-3:
+        return 1.0
+    return x / 2 * (math.sinh(x) + math.sin(x)) / (math.cosh(x) - math.cos(x))
+
+
+def _fringe_kept(space, height):
+    """Share of an edge's fringe left when a neighbour of the same layer faces it."""
+    return 2 / math.pi * math.atan(space / height)
+
+
+class PiModel:
+    def __init__(self, geometry, stack, frequency=F_MODEL):
+        self.geometry, self.stack, self.frequency = geometry, stack, frequency
+        g, st = geometry, stack
+        if g.inner <= 0:
+            raise ValueError(f"n = {g.n} turns leave no hollow at r = {g.r} um")
+
+        # series inductance
+        t5, t4 = st.met5.thickness, st.met4.thickness
+        self.l_wheeler = wheeler(g.n, 2 * g.r, 2 * g.inner)
+        self.l_leads = (greenhouse_self(g.lead1, g.w, t5) + greenhouse_self(g.lead2, g.underpass_width, t5)
+                        + greenhouse_self(g.underpass_length, g.underpass_width, t4))
+        self.ls = self.l_wheeler + self.l_leads
+
+        # series resistance pieces
+        self.pieces = [
+            Piece("spiral", "met5", g.w, g.spiral_length),
+            Piece("lead1", "met5", g.w, g.lead1),
+            Piece("lead2", "met5", g.underpass_width, g.lead2),
+            Piece("underpass", "met4", g.underpass_width, g.underpass_length),
+        ]
+        self.r_via = 2 * st.via4.resistance / max(g.vias, 1)
+        self.r_skin = sum(self.piece_resistance(p, TNOM) * (self.piece_skin(p, frequency, TNOM) - 1)
+                          for p in self.pieces)
+
+        # capacitance, aF from here on until converted
+        self.cox1, self.cox2 = self._cox()
+        self.cp_underpass, self.cp_turns = self._cp()
+        self.cp = self.cp_underpass + self.cp_turns
+        self.rsub1, self.rsub2, self.csub1, self.csub2 = self._substrate()
+
+    # resistance
+
+    def metal(self, name):
+        return getattr(self.stack, name)
+
+    def piece_resistance(self, piece, temp):
+        metal = self.metal(piece.metal)
+        return metal.sheet(temp) * piece.length / (piece.width - 2 * metal.dw)
+
+    def piece_skin(self, piece, f, temp):
+        metal = self.metal(piece.metal)
+        resistivity = metal.sheet(temp) * metal.thickness * 1e-6
+        return skin_factor(f, metal.thickness, piece.width, resistivity)
+
+    def r_dc(self, temp=TNOM):
+        return sum(self.piece_resistance(p, temp) for p in self.pieces) + self.r_via
+
+    def rs(self, f, temp=TNOM):
+        return sum(self.piece_resistance(p, temp) * self.piece_skin(p, f, temp) for p in self.pieces) + self.r_via
+
+    # capacitance
+
+    def _cox(self):
+        g, st = self.geometry, self.stack
+        if g.shield:
+            cover = g.shield.strip / (g.shield.strip + g.shield.slot)
+            height = st.met5_bottom - st.poly_top
+        else:
+            cover, height = 0.0, st.met5_bottom
+        area_cap = cover * st.met5_area_poly + (1 - cover) * st.met5_area_sub
+        fringe_cap = cover * st.met5_fringe_poly + (1 - cover) * st.met5_fringe_sub
+
+        free = OCTAGON * (g.r + g.inner)
+        facing = sum(OCTAGON * (g.outer_edge(k) - g.w + g.outer_edge(k + 1)) for k in range(g.n - 1))
+        spiral = (g.spiral_length * g.w * area_cap
+                  + (free + facing * _fringe_kept(g.s, height)) * fringe_cap)
+
+        # leads run outside the shield, over the substrate
+        lead1 = g.lead1 * g.w * st.met5_area_sub + 2 * g.lead1 * st.met5_fringe_sub
+        lead2 = g.lead2 * g.underpass_width * st.met5_area_sub + 2 * g.lead2 * st.met5_fringe_sub
+        under_area = st.met4_area_poly if g.shield else st.met5_area_sub
+        under_fringe = st.met4_fringe_poly if g.shield else st.met5_fringe_sub
+        underpass = g.underpass_length * (g.underpass_width * under_area + 2 * under_fringe)
+        return (spiral / 2 + lead1) * 1e-18, (spiral / 2 + lead2 + underpass) * 1e-18
+
+    def _cp(self):
+        g, st = self.geometry, self.stack
+        crossing = (g.w * g.underpass_width * st.met5_area_met4 + 2 * g.underpass_width * st.met5_fringe_met4
+                    + 2 * g.w * st.met4_fringe_met5)
+        underpass = (g.n - 1) * crossing
+
+        # Adjacent turns differ by one turn's share of the voltage, so each gap
+        # counts with that share squared rather than with the whole voltage.
+        side = st.met5_sidewall / (g.s + st.met5_sidewall_offset)
+        total = g.spiral_length
+        turns = sum(side * OCTAGON * (g.outer_edge(k) - g.w - g.s / 2) * (g.turn_length(k) / total) ** 2
+                    for k in range(g.n - 1))
+        return underpass * 1e-18, turns * 1e-18
+
+    # substrate or shield
+
+    def shield_strips(self):
+        """Strip rows of one quadrant as (low, high, start) in um, as the generator lays them."""
+        shield = self.geometry.shield
+        pitch = shield.strip + shield.slot
+        rows, y = [], shield.slot / 2
+        while y + shield.strip <= shield.half_size - pitch + 1e-9:
+            for low, high in ((y, y + shield.strip), (-y - shield.strip, -y)):
+                rows.append((low, high, max(abs(low), abs(high)) + shield.slot))
+            y += pitch
+        return rows
+
+    def _octagon_x(self, apothem, y):
+        """Extent of an octagon of this apothem at height y (right half)."""
+        y = abs(y)
+        flat = apothem * math.tan(math.pi / 8)
+        if y <= flat:
+            return apothem
+        return max(0.0, apothem * math.sqrt(2) - y)
+
+    def _substrate(self):
+        g, st = self.geometry, self.stack
+        if not g.shield:
+            area = (g.spiral_length * g.w + (g.lead1 + g.lead2) * g.w) * 1e-12
+            depth = st.substrate_depth * 1e-6
+            r_total = st.substrate_resistivity * depth / area
+            c_total = EPS0 * EPS_SI * area / depth
+            return 2 * r_total, 2 * r_total, c_total / 2, c_total / 2
+
+        shield = g.shield
+        per_length = st.poly_rsh / shield.strip
+        weights, powers, strip_area, strip_edge = 0.0, 0.0, 0.0, 0.0
+        for low, high, start in self.shield_strips():
+            centre = (low + high) / 2
+            x_out = min(self._octagon_x(g.r, centre), shield.half_size)
+            x_in = max(self._octagon_x(g.inner, centre), start)
+            length = shield.half_size + shield.frame / 2 - start
+            strip_area += length * shield.strip
+            strip_edge += 2 * length + 2 * shield.strip
+            if x_out <= x_in:
+                continue
+            near, far = shield.half_size - x_out, shield.half_size - x_in
+            weight = x_out - x_in
+            weights += weight
+            powers += weight * weight * per_length * (near + (far - near) / 3)
+        quadrants = 4
+        r_strips = powers * quadrants / (weights * quadrants) ** 2
+
+        # li1 and met1 frame, fed along its length, tied at the bottom centre and open at the top
+        per_um = 1 / (shield.frame / st.met1_rsh + shield.frame / st.li_rsh)
+        path = 4 * (shield.half_size + shield.frame / 2)
+        r_frame = per_um * path / 6
+
+        # The poly's own capacitance reaches VSS only through the silicon below
+        # it, so it is taken in series with that (eq. 6.39); alone it would
+        # bypass the shield's resistance with an ideal ground.
+        r_total = r_strips + r_frame
+        c_poly = quadrants * (strip_area * st.poly_area_sub + strip_edge * st.poly_fringe_sub) * 1e-18
+        c_silicon = EPS0 * EPS_SI * (2 * shield.half_size) ** 2 * 1e-12 / (st.substrate_depth * 1e-6)
+        c_total = 1 / (1 / c_poly + 1 / c_silicon)
+        return 2 * r_total, 2 * r_total, c_total / 2, c_total / 2
+
+    # network
+
+    def y_matrix(self, f, temp=TNOM, rs=None):
+        """Admittance matrix of the two-port, both ports referred to VSS."""
+        w = 2 * math.pi * f
+        rs = self.rs(f, temp) if rs is None else rs
+        series = 1 / (rs + 1j * w * self.ls) + 1j * w * self.cp
+
+        def shunt(cox, rsub, csub):
+            zsub = rsub / (1 + 1j * w * rsub * csub)
+            return 1 / (1 / (1j * w * cox) + zsub)
+
+        y1 = shunt(self.cox1, self.rsub1, self.csub1)
+        y2 = shunt(self.cox2, self.rsub2, self.csub2)
+        return np.array([[series + y1, -series], [-series, series + y2]])
+
+    def network(self, frequencies, temp=TNOM, rs_at_model_frequency=False):
+        """scikit-rf two-port over these frequencies."""
+        import skrf
+
+        frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+        rs = self.rs(self.frequency, temp) if rs_at_model_frequency else None
+        z = np.array([np.linalg.inv(self.y_matrix(f, temp, rs)) for f in frequencies])
+        return skrf.Network(frequency=skrf.Frequency.from_f(frequencies, unit="hz"), z=z, z0=50)
+
+    def figures(self, f=F_MODEL, temp=TNOM):
+        """L (H) and Q, differential and single-ended, from Z as the de-embedding lab takes them."""
+        net = self.network([f], temp)
+        w = 2 * math.pi * f
+
+        # port 2 grounded: S1 = S11 - S21 S12 / (1 + S22)
+        s = net.s[0]
+        s1 = s[0, 0] - s[1, 0] * s[0, 1] / (1 + s[1, 1])
+        z_se = net.z0[0, 0] * (1 + s1) / (1 - s1)
+        z = net.z[0]
+        z_diff = z[0, 0] + z[1, 1] - z[0, 1] - z[1, 0]
+        return {
+            "l_diff": z_diff.imag / w, "q_diff": z_diff.imag / z_diff.real,
+            "l_se": z_se.imag / w, "q_se": z_se.imag / z_se.real,
+            "z_diff": z_diff, "z_se": z_se,
+        }
+
+    def elements(self, temp=TNOM):
+        return {
+            "Ls_nH": self.ls * 1e9,
+            "Ls_wheeler_nH": self.l_wheeler * 1e9,
+            "Ls_leads_nH": self.l_leads * 1e9,
+            "Rdc_ohm": self.r_dc(temp),
+            "Rs_ohm": self.rs(self.frequency, temp),
+            "Cp_fF": self.cp * 1e15,
+            "Cox1_fF": self.cox1 * 1e15,
+            "Cox2_fF": self.cox2 * 1e15,
+            "Rsub1_ohm": self.rsub1,
+            "Rsub2_ohm": self.rsub2,
+            "Csub1_fF": self.csub1 * 1e15,
+            "Csub2_fF": self.csub2 * 1e15,
+        }

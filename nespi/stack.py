@@ -1,0 +1,294 @@
+"""SKY130 layer stack for the spiral, read at run time from the kit's own files."""
+
+import dataclasses
+import os
+import re
+from pathlib import Path
+
+# ngspice ignores the kit's tref = 30 on its R models and applies the
+# temperature coefficients about its own TNOM of 27 C.
+TNOM = 27.0
+
+CORNERS = ("nom", "high", "low")
+
+
+class StackError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Metal:
+    name: str
+    thickness: float        # um, technology LEF
+    rsh_lef: float          # ohm/sq, technology LEF
+    rsh: float              # ohm/sq at TNOM, kit resistor model
+    dw: float               # um lost on each side, kit resistor model
+    tc1: float              # 1/K
+    tc2: float              # 1/K^2
+    min_width: float        # um
+    min_space: float        # um
+    model: str              # kit resistor device
+
+    def sheet(self, temp=TNOM):
+        dt = temp - TNOM
+        return self.rsh * (1 + self.tc1 * dt + self.tc2 * dt * dt)
+
+
+@dataclasses.dataclass(frozen=True)
+class Via:
+    name: str
+    size: float             # um
+    space: float            # um
+    enclosure_below: float  # um
+    enclosure_above: float  # um
+    resistance: float       # ohm per cut
+
+
+@dataclasses.dataclass(frozen=True)
+class Stack:
+    met4: Metal
+    met5: Metal
+    via4: Via
+    # capacitance in aF/um2 (area) and aF/um (fringe), Magic's nominal extraction
+    met5_area_sub: float
+    met5_fringe_sub: float
+    met5_area_poly: float
+    met5_fringe_poly: float
+    met5_area_met4: float
+    met5_fringe_met4: float
+    met5_sidewall: float    # aF/um at unit spacing, as Magic's defaultsidewall
+    met5_sidewall_offset: float
+    met4_area_poly: float
+    met4_fringe_poly: float
+    met4_fringe_met5: float   # met4 edge up to met5 above
+    poly_area_sub: float
+    poly_fringe_sub: float
+    # heights above the substrate in um, Magic's extraction
+    met5_bottom: float
+    met4_bottom: float
+    poly_top: float
+    # sheet resistance in ohm/sq, Magic's nominal extraction
+    poly_rsh: float
+    li_rsh: float
+    met1_rsh: float
+    # substrate under an unshielded coil; the kit gives neither, so these are
+    # the inductor thesis's section 6.2.6 fit
+    substrate_resistivity: float = 12.82e-2   # ohm m
+    substrate_depth: float = 80.0             # um
+    corner: str = "nom"
+    sources: tuple = ()
+
+
+def _pdk_dir(pdk_root, pdk):
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise StackError("PDK_ROOT is not set and no pdk_root was given")
+    return Path(root, pdk)
+
+
+def _read(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise StackError(f"{path}: cannot read the kit file ({error.strerror})") from None
+
+
+def _number(text, path, line):
+    try:
+        return float(text)
+    except ValueError:
+        raise StackError(f"{path}:{line}: cannot parse '{text}' as a number") from None
+
+
+def read_lef(path):
+    """LAYER blocks of a technology LEF as {layer: {KEYWORD: [words]}}."""
+    layers, current = {}, None
+    for number, raw in enumerate(_read(path).splitlines(), 1):
+        words = raw.split("#")[0].replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "LAYER" and len(words) == 2 and current is None:
+            current = layers.setdefault(words[1], {"_line": number})
+        elif words[0] == "END" and current is not None and len(words) == 2 and words[1] in layers:
+            current = None
+        elif current is not None:
+            key, rest = words[0], words[1:]
+            if key == "ENCLOSURE" and rest and rest[0] in ("BELOW", "ABOVE"):
+                key, rest = f"ENCLOSURE {rest[0]}", rest[1:]
+            current.setdefault(key, (number, rest))
+    return layers
+
+
+def _lef_value(layers, layer, keyword, path, index=0):
+    if layer not in layers:
+        raise StackError(f"{path}: no LAYER {layer}")
+    if keyword not in layers[layer]:
+        raise StackError(f"{path}: LAYER {layer} has no {keyword}")
+    line, words = layers[layer][keyword]
+    if len(words) <= index:
+        raise StackError(f"{path}:{line}: {keyword} of {layer} has no value")
+    return _number(words[index], path, line)
+
+
+def _lef_spacing(layers, layer, path):
+    """Spacing at zero width from a SPACING line or a PARALLELRUNLENGTH table."""
+    if layer not in layers:
+        raise StackError(f"{path}: no LAYER {layer}")
+    if "SPACING" in layers[layer]:
+        return _lef_value(layers, layer, "SPACING", path)
+    if "SPACINGTABLE" in layers[layer]:
+        text = _read(path).splitlines()
+        start = layers[layer]["SPACINGTABLE"][0]
+        for number in range(start, min(start + 6, len(text))):
+            match = re.search(r"\bWIDTH\s+0(?:\.0*)?\s+(\S+)", text[number])
+            if match:
+                return _number(match.group(1).rstrip(";"), path, number + 1)
+    raise StackError(f"{path}: LAYER {layer} gives no spacing")
+
+
+def read_magic_extract(path):
+    """Lines of Magic's extract section that hold for its nominal variant."""
+    lines, section, active = [], None, False
+    for number, raw in enumerate(_read(path).splitlines(), 1):
+        words = raw.split("#")[0].split()
+        if not words:
+            continue
+        if section is None:
+            if words == ["extract"]:
+                section, active = "extract", True
+            continue
+        if words == ["end"]:
+            break
+        if words[0] == "variants":
+            active = words[1:] == ["*"] or "()" in "".join(words[1:]).split(",")
+            continue
+        if words[0] == "style":
+            active = True
+            continue
+        if active:
+            lines.append((number, words))
+    if section is None:
+        raise StackError(f"{path}: no extract section")
+    return lines
+
+
+def _magic_value(lines, path, keyword, *types):
+    """Last number of the first nominal line with this keyword and these leading types."""
+    for number, words in lines:
+        if words[0] == keyword and tuple(words[1:1 + len(types)]) == types:
+            values = words[1 + len(types):]
+            if not values:
+                raise StackError(f"{path}:{number}: {keyword} {' '.join(types)} has no value")
+            return _number(values[0], path, number), number, values
+    raise StackError(f"{path}: no nominal '{keyword} {' '.join(types)}' line")
+
+
+def _spice_params(path):
+    params = {}
+    for number, raw in enumerate(_read(path).splitlines(), 1):
+        line = raw.strip()
+        if line.startswith("+"):
+            line = ".param" + line[1:]
+        if not line.lower().startswith(".param"):
+            continue
+        for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[6:]):
+            params.setdefault(name, (number, value))
+    return params
+
+
+def _corner_value(params, name, path):
+    """A parameter written as {A+corner_factor*B} or a plain number, with corner_factor = 1."""
+    if name not in params:
+        raise StackError(f"{path}: no parameter {name}")
+    number, text = params[name]
+    match = re.fullmatch(r"\{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}", text)
+    if match:
+        return _number(match.group(1), path, number) + _number(match.group(2), path, number)
+    return _number(re.sub(r"[uU]$", "e-6", text), path, number)
+
+
+def _metal(name, lef, lef_path, models, models_path, corner_params, corner_path):
+    device = f"sky130_fd_pr__res_generic_{name.replace('met', 'm')}"
+    short = name.replace("met", "m")
+    model_dw = _corner_value(models, f"{short}_dw", models_path) * 1e6
+    corner_dw = _corner_value(corner_params, f"sw_{short}_dw", corner_path) * 1e6
+    return Metal(
+        name=name,
+        thickness=_lef_value(lef, name, "THICKNESS", lef_path),
+        rsh_lef=_lef_value(lef, name, "RESISTANCE", lef_path, index=1),
+        rsh=_corner_value(corner_params, f"sw_{device}_rs", corner_path),
+        dw=-corner_dw / 2 - model_dw / 2,
+        tc1=_corner_value(models, f"tc1{device}", models_path),
+        tc2=_corner_value(models, f"tc2{device}", models_path),
+        min_width=_lef_value(lef, name, "WIDTH", lef_path),
+        min_space=_lef_spacing(lef, name, lef_path),
+        model=device,
+    )
+
+
+def read_stack(pdk_root=None, pdk=None, corner="nom"):
+    """The stack of the kit under PDK_ROOT, at a resistor corner (nom, high or low)."""
+    if corner not in CORNERS:
+        raise StackError(f"resistor corner '{corner}' is not one of {', '.join(CORNERS)}")
+    kit = _pdk_dir(pdk_root, pdk or os.environ.get("PDK") or "sky130A")
+    if not kit.is_dir():
+        raise StackError(f"{kit}: no such kit under PDK_ROOT")
+    lef_path = kit / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+    magic_path = kit / f"libs.tech/magic/{kit.name}.tech"
+    models_path = kit / "libs.tech/combined/continuous/models_resistors.spice"
+    corner_path = kit / f"libs.tech/combined/continuous/parameters_res_{corner}.spice"
+
+    lef = read_lef(lef_path)
+    magic = read_magic_extract(magic_path)
+    models = _spice_params(models_path)
+    corner_params = _spice_params(corner_path)
+
+    def cap(keyword, *types):
+        return _magic_value(magic, magic_path, keyword, *types)[0]
+
+    def resist(types):
+        return _magic_value(magic, magic_path, "resist", types)[0] / 1000.0
+
+    def height(types):
+        bottom, line, values = _magic_value(magic, magic_path, "height", types)
+        if len(values) < 2:
+            raise StackError(f"{magic_path}:{line}: height {types} has no thickness")
+        return bottom, bottom + _number(values[1], magic_path, line)
+
+    sidewall, line, values = _magic_value(magic, magic_path, "defaultsidewall", "allm5", "metal5")
+    if len(values) < 2:
+        raise StackError(f"{magic_path}:{line}: defaultsidewall allm5 has no offset")
+
+    return Stack(
+        met4=_metal("met4", lef, lef_path, models, models_path, corner_params, corner_path),
+        met5=_metal("met5", lef, lef_path, models, models_path, corner_params, corner_path),
+        via4=Via(
+            name="via4",
+            size=_lef_value(lef, "via4", "WIDTH", lef_path),
+            space=_lef_value(lef, "via4", "SPACING", lef_path),
+            enclosure_below=max(_lef_value(lef, "via4", "ENCLOSURE BELOW", lef_path, index=i) for i in (0, 1)),
+            enclosure_above=max(_lef_value(lef, "via4", "ENCLOSURE ABOVE", lef_path, index=i) for i in (0, 1)),
+            resistance=_lef_value(lef, "via4", "RESISTANCE", lef_path),
+        ),
+        met5_area_sub=cap("defaultareacap", "allm5", "metal5"),
+        met5_fringe_sub=cap("defaultperimeter", "allm5", "metal5"),
+        met5_area_poly=cap("defaultoverlap", "allm5", "metal5", "allpolynonres", "active"),
+        met5_fringe_poly=cap("defaultsideoverlap", "allm5", "metal5", "allpolynonres", "active"),
+        met5_area_met4=cap("defaultoverlap", "allm5", "metal5", "allm4", "metal4"),
+        met5_fringe_met4=cap("defaultsideoverlap", "allm5", "metal5", "allm4", "metal4"),
+        met5_sidewall=sidewall,
+        met5_sidewall_offset=_number(values[1], magic_path, line),
+        met4_area_poly=cap("defaultoverlap", "allm4", "metal4", "allpolynonres", "active"),
+        met4_fringe_poly=cap("defaultsideoverlap", "allm4", "metal4", "allpolynonres", "active"),
+        met4_fringe_met5=cap("defaultsideoverlap", "allm4", "metal4", "allm5", "metal5"),
+        poly_area_sub=cap("defaultareacap", "*poly", "active"),
+        poly_fringe_sub=cap("defaultperimeter", "*poly", "active"),
+        met5_bottom=height("allm5")[0],
+        met4_bottom=height("allm4")[0],
+        poly_top=height("allpoly")[1],
+        poly_rsh=resist("(allpolynonres)/active"),
+        li_rsh=resist("(allli)/locali"),
+        met1_rsh=resist("(allm1)/metal1"),
+        corner=corner,
+        sources=(str(lef_path), str(magic_path), str(models_path), str(corner_path)),
+    )

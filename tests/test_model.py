@@ -1,0 +1,155 @@
+import dataclasses
+import math
+
+import pytest
+
+from nespi import cli
+from nespi.spiral import netlist
+from nespi.spiral.layout import Params
+from nespi.spiral.model import Geometry, PiModel, greenhouse_self, skin_factor, wheeler
+from nespi.stack import read_stack
+
+
+@pytest.fixture(scope="module")
+def stack():
+    return read_stack()
+
+
+@pytest.fixture(scope="module")
+def model(stack):
+    return PiModel(Geometry.from_params(Params(), stack), stack)
+
+
+def test_wheeler_by_hand(stack):
+    # coil article example: N = 3, w = 10 um, s = 2 um, dout = 209.5 um
+    d_out = 209.5
+    d_in = 209.5 - 2 * (3 * 10 + 2 * 2)          # 141.5
+    d_avg = (209.5 + 141.5) / 2                  # 175.5
+    fill = (209.5 - 141.5) / (209.5 + 141.5)     # 0.193732
+    hand = 2.25 * 4e-7 * math.pi * 3 ** 2 * 175.5e-6 / (1 + 3.55 * fill)
+    assert hand == pytest.approx(2.6459e-9, rel=1e-4)
+    assert wheeler(3, d_out, d_in) == pytest.approx(hand, rel=1e-9)
+
+    coil = PiModel(Geometry.from_params(Params(n=3, w=10, s=2, r=104.75), stack), stack)
+    assert coil.l_wheeler == pytest.approx(hand, rel=1e-9)
+    assert coil.ls == pytest.approx(hand + coil.l_leads, rel=1e-12)
+
+
+def test_lead_inductance_by_hand():
+    # eq. 6.1 for a 30 um lead, 10 um wide, 1.2 um thick
+    l, wt = 30.0, 11.2
+    hand = 0.0002 * l * (math.log(2 * l / wt) + 0.50049 + wt / (3 * l)) * 1e-9
+    assert hand == pytest.approx(1.382e-11, rel=1e-3)
+    assert greenhouse_self(30.0, 10.0, 1.2) == pytest.approx(hand, rel=1e-9)
+    assert greenhouse_self(0.0, 10.0, 1.2) == 0.0
+
+
+def test_rs_dc_is_sheet_times_squares(model, stack):
+    g = model.geometry
+    m5, m4 = stack.met5, stack.met4
+    assert (m5.rsh, m5.dw, m4.rsh, m4.dw) == pytest.approx((0.0275, 0.045, 0.046, 0.0125))
+    squares5 = (g.spiral_length + g.lead1 + g.lead2) / (10.0 - 0.09)
+    squares4 = 106.0 / (10.0 - 0.025)
+    hand = 0.0275 * squares5 + 0.046 * squares4 + 2 * 0.38 / 36
+    assert g.spiral_length == pytest.approx(7581.77, abs=0.01)
+    assert model.r_dc(27.0) == pytest.approx(hand, rel=1e-9)
+    assert model.r_dc(27.0) == pytest.approx(21.71, abs=0.01)
+
+
+def test_rs_follows_the_kit_temperature_coefficients(model):
+    ratio = (model.r_dc(85.0) - model.r_via) / (model.r_dc(27.0) - model.r_via)
+    assert ratio == pytest.approx(1 + 3.5e-3 * 58 - 7.5e-7 * 58 ** 2, rel=2e-3)
+
+
+def test_skin_factor():
+    # small t/delta: Rs/Rdc -> 1 + x^4/180
+    assert skin_factor(0.0, 1.2, 10.0, 3.3e-8) == 1.0
+    low = skin_factor(1e6, 1.2, 10.0, 3.3e-8)
+    assert low == pytest.approx(1.0, abs=1e-6)
+    delta = math.sqrt(3.3e-8 / (math.pi * 0.85e9 * 4e-7 * math.pi)) * 1e6
+    x = 1.2 / ((1.2 / 10.0) ** (1 / 3) * delta)
+    assert skin_factor(0.85e9, 1.2, 10.0, 3.3e-8) == pytest.approx(1 + x ** 4 / 180, rel=1e-5)
+    assert skin_factor(3e9, 1.2, 10.0, 3.3e-8) > skin_factor(0.85e9, 1.2, 10.0, 3.3e-8)
+
+
+def test_single_ended_shunt_is_half_the_differential(model):
+    # differential ports see Cox1 and Cox2 in series, single-ended only Cox1
+    low = 1e7
+    w = 2 * math.pi * low
+    y = model.y_matrix(low)
+    series = 1 / (model.rs(low) + 1j * w * model.ls) + 1j * w * model.cp
+    assert y[0, 0] - series == pytest.approx(1 / (1 / (1j * w * model.cox1)
+                                                  + model.rsub1 / (1 + 1j * w * model.rsub1 * model.csub1)))
+    figures = model.figures(low)
+    assert figures["l_diff"] == pytest.approx(model.ls, rel=0.01)
+    assert figures["l_se"] == pytest.approx(model.ls, rel=0.01)
+
+
+def test_figures_of_the_default_coil(model):
+    figures = model.figures()
+    assert model.ls * 1e9 == pytest.approx(23.99, abs=0.01)
+    assert figures["q_diff"] == pytest.approx(4.70, abs=0.01)
+    assert figures["q_se"] == pytest.approx(3.90, abs=0.01)
+    assert figures["q_diff"] > figures["q_se"]
+    assert figures["l_se"] > figures["l_diff"] > model.ls
+
+
+def test_shield_lowers_the_shunt_loss(stack):
+    shielded = PiModel(Geometry.from_params(Params(), stack), stack)
+    bare = PiModel(Geometry.from_params(Params(shield=False), stack), stack)
+    assert shielded.rsub1 < bare.rsub1
+    assert shielded.figures()["q_se"] > bare.figures()["q_se"]
+
+
+def test_shield_resistance_counts(model):
+    # Cox straight to VSS, as a plain extraction would write it, hides the shield's loss
+    tied = dataclasses.replace(model.geometry)
+    lossless = PiModel(tied, model.stack)
+    lossless.rsub1 = lossless.rsub2 = 1e-6
+    poor = PiModel(tied, model.stack)
+    poor.rsub1 = poor.rsub2 = 60.0
+    assert lossless.figures()["q_se"] > model.figures()["q_se"] > poor.figures()["q_se"]
+
+
+def test_extraction_ends_cox_on_the_shield_nodes(model):
+    text = netlist.extracted(model, "test")
+    assert "xL1 P1 P2 VSS S1 S2 inductor" in text
+    assert f"Cox1 P1 S1 {model.cox1:.6g}" in text and f"Cox2 P2 S2 {model.cox2:.6g}" in text
+    subckt = netlist.model_subckt(model, "test")
+    assert ".subckt inductor P1 P2 VSS S1 S2" in subckt
+    assert "Rsub1 S1 VSS" in subckt and "Csub1 S1 VSS" in subckt
+    assert "sky130_fd_pr__res_generic_m5 w=10.0000 l=7581.7650" in subckt
+    assert "sky130_fd_pr__res_generic_m4 w=10.0000 l=106.0000" in subckt
+    assert " m=" not in subckt + text
+
+
+def test_measured_geometry_gives_the_same_model(tmp_path, stack):
+    from nespi.spiral import layout
+    from nespi.spiral.measure import measure
+
+    params = Params(n=5, w=6, s=1.6, r=120)
+    layout.write(tmp_path / "coil.gds", params, stack)
+    measured = Geometry.from_measurement(measure(tmp_path / "coil.gds"))
+    drawn = Geometry.from_params(params, stack)
+    assert measured == drawn
+    assert PiModel(measured, stack).ls == PiModel(drawn, stack).ls
+
+
+def test_garbled_measurement_is_refused():
+    with pytest.raises(ValueError, match="measurement lacks or garbles"):
+        Geometry.from_measurement({"n": 8, "w": 10})
+
+
+def test_cli_prints_elements_and_figures(capsys, tmp_path):
+    spice, extracted = tmp_path / "inductor.spice", tmp_path / "nespi_spiral.spice"
+    assert cli.main(["spiral", "model", "--spice", str(spice), "--extracted", str(extracted)]) == 0
+    out = capsys.readouterr().out
+    for name in ("Ls_nH", "Rs_ohm", "Cp_fF", "Cox1_fF", "Rsub1_ohm", "Csub1_fF", "differential", "single-ended"):
+        assert name in out
+    assert spice.read_text().startswith("* inductor")
+    assert ".subckt nespi_spiral P1 P2 VSS" in extracted.read_text()
+
+
+def test_cli_refuses_bad_geometry(capsys):
+    assert cli.main(["spiral", "model", "--w", "1.5"]) == 2
+    assert "w = 1.5 um is under met5's minimum width" in capsys.readouterr().err

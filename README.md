@@ -1,0 +1,50 @@
+# nespi
+
+nespi is an open layout library for SKY130 and its first block, a microwatt wake-up front end at 0.85 GHz for battery-free sensor tags. The library draws its own primitives with klayout.db and gives the on-chip spiral a lumped pi model computed from its layout and the kit's layer stack. The kit ships only three fixed coils and its extraction sees only R and C, so the model is what lets a designer size a coil for a frequency.
+
+The first cell is the spiral `nespi_spiral`: an octagon on met5 with a met4 underpass and a patterned poly shield on VSS. Its model is written as the SPICE subcircuit `inductor`, whose DC resistance is the kit's met5 and met4 resistor devices, so temperature and the metal corner come from the kit.
+
+## Building
+
+On a fresh machine with the tools below:
+
+```
+make          # venvs, every layout, netlist and model from source, then signoff
+make test     # unit tests, then the same signoff run
+```
+
+| Tool | Used for |
+|---|---|
+| `signoff` (1.6c) | the project's sign-off: `signoff run signoff/wakeup.toml` |
+| SKY130A under `PDK_ROOT` (default /opt/pdk) | layer stack, rules, device models |
+| ngspice | model tests and benches |
+| Magic, Netgen, KLayout | DRC, extraction and LVS inside signoff, and our Cox comparison |
+| Python 3.11 | `.venv` (klayout, numpy, scipy, scikit-rf, matplotlib, pytest) and `.venv-hdl21` (hdl21, sky130-hdl21) |
+
+`signoff` judges what the build made and builds nothing itself. The last line of its run decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in [signoff/pending](signoff/pending), which is the one list of what is still open, and no release is cut while it holds a row. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail the build.
+
+The spiral cannot be signed off while signoff stays as it is: a cell with an `inductor` device goes to the kit's KLayout LVS deck, which stops on sky130 (see the `tool:` row in signoff/pending). Our GDS check (`make check-spiral`) stands in for it.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| nespi/stack.py | layer stack read at run time from the kit's LEF, Magic technology file and resistor models |
+| nespi/spiral/ | geometry, layout, measurement and check, pi model, SPICE views, ngspice and Magic runners |
+| netlists/ | schematics (plain SPICE here; Hdl21 generators come with the transistor primitives) |
+| benches/ | ngspice decks that signoff runs at every corner |
+| signoff/ | wakeup.toml, and copies of the locked limits and pending list |
+| doc/ | design notes and the review table, doc/design_review.rst |
+| tests/ | unit tests; cases/ holds our own inputs, faults/ the planted bugs |
+
+The command line is `nespi` (or `python -m nespi`):
+
+```
+nespi stack                                   # the kit's stack as read
+nespi spiral gds -o build/gds/nespi_spiral.gds
+nespi spiral measure build/gds/nespi_spiral.gds -o measured.json
+nespi spiral check measured.json build/gds/nespi_spiral.inputs.json
+nespi spiral model --n 8 --w 10 --s 2 --r 190 --freq 0.85e9 --temp 85
+```
+
+Netlists are meant to come from Hdl21 with sky130-hdl21 in `.venv-hdl21`. The spiral's views are plain SPICE, because its `inductor` device is our own model and takes no kit parameters.
