@@ -101,21 +101,29 @@ def _number(text, path, line):
 
 
 def read_lef(path):
-    """LAYER blocks of a technology LEF as {layer: {KEYWORD: [words]}}."""
-    layers, current = {}, None
+    """LAYER blocks of a technology LEF as {layer: {KEYWORD: (line, [words])}}."""
+    layers, current, skipping = {}, None, None
     for number, raw in enumerate(_read(path).splitlines(), 1):
         words = raw.split("#")[0].replace(";", " ").split()
         if not words:
             continue
-        if words[0] == "LAYER" and len(words) == 2 and current is None:
-            current = layers.setdefault(words[1], {"_line": number})
-        elif words[0] == "END" and current is not None and len(words) == 2 and words[1] in layers:
+        if skipping:
+            if words[0] == "END" and words[1:2] == [skipping]:
+                skipping = None
+        elif current is None:
+            if words[0] == "LAYER" and len(words) == 2:
+                current = words[1]
+                layers.setdefault(current, {})
+            elif words[0] in ("VIA", "VIARULE", "SITE", "MACRO", "UNITS", "PROPERTYDEFINITIONS", "SPACING"):
+                skipping = words[1] if len(words) > 1 and words[0] not in ("UNITS", "PROPERTYDEFINITIONS", "SPACING") \
+                    else words[0]
+        elif words[0] == "END" and words[1:2] == [current]:
             current = None
-        elif current is not None:
+        else:
             key, rest = words[0], words[1:]
             if key == "ENCLOSURE" and rest and rest[0] in ("BELOW", "ABOVE"):
                 key, rest = f"ENCLOSURE {rest[0]}", rest[1:]
-            current.setdefault(key, (number, rest))
+            layers[current].setdefault(key, (number, rest))
     return layers
 
 

@@ -53,7 +53,7 @@ def check_params(p, stack):
         raise ValueError(f"w = {p.w} um is under met5's minimum width of {met5.min_width} um")
     if p.s < met5.min_space:
         raise ValueError(f"s = {p.s} um is under met5's minimum spacing of {met5.min_space} um")
-    if p.strip < 2 * LICON_POLY + LICON:
+    if _um(p.strip) < 2 * _um(LICON_POLY) + _um(LICON):
         raise ValueError(f"strip = {p.strip} um cannot hold a poly contact ({2 * LICON_POLY + LICON:.2f} um)")
     if p.slot < 0.21:
         raise ValueError(f"slot = {p.slot} um is under poly's minimum spacing of 0.21 um")
