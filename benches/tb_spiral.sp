@@ -16,6 +16,7 @@ Ise 0 a2 dc 0 ac 1
 Rdc3 a2 0 1e12
 
 .control
+set num_threads=1
 ac lin 1 0.85e9 0.85e9
 let omega = 2 * pi * 0.85e9
 let zd = v(a1) - v(b1)

@@ -153,3 +153,29 @@ def test_cli_prints_elements_and_figures(capsys, tmp_path):
 def test_cli_refuses_bad_geometry(capsys):
     assert cli.main(["spiral", "model", "--w", "1.5"]) == 2
     assert "w = 1.5 um is under met5's minimum width" in capsys.readouterr().err
+
+
+def test_shield_resistance_by_hand(model):
+    # frame: met1 and li1 bars of 5 um in parallel, fed along 4 (195 + 2.5) um a side, tied at one end
+    per_um = 1 / (5 / 0.125 + 5 / 12.8)
+    assert model.r_frame == pytest.approx(per_um * 4 * 197.5 / 6, rel=1e-9)
+    # strips: one under the flat runs 94 um under metal, 5 um from the frame,
+    # and 4 quadrants of 78 such strips lie under the flats
+    one = 48.2 / 1.5 * (5 + 94 / 3)
+    assert one / (4 * 78) == pytest.approx(3.74, abs=0.01)
+    assert 0.65 < model.r_strips / (one / (4 * 78)) < 1.0
+    assert model.rsub1 == model.rsub2 == pytest.approx(2 * (model.r_strips + model.r_frame))
+
+
+def test_shield_capacitance_by_hand(model):
+    # the silicon under the 390 um square shield, 80 um deep, sets Csub
+    silicon = 8.854e-12 * 11.7 * (390e-6) ** 2 / 80e-6
+    assert silicon == pytest.approx(0.197e-12, rel=0.01)
+    assert model.csub1 == pytest.approx(silicon / 2, rel=0.02)
+
+
+def test_underpass_capacitance_by_hand(model):
+    # seven crossings of 10 x 10 um, met5 over met4 with both fringes
+    crossing = 10 * 10 * 68.33 + 2 * 10 * 82.82 + 2 * 10 * 46.98
+    assert model.cp_underpass == pytest.approx(7 * crossing * 1e-18, rel=1e-9)
+    assert model.cp_turns < 0.2 * model.cp_underpass

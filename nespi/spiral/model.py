@@ -251,6 +251,7 @@ class PiModel:
 
     def _substrate(self):
         g, st = self.geometry, self.stack
+        self.r_strips = self.r_frame = None
         if not g.shield:
             area = (g.spiral_length * g.w + (g.lead1 + g.lead2) * g.w) * 1e-12
             depth = st.substrate_depth * 1e-6
@@ -285,6 +286,7 @@ class PiModel:
         # The poly's own capacitance reaches VSS only through the silicon below
         # it, so it is taken in series with that (eq. 6.39); alone it would
         # bypass the shield's resistance with an ideal ground.
+        self.r_strips, self.r_frame = r_strips, r_frame
         r_total = r_strips + r_frame
         c_poly = quadrants * (strip_area * st.poly_area_sub + strip_edge * st.poly_fringe_sub) * 1e-18
         c_silicon = EPS0 * EPS_SI * (2 * shield.half_size) ** 2 * 1e-12 / (st.substrate_depth * 1e-6)
