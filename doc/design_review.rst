@@ -21,7 +21,11 @@ Findings of the design review
      - Not built yet (step 4, PTAT core and detector). The supply bench will
        print the branch-to-core current ratio, a ``[[goal]]`` will hold it
        between 0.8 and 1.25, and the ``mirror_ratio_4x`` fault will point at
-       ``goals``. Listed as ``nespi:fault:mirror_ratio_4x``.
+       ``goals``. Listed as ``nespi:fault:mirror_ratio_4x``. Note that
+       signoff 1.6c hands a goal only the ``spec.ROW`` figures: a goal on a
+       bench's own figure (``spiral.q_se`` was tried) reports that the run
+       measured no such figure. The ratio therefore needs a row of the
+       project's configuration, as ``spiral_model`` has, for the goal to read.
    * - DR-2
      - Match formula ignores the capacitance at DET
      - Not built yet (step 2, match search). A unit test of the search
@@ -107,10 +111,13 @@ Cases of the second review
      - Fixed. The ``inductor`` device has the shield-side nodes S1 and S2 as
        pins, the extraction ends Cox on them, and the model keeps Rsub and
        Csub from them to VSS.
-       ``test_model.py::test_extraction_ends_cox_on_the_shield_nodes``,
-       ``test_model.py::test_shield_resistance_counts`` and
-       ``test_ngspice.py::test_ac_matches_the_model`` (the extracted spiral in
-       ngspice against the full pi model, within 1 %).
+       The project's spec row ``spiral_model`` holds the extracted spiral in
+       ngspice against the full pi model within 1 % at every corner, and the
+       fault ``cox_to_vss`` (Cox ended on VSS as first planned) fails it by
+       2.6 to 6.3 %. In ngspice at tt the shield's 12 ohm takes single-ended
+       Q from 4.04 to 3.90, and a tie of 60 ohm to 3.45. Also
+       ``test_model.py::test_extraction_ends_cox_on_the_shield_nodes`` and
+       ``test_model.py::test_shield_resistance_counts``.
    * - R2-4
      - Bandwidth is signed off with no load on the 3 Mohm outputs
      - Not built yet. The port table and datasheet will state the largest

@@ -142,6 +142,11 @@ Ls is 24.0 nH, Rs 21.75 ohm at 0.85 GHz, Cp 73.5 fF, Cox 372 fF at P1 and
 the two SPICE views agrees with the model's own Z to better than 0.1 % at
 27 C and 85 C.
 
+The project's own spec row ``spiral_model`` repeats that comparison in every
+``signoff run``, on the netlist signoff simulates and at each corner's
+temperature and metal corner, and must stay within 1 %. The worst corner is
+ff_cold at 0.19 %, because the skin-effect resistor stays at its 27 C value.
+
 Magic's extraction of the same GDS gives 972 fF from the coil to VSS against
 the model's 762 fF of Cox. Magic takes no fringe shielding or coupling across
 45 degree gaps (two 45 degree met5 lines 2 um apart extract like two lone

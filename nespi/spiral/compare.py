@@ -1,0 +1,94 @@
+"""signoff bench: the extracted spiral in ngspice against the full pi model, at the run's corner.
+
+Run by signoff once for each corner with SIGNOFF_DIR, SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_TEMP and SIGNOFF_RES set. Prints the worst relative
+error in percent of L and Q, differential and single-ended, as z_error_pct.
+"""
+
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+from ..stack import read_stack
+from . import ngspice
+from .model import F_MODEL, Geometry, PiModel
+
+MEASURED = "build/spiral/nespi_spiral.measured.json"
+RESISTOR_CORNERS = {"high": "high", "low": "low"}
+
+
+def deck(header, cells, frequency=F_MODEL):
+    return f"""* nespi_spiral extracted against its pi model
+.include {header}
+.include {cells}
+xdiff a b 0 nespi_spiral
+idiff b a dc 0 ac 1
+rdca a 0 1e12
+rdcb b 0 1e12
+xse c 0 0 nespi_spiral
+ise 0 c dc 0 ac 1
+rdcc c 0 1e12
+.control
+set num_threads=1
+ac lin 1 {frequency:g} {frequency:g}
+let zd = v(a) - v(b)
+let zs = v(c)
+print real(zd) imag(zd) real(zs) imag(zs)
+.endc
+.end
+"""
+
+
+def errors(z_diff, z_se, figures, frequency=F_MODEL):
+    """Relative errors of L and Q, differential and single-ended, in percent."""
+    w = 2 * math.pi * frequency
+    simulated = {
+        "l_diff": z_diff.imag / w, "q_diff": z_diff.imag / z_diff.real,
+        "l_se": z_se.imag / w, "q_se": z_se.imag / z_se.real,
+    }
+    return {name: 100 * abs(simulated[name] / figures[name] - 1) for name in simulated}
+
+
+def worst(found):
+    if not found:
+        raise ValueError("no error to take the worst of")
+    name = max(found, key=found.get)
+    return name, found[name]
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"compare: {name} is not set; signoff runs this bench")
+    return value
+
+
+def main(argv=None):
+    folder = Path(_environment("SIGNOFF_DIR"))
+    header, cells = _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST")
+    temp = float(_environment("SIGNOFF_TEMP"))
+    corner = RESISTOR_CORNERS.get(os.environ.get("SIGNOFF_RES", ""), "nom")
+
+    try:
+        measured = json.loads(Path(MEASURED).read_text())
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"compare: {MEASURED}: cannot read the measured geometry ({error})")
+    model = PiModel(Geometry.from_measurement(measured), read_stack(corner=corner))
+
+    output = ngspice.run(deck(header, cells), folder / "compare")
+    values = ngspice.read_values(output, ["real(zd)", "imag(zd)", "real(zs)", "imag(zs)"])
+    z_diff = complex(values["real(zd)"], values["imag(zd)"])
+    z_se = complex(values["real(zs)"], values["imag(zs)"])
+
+    found = errors(z_diff, z_se, model.figures(F_MODEL, temp))
+    for name, value in found.items():
+        print(f"{name}_error_pct = {value:.6g}")
+    name, value = worst(found)
+    print(f"z_error_pct = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
