@@ -145,7 +145,8 @@ the two SPICE views agrees with the model's own Z to better than 0.1 % at
 The project's own spec row ``spiral_model`` repeats that comparison in every
 ``signoff run``, on the netlist signoff simulates and at each corner's
 temperature and metal corner, and must stay within 1 %. The worst corner is
-ff_cold at 0.19 %, because the skin-effect resistor stays at its 27 C value.
+ff_cold at 0.19 %, because the skin-effect resistor keeps its value from 27 C
+and the nominal metal.
 
 Magic's extraction of the same GDS gives 972 fF from the coil to VSS against
 the model's 762 fF of Cox. Magic takes no fringe shielding or coupling across
