@@ -1,9 +1,4 @@
-"""signoff bench: the extracted spiral in ngspice against the full pi model, at the run's corner.
-
-Run by signoff once for each corner with SIGNOFF_DIR, SIGNOFF_HEADER,
-SIGNOFF_NETLIST, SIGNOFF_TEMP and SIGNOFF_RES set. Prints the worst relative
-error in percent of L and Q, differential and single-ended, as z_error_pct.
-"""
+"""signoff bench: the extracted spiral in ngspice against its full pi model, at the run's corner."""
 
 import json
 import math
@@ -12,33 +7,11 @@ import sys
 from pathlib import Path
 
 from ..stack import read_stack
-from . import ngspice
+from . import netlist, ngspice
 from .model import F_MODEL, Geometry, PiModel
 
 MEASURED = "build/spiral/nespi_spiral.measured.json"
 RESISTOR_CORNERS = {"high": "high", "low": "low"}
-
-
-def deck(header, cells, frequency=F_MODEL):
-    return f"""* nespi_spiral extracted against its pi model
-.include {header}
-.include {cells}
-xdiff a b 0 nespi_spiral
-idiff b a dc 0 ac 1
-rdca a 0 1e12
-rdcb b 0 1e12
-xse c 0 0 nespi_spiral
-ise 0 c dc 0 ac 1
-rdcc c 0 1e12
-.control
-set num_threads=1
-ac lin 1 {frequency:g} {frequency:g}
-let zd = v(a) - v(b)
-let zs = v(c)
-print real(zd) imag(zd) real(zs) imag(zs)
-.endc
-.end
-"""
 
 
 def errors(z_diff, z_se, figures, frequency=F_MODEL):
@@ -77,7 +50,8 @@ def main(argv=None):
         raise SystemExit(f"compare: {MEASURED}: cannot read the measured geometry ({error})")
     model = PiModel(Geometry.from_measurement(measured), read_stack(corner=corner))
 
-    output = ngspice.run(deck(header, cells), folder / "compare")
+    deck = netlist.ac_deck([f".include {header}", f".include {cells}"])
+    output = ngspice.run(deck, folder / "compare")
     values = ngspice.read_values(output, ["real(zd)", "imag(zd)", "real(zs)", "imag(zs)"])
     z_diff = complex(values["real(zd)"], values["imag(zd)"])
     z_se = complex(values["real(zs)"], values["imag(zs)"])

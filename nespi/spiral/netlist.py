@@ -56,14 +56,12 @@ def extracted(model, source, cell="nespi_spiral"):
     ]) + "\n"
 
 
-def ac_deck(model_path, extracted_path, lib, corner="tt", temp=27.0, frequency=F_MODEL):
-    """ngspice deck printing Z of the extracted spiral, differential and single-ended."""
+def ac_deck(includes, frequency=F_MODEL):
+    """ngspice deck printing Z of the extracted spiral, differential and single-ended.
+    includes are the deck's model, netlist and temperature lines."""
+    lines = "\n".join(includes)
     return f"""* nespi_spiral Z at {frequency:g} Hz
-.lib {lib} {corner}
-.include {model_path}
-.include {extracted_path}
-.temp {temp}
-.options savecurrents=0
+{lines}
 xdiff a b 0 nespi_spiral
 idiff b a dc 0 ac 1
 rdca a 0 1e12

@@ -70,7 +70,8 @@ def impedance(model, temp=27.0, corner="tt", frequency=F_MODEL, folder=None):
     with tempfile.TemporaryDirectory(prefix="nespi-ac-") as scratch:
         where = Path(folder or scratch)
         model_path, extracted_path = _views(model, where)
-        deck = netlist.ac_deck(model_path.name, extracted_path.name, kit_library(), corner, temp, frequency)
+        deck = netlist.ac_deck([f".lib {kit_library()} {corner}", f".include {model_path.name}",
+                                f".include {extracted_path.name}", f".temp {temp}"], frequency)
         values = read_values(run(deck, where), ["real(zd)", "imag(zd)", "real(zs)", "imag(zs)"])
     return (complex(values["real(zd)"], values["imag(zd)"]), complex(values["real(zs)"], values["imag(zs)"]))
 
