@@ -26,7 +26,7 @@ def test_wheeler_by_hand(stack):
     d_in = 209.5 - 2 * (3 * 10 + 2 * 2)          # 141.5
     d_avg = (209.5 + 141.5) / 2                  # 175.5
     fill = (209.5 - 141.5) / (209.5 + 141.5)     # 0.193732
-    hand = 2.25 * 4e-7 * math.pi * 3 ** 2 * 175.5e-6 / (1 + 3.55 * fill)
+    hand = 2.25 * 4e-7 * math.pi * 3 ** 2 * d_avg * 1e-6 / (1 + 3.55 * fill)
     assert hand == pytest.approx(2.6459e-9, rel=1e-4)
     assert wheeler(3, d_out, d_in) == pytest.approx(hand, rel=1e-9)
 

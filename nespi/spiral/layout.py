@@ -20,8 +20,6 @@ LICON_SPACE = 0.17
 LICON_POLY = 0.12
 MCON = 0.17
 MCON_PITCH = 0.5
-MCON_METAL = 0.06
-NPC_LICON = 0.1
 TAP_LICON = 0.2
 PSDM_TAP = 0.125
 
@@ -149,7 +147,7 @@ def _quadrant_boxes(rows, quadrant):
     return boxes
 
 
-def _licons(box, along_x, band_low, band_high, strip):
+def _licons(box, along_x, band_low, band_high):
     """Poly contacts of one strip end, inside the frame band."""
     size, space, edge = _um(LICON), _um(LICON_SPACE), _um(LICON_POLY)
     if along_x:
@@ -170,7 +168,7 @@ def _draw_shield(draw, p, half, frame_out, gap_half):
             along_x = quadrant in ("right", "left")
             sign = 1 if quadrant in ("right", "top") else -1
             low, high = sorted((sign * band_low, sign * band_high))
-            for cut in _licons(box, along_x, low, high, strip):
+            for cut in _licons(box, along_x, low, high):
                 contacts.insert(cut)
     draw.shapes("poly.drawing").insert(poly)
     draw.shapes("licon1.drawing").insert(contacts)
