@@ -100,6 +100,11 @@ def _number(text, path, line):
         raise StackError(f"{path}:{line}: cannot parse '{text}' as a number") from None
 
 
+# LEF blocks outside LAYER, closed by END NAME or END KEYWORD
+NAMED_BLOCKS = ("VIA", "VIARULE", "SITE", "MACRO")
+PLAIN_BLOCKS = ("UNITS", "PROPERTYDEFINITIONS", "SPACING")
+
+
 def read_lef(path):
     """LAYER blocks of a technology LEF as {layer: {KEYWORD: (line, [words])}}."""
     layers, current, skipping = {}, None, None
@@ -114,9 +119,10 @@ def read_lef(path):
             if words[0] == "LAYER" and len(words) == 2:
                 current = words[1]
                 layers.setdefault(current, {})
-            elif words[0] in ("VIA", "VIARULE", "SITE", "MACRO", "UNITS", "PROPERTYDEFINITIONS", "SPACING"):
-                skipping = words[1] if len(words) > 1 and words[0] not in ("UNITS", "PROPERTYDEFINITIONS", "SPACING") \
-                    else words[0]
+            elif words[0] in NAMED_BLOCKS and len(words) > 1:
+                skipping = words[1]
+            elif words[0] in PLAIN_BLOCKS:
+                skipping = words[0]
         elif words[0] == "END" and words[1:2] == [current]:
             current = None
         else:

@@ -7,11 +7,10 @@ import sys
 from pathlib import Path
 
 from ..stack import read_stack
-from . import netlist, ngspice
+from . import ngspice
 from .model import F_MODEL, Geometry, PiModel
 
 MEASURED = "build/spiral/nespi_spiral.measured.json"
-RESISTOR_CORNERS = {"high": "high", "low": "low"}
 
 
 def errors(z_diff, z_se, figures, frequency=F_MODEL):
@@ -42,7 +41,8 @@ def main(argv=None):
     folder = Path(_environment("SIGNOFF_DIR"))
     header, cells = _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST")
     temp = float(_environment("SIGNOFF_TEMP"))
-    corner = RESISTOR_CORNERS.get(os.environ.get("SIGNOFF_RES", ""), "nom")
+    corner = os.environ.get("SIGNOFF_RES", "")
+    corner = corner if corner in ("high", "low") else "nom"
 
     try:
         measured = json.loads(Path(MEASURED).read_text())
@@ -50,17 +50,12 @@ def main(argv=None):
         raise SystemExit(f"compare: {MEASURED}: cannot read the measured geometry ({error})")
     model = PiModel(Geometry.from_measurement(measured), read_stack(corner=corner))
 
-    deck = netlist.ac_deck([f".include {header}", f".include {cells}"])
-    output = ngspice.run(deck, folder / "compare")
-    values = ngspice.read_values(output, ["real(zd)", "imag(zd)", "real(zs)", "imag(zs)"])
-    z_diff = complex(values["real(zd)"], values["imag(zd)"])
-    z_se = complex(values["real(zs)"], values["imag(zs)"])
+    z_diff, z_se = ngspice.ac([f".include {header}", f".include {cells}"], folder / "compare")
 
     found = errors(z_diff, z_se, model.figures(F_MODEL, temp))
     for name, value in found.items():
         print(f"{name}_error_pct = {value:.6g}")
-    name, value = worst(found)
-    print(f"z_error_pct = {value:.6g}")
+    print(f"z_error_pct = {worst(found)[1]:.6g}")
     return 0
 
 

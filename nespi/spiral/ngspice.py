@@ -65,15 +65,20 @@ def _views(model, folder):
     return folder / "inductor.spice", folder / "nespi_spiral.spice"
 
 
+def ac(includes, folder, frequency=F_MODEL):
+    """Differential and single-ended Z of nespi_spiral, defined by the include lines."""
+    values = read_values(run(netlist.ac_deck(includes, frequency), folder),
+                         ["real(zd)", "imag(zd)", "real(zs)", "imag(zs)"])
+    return (complex(values["real(zd)"], values["imag(zd)"]), complex(values["real(zs)"], values["imag(zs)"]))
+
+
 def impedance(model, temp=27.0, corner="tt", frequency=F_MODEL, folder=None):
-    """Differential and single-ended Z of the extracted spiral from ngspice .ac."""
+    """Z of the extracted spiral written from this model, at one corner and temperature."""
     with tempfile.TemporaryDirectory(prefix="nespi-ac-") as scratch:
         where = Path(folder or scratch)
         model_path, extracted_path = _views(model, where)
-        deck = netlist.ac_deck([f".lib {kit_library()} {corner}", f".include {model_path.name}",
-                                f".include {extracted_path.name}", f".temp {temp}"], frequency)
-        values = read_values(run(deck, where), ["real(zd)", "imag(zd)", "real(zs)", "imag(zs)"])
-    return (complex(values["real(zd)"], values["imag(zd)"]), complex(values["real(zs)"], values["imag(zs)"]))
+        return ac([f".lib {kit_library()} {corner}", f".include {model_path.name}",
+                   f".include {extracted_path.name}", f".temp {temp}"], where, frequency)
 
 
 def series_resistance(model, temp=27.0, corner="tt", folder=None):
