@@ -39,7 +39,7 @@ spiral:
 	$(PYTHON) -m nespi spiral model --geometry $(SPIRAL_MEASURED) --spice $(SPIRAL_MODEL) --extracted $(SPIRAL_EXTRACTED)
 
 check-spiral:
-	$(PYTHON) -m nespi spiral check $(SPIRAL_MEASURED) $(SPIRAL_INPUTS)
+	$(PYTHON) -m nespi spiral check $(SPIRAL_MEASURED) $(SPIRAL_INPUTS) $(SPIRAL_GDS)
 
 # tests and sign-off
 unit: venv

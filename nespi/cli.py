@@ -21,6 +21,14 @@ def _geometry_arguments(parser):
     parser.add_argument("--no-shield", action="store_true", help="draw no poly shield")
 
 
+def _model_arguments(parser):
+    _geometry_arguments(parser)
+    parser.add_argument("--geometry", help="measured geometry (JSON from nespi spiral measure)")
+    parser.add_argument("--freq", type=float, default=0.85e9, help="frequency, Hz")
+    parser.add_argument("--temp", type=float, default=27.0, help="temperature, C")
+    parser.add_argument("--corner", default="nom", help="metal corner: nom, high or low")
+
+
 def _params(args):
     from .spiral.layout import Params
 
@@ -36,10 +44,11 @@ def _spiral_gds(args):
           f"r = {record['r']:g} um, shield {'on' if record['shield']['present'] else 'off'})")
 
 
-def _spiral_model(args):
-    from .spiral import netlist
-    from .spiral.model import Geometry, PiModel
+def _model(args):
+    from .spiral.model import Geometry, PiModel, check_frequency, check_temperature
 
+    check_frequency(args.freq)
+    check_temperature(args.temp)
     stack = read_stack(corner=args.corner)
     if args.geometry:
         try:
@@ -51,8 +60,13 @@ def _spiral_model(args):
     else:
         geometry = Geometry.from_params(_params(args), stack)
         source = "command-line parameters"
-    model = PiModel(geometry, stack, frequency=args.freq)
+    return PiModel(geometry, stack, frequency=args.freq), source
 
+
+def _spiral_model(args):
+    from .spiral import netlist
+
+    model, source = _model(args)
     print(f"nespi_spiral pi model at {args.temp:g} C, metal corner {args.corner} ({source})")
     for name, value in model.elements(args.temp).items():
         print(f"  {name:14s} {value:10.4g}")
@@ -68,6 +82,15 @@ def _spiral_model(args):
     if args.extracted:
         Path(args.extracted).parent.mkdir(parents=True, exist_ok=True)
         Path(args.extracted).write_text(netlist.extracted(model, source))
+
+
+def _spiral_ladder(args):
+    from .spiral import ladder
+
+    model, source = _model(args)
+    print(f"* nespi_spiral pi model against a {args.sections}-section ladder ({source})")
+    for line in ladder.report(model, args.sections, args.freq, args.temp):
+        print(line)
 
 
 def _stack(args):
@@ -102,14 +125,15 @@ def main(argv=None):
     gds.set_defaults(run=_spiral_gds)
 
     model = verbs.add_parser("model", help="print the pi model and write its SPICE views")
-    _geometry_arguments(model)
-    model.add_argument("--geometry", help="measured geometry (JSON from nespi spiral measure)")
-    model.add_argument("--freq", type=float, default=0.85e9, help="frequency, Hz")
-    model.add_argument("--temp", type=float, default=27.0, help="temperature, C")
-    model.add_argument("--corner", default="nom", help="metal corner: nom, high or low")
+    _model_arguments(model)
     model.add_argument("--spice", help="write the inductor model subcircuit here")
     model.add_argument("--extracted", help="write the extracted nespi_spiral here")
     model.set_defaults(run=_spiral_model)
+
+    ladder = verbs.add_parser("ladder", help="hold the pi model against a distributed ladder")
+    _model_arguments(ladder)
+    ladder.add_argument("--sections", type=int, default=64, help="ladder sections")
+    ladder.set_defaults(run=_spiral_ladder)
 
     measure = verbs.add_parser("measure", help="measure a spiral GDS", add_help=False)
     measure.set_defaults(run=None, module="nespi.spiral.measure")

@@ -1,6 +1,7 @@
 """SKY130 layer stack for the spiral, read at run time from the kit's own files."""
 
 import dataclasses
+import functools
 import os
 import re
 from pathlib import Path
@@ -238,6 +239,17 @@ def _metal(name, lef, lef_path, models, models_path, corner_params, corner_path)
         min_space=_lef_spacing(lef, name, lef_path),
         model=device,
     )
+
+
+@functools.lru_cache(maxsize=None)
+def kit_temperatures(pdk_root=None, pdk=None):
+    """Lowest and highest temperature, C, of the kit's characterised corners (its Liberty names)."""
+    kit = _pdk_dir(pdk_root, pdk or os.environ.get("PDK") or "sky130A")
+    found = [int(value.replace("n", "-")) for path in kit.glob("libs.ref/*/lib/*.lib")
+             for value in re.findall(r"_(n?\d+)C_", path.name)]
+    if not found:
+        raise StackError(f"{kit}: no Liberty corner under libs.ref/*/lib names a temperature")
+    return float(min(found)), float(max(found))
 
 
 def read_stack(pdk_root=None, pdk=None, corner="nom"):

@@ -14,10 +14,15 @@ W, S, R, STRIP, SLOT = 10.0, 2.0, 190.0, 1.5, 0.5
 
 
 @pytest.fixture(scope="module")
-def spiral(tmp_path_factory):
+def built(tmp_path_factory):
     path = tmp_path_factory.mktemp("check") / "nespi_spiral.gds"
     record = layout.write(path, Params(n=8, w=W, s=S, r=R, strip=STRIP, slot=SLOT))
-    return measure(path), record
+    return path, measure(path), record
+
+
+@pytest.fixture(scope="module")
+def spiral(built):
+    return built[1], built[2]
 
 
 def _nudged(measured, changes):
@@ -127,8 +132,8 @@ def test_incomplete_inputs_fail(spiral):
         "measured: 'rays.up.widths' is not a list of numbers"]
 
 
-def test_main_exit_status(spiral, tmp_path, capsys):
-    measured, record = spiral
+def test_main_exit_status(built, tmp_path, capsys):
+    gds, measured, record = built
     good = tmp_path / "measured.json"
     good.write_text(json.dumps(measured))
     inputs = tmp_path / "inputs.json"
@@ -136,16 +141,16 @@ def test_main_exit_status(spiral, tmp_path, capsys):
     wrong = tmp_path / "wrong.json"
     wrong.write_text(json.dumps(_nudged(measured, {"rays.up.n": 7})))
 
-    assert main([str(good), str(inputs)]) == 0
+    assert main([str(good), str(inputs), str(gds)]) == 0
     assert "pass" in capsys.readouterr().out
-    assert main([str(wrong), str(inputs)]) == 1
+    assert main([str(wrong), str(inputs), str(gds)]) == 1
     assert "n: measured 7 turns on the top ray, recorded 8" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("which", ["measured", "inputs"])
 @pytest.mark.parametrize("bad", ["missing.json", "garbled.json"])
-def test_unreadable_inputs_never_pass(spiral, tmp_path, capsys, which, bad):
-    measured, record = spiral
+def test_unreadable_inputs_never_pass(built, tmp_path, capsys, which, bad):
+    gds, measured, record = built
     if bad == "garbled.json":
         assert (CASES / bad).is_file(), f"test input {CASES / bad} is missing"
     good = {"measured": tmp_path / "measured.json", "inputs": tmp_path / "inputs.json"}
@@ -153,6 +158,73 @@ def test_unreadable_inputs_never_pass(spiral, tmp_path, capsys, which, bad):
     good["inputs"].write_text(json.dumps(record))
     good[which] = CASES / bad
 
-    assert main([str(good["measured"]), str(good["inputs"])]) == 2
+    assert main([str(good["measured"]), str(good["inputs"]), str(gds)]) == 2
     captured = capsys.readouterr()
     assert bad in captured.err and "pass" not in captured.out
+
+
+def test_main_needs_the_gds(built, tmp_path, capsys):
+    gds, measured, record = built
+    good = tmp_path / "measured.json"
+    good.write_text(json.dumps(measured))
+    inputs = tmp_path / "inputs.json"
+    inputs.write_text(json.dumps(record))
+    assert main([str(good), str(inputs), str(tmp_path / "none.gds")]) == 1
+    assert "no such GDS file" in capsys.readouterr().out
+    with pytest.raises(SystemExit):
+        main([str(good), str(inputs)])
+
+
+# Shield as drawn: strip counts, each quadrant and the covered extent.
+def test_strip_counts_are_held(spiral):
+    measured, record = spiral
+    assert record["shield"]["strips"] == measured["shield"]["strips"] == 768
+    assert check(_nudged(measured, {"shield.strips": 767}), record) == [
+        "shield: measured 767 poly strips, recorded 768"]
+    assert check(_nudged(measured, {"shield.quadrant_strips.top": 191}), record) == [
+        "shield: measured 191 strips in the top quadrant, recorded 192"]
+    assert check(_nudged(measured, {"shield.quadrant_strips": {}}), record) == [
+        f"shield: no strip count for the {quadrant} quadrant" for quadrant in ("left", "right", "top", "bottom")]
+
+
+def test_extent_tolerance(spiral):
+    measured, record = spiral
+    target = record["shield"]["extent_um2"]
+    tolerance = 0.001 * measured["shield"]["extent_edge_um"]
+    assert tolerance == pytest.approx(4.6484)
+    inside = check(_nudged(measured, {"shield.extent_um2": target - tolerance + 0.001}), record)
+    past = check(_nudged(measured, {"shield.extent_um2": target - tolerance - 0.001}), record)
+    assert inside == []
+    assert len(past) == 1 and past[0].startswith("shield extent: measured"), past
+    above = check(_nudged(measured, {"shield.extent_um2": target + tolerance + 0.001}), record)
+    assert len(above) == 1 and above[0].startswith("shield extent: measured"), above
+
+
+# Missing, empty, garbled and short fields each fail with the field's name.
+FIELDS = [
+    ({"rays.up.widths": []}, "measured: 'rays.up.widths' holds 0 values, recorded n = 8 needs 8"),
+    ({"rays.left.spacings": [S] * 6}, "measured: 'rays.left.spacings' holds 6 values, recorded n = 8 needs 7"),
+    ({"rays.right.widths": [W] * 9}, "measured: 'rays.right.widths' holds 9 values, recorded n = 8 needs 8"),
+    ({"rays.up.widths.2": float("nan")}, "measured: 'rays.up.widths' is not a list of numbers"),
+    ({"rays.up.widths.0": float("nan")}, "measured: 'rays.up.widths' is not a list of numbers"),
+    ({"rays.up.widths.7": "10"}, "measured: 'rays.up.widths' is not a list of numbers"),
+    ({"rays.up.n": None}, "measured: 'rays.up.n' is None, not a number"),
+    ({"shield.extent_um2": "many"}, "measured: 'shield.extent_um2' is 'many', not a number"),
+    ({"shield.strip_min": float("nan")}, "shield strip: nothing measured, recorded 1.5 um"),
+]
+
+
+@pytest.mark.parametrize("changes, message", FIELDS, ids=[m for _, m in FIELDS])
+def test_bad_fields_fail(spiral, changes, message):
+    measured, record = spiral
+    assert message in check(_nudged(measured, changes), record)
+
+
+def test_no_values_is_never_a_pass(spiral):
+    measured, record = spiral
+    emptied = {f"rays.{name}.widths": [] for name in ORTHOGONAL}
+    failures = check(_nudged(measured, emptied), record)
+    assert "w: no values measured on any ray, recorded 10 um" in failures
+    without = copy.deepcopy(measured)
+    del without["shield"]["extent_um2"]
+    assert "measured: no 'shield.extent_um2' entry" in check(without, record)

@@ -19,7 +19,7 @@ def test_cox_against_magic(tmp_path, shield):
     found = magic.extract(tmp_path / "nespi_spiral.gds", folder=tmp_path / "magic")
     to_vss = sum(value for nets, value in found.items() if "VSS" in nets and ("P1" in nets or "P2" in nets))
     model = PiModel(Geometry.from_params(params, stack), stack)
-    cox = model.cox1 + model.cox2
+    cox = model.cox1 + model.cox2 + model.coxb1 + model.coxb2
     assert LOW < to_vss / cox < HIGH, f"Magic {to_vss * 1e15:.1f} fF, model {cox * 1e15:.1f} fF"
 
 

@@ -78,8 +78,9 @@ def test_single_ended_shunt_is_half_the_differential(model):
     w = 2 * math.pi * low
     y = model.y_matrix(low)
     series = 1 / (model.rs(low) + 1j * w * model.ls) + 1j * w * model.cp
-    assert y[0, 0] - series == pytest.approx(1 / (1 / (1j * w * model.cox1)
-                                                  + model.rsub1 / (1 + 1j * w * model.rsub1 * model.csub1)))
+    shield = 1 / (1 / (1j * w * model.cox1) + model.rsub1 / (1 + 1j * w * model.rsub1 * model.csub1))
+    bare = 1 / (1 / (1j * w * model.coxb1) + model.rbare1 / (1 + 1j * w * model.rbare1 * model.cbare1))
+    assert y[0, 0] - series == pytest.approx(shield + bare)
     figures = model.figures(low)
     assert figures["l_diff"] == pytest.approx(model.ls, rel=0.01)
     assert figures["l_se"] == pytest.approx(model.ls, rel=0.01)
@@ -88,8 +89,8 @@ def test_single_ended_shunt_is_half_the_differential(model):
 def test_figures_of_the_default_coil(model):
     figures = model.figures()
     assert model.ls * 1e9 == pytest.approx(23.99, abs=0.01)
-    assert figures["q_diff"] == pytest.approx(4.70, abs=0.01)
-    assert figures["q_se"] == pytest.approx(3.90, abs=0.01)
+    assert figures["q_diff"] == pytest.approx(4.86, abs=0.01)
+    assert figures["q_se"] == pytest.approx(4.02, abs=0.01)
     assert figures["q_diff"] > figures["q_se"]
     assert figures["l_se"] > figures["l_diff"] > model.ls
 
@@ -174,8 +175,131 @@ def test_shield_capacitance_by_hand(model):
     assert model.csub1 == pytest.approx(silicon / 2, rel=0.02)
 
 
-def test_underpass_capacitance_by_hand(model):
-    # seven crossings of 10 x 10 um, met5 over met4 with both fringes
+def test_cp_by_hand(model):
+    # centreline length of each turn: 16 tan(22.5 deg) times its mid apothem, 185 - 12k um
+    lengths = [16 * math.tan(math.pi / 8) * (185 - 12 * k) for k in range(8)]
+    total = sum(lengths)
+    assert total == pytest.approx(7581.77, abs=0.01)
+
+    # A crossing is 10 x 10 um of met5 over met4 with both fringes, and sits near
+    # the end of the turn it crosses, about 41 um before the jog, at the voltage of
+    # the turns inside it.
     crossing = 10 * 10 * 68.33 + 2 * 10 * 82.82 + 2 * 10 * 46.98
-    assert model.cp_underpass == pytest.approx(7 * crossing * 1e-18, rel=1e-9)
-    assert model.cp_turns < 0.2 * model.cp_underpass
+    shares = [(sum(lengths[k + 1:]) + 41) / total for k in range(7)]
+    underpass = crossing * sum(share ** 2 for share in shares)
+
+    # Neighbouring turns 2 um apart, 155 aF/um over (2 + 0.5) um of met5 sidewall,
+    # along the inner edge of the outer turn, at one turn's share of the voltage.
+    side = 155 / (2 + 0.5)
+    gaps = sum(side * 16 * math.tan(math.pi / 8) * (190 - 12 * k - 11) * (lengths[k] / total) ** 2
+               for k in range(7))
+
+    hand = (underpass + gaps) * 1e-18
+    assert hand == pytest.approx(24.5e-15, abs=0.3e-15)
+    assert 0.9 * hand <= model.cp <= 1.1 * hand
+
+
+def test_half_the_strips_lower_single_ended_q(tmp_path, stack):
+    from nespi.layers import layer
+    from nespi.spiral import layout
+    from nespi.spiral.measure import measure
+
+    # every other strip of each quadrant, so the slots grow from 0.5 to 2.5 um
+    drawing, cell, _ = layout.draw(Params(), stack)
+    poly = cell.shapes(drawing.layer(*layer("poly.drawing")))
+    for shape in list(poly.each()):
+        middle = shape.bbox().center()
+        across = middle.y if abs(middle.x) > abs(middle.y) else middle.x
+        if (across - 250) // 2000 % 2:
+            poly.erase(shape)
+    drawing.write(str(tmp_path / "half.gds"))
+    half = PiModel(Geometry.from_measurement(measure(tmp_path / "half.gds")), stack)
+    full = PiModel(Geometry.from_params(Params(), stack), stack)
+
+    assert half.geometry.shield.strips == 384 and full.geometry.shield.strips == 768
+    assert half.shield_cover() == pytest.approx(full.shield_cover(), rel=0.01)
+    assert half.csub1 == pytest.approx(full.csub1 / 2, rel=0.05)
+    assert half.r_strips == pytest.approx(2 * full.r_strips, rel=0.1)
+    assert half.r_frame == pytest.approx(full.r_frame)
+    assert half.figures()["q_se"] < full.figures()["q_se"]
+
+
+def test_missing_poly_couples_to_the_substrate(tmp_path, stack):
+    from nespi.layers import layer
+    from nespi.spiral import layout
+    from nespi.spiral.measure import measure
+
+    # the right quadrant's strips taken out, a quarter of the coil left bare
+    drawing, cell, _ = layout.draw(Params(), stack)
+    poly = cell.shapes(drawing.layer(*layer("poly.drawing")))
+    for shape in list(poly.each()):
+        middle = shape.bbox().center()
+        if middle.x > abs(middle.y):
+            poly.erase(shape)
+    drawing.write(str(tmp_path / "three.gds"))
+    three = PiModel(Geometry.from_measurement(measure(tmp_path / "three.gds")), stack)
+    full = PiModel(Geometry.from_params(Params(), stack), stack)
+    bare = PiModel(Geometry.from_params(Params(shield=False), stack), stack)
+
+    assert three.shield_cover() == pytest.approx(0.75 * full.shield_cover(), rel=0.01)
+    assert three.coxb1 > 10 * full.coxb1
+    assert bare.figures()["q_se"] < three.figures()["q_se"] < full.figures()["q_se"]
+
+
+def test_silicon_resistance_left_out(model, stack):
+    # The silicon under the shield is a capacitor only. Its resistance, rho depth / A
+    # with the thesis's substrate, in series with that capacitance barely moves Q.
+    f = 0.85e9
+    w = 2 * math.pi * f
+    area = model.geometry.shield.extent * 1e-12
+    depth = stack.substrate_depth * 1e-6
+    r_silicon = stack.substrate_resistivity * depth / area
+    c_silicon = 8.854e-12 * 11.7 * area / depth
+    assert r_silicon == pytest.approx(65.3, abs=0.1)
+    c_poly = 1 / (1 / (2 * model.csub1) - 1 / c_silicon)
+
+    def q_se(series_r):
+        branch = 1 / (1j * w * c_poly / 2) + 1 / (1j * w * c_silicon / 2) + 2 * series_r
+        shield = 1 / (1 / model.rsub1 + 1 / branch)
+        z = 1 / (1 / (model.rs(f) + 1j * w * model.ls) + 1j * w * model.cp
+                 + 1 / (1 / (1j * w * model.cox1) + shield) + model.bare_shunt(1, f))
+        return z.imag / z.real, shield.real
+
+    (q_without, r_without), (q_with, r_with) = q_se(0.0), q_se(r_silicon)
+    assert q_without == pytest.approx(model.figures()["q_se"], rel=1e-6)
+    assert abs(r_with / r_without - 1) < 0.01
+    assert abs(q_with / q_without - 1) < 0.01
+
+
+# Inputs past the model's range are refused, naming the parameter and its range.
+@pytest.mark.parametrize("arguments, words", [
+    (["--r", "1e9"], ["r = 1e+09 um", "at most 208.66 um"]),
+    (["--r", "208.665"], ["r = 208.665 um", "200000 um2"]),
+    (["--freq", "-1"], ["freq = -1.0 Hz", "above 0 and up to 10 GHz"]),
+    (["--freq", "0"], ["freq = 0.0 Hz", "above 0"]),
+    (["--freq", "10.001e9"], ["freq = 10001000000.0 Hz", "up to 10 GHz"]),
+    (["--temp", "nan"], ["temp = nan C", "-40 to 100 C"]),
+    (["--temp", "1e6"], ["temp = 1000000.0 C", "-40 to 100 C"]),
+    (["--temp", "-40.5"], ["temp = -40.5 C", "-40 to 100 C"]),
+    (["--temp", "100.5"], ["temp = 100.5 C", "-40 to 100 C"]),
+], ids=lambda value: " ".join(value) if isinstance(value, list) and value[0].startswith("--") else None)
+def test_cli_refuses_out_of_range(capsys, arguments, words):
+    assert cli.main(["spiral", "model"] + arguments) == 2
+    error = capsys.readouterr().err
+    for word in words:
+        assert word in error, error
+
+
+@pytest.mark.parametrize("arguments", [["--r", "208.66"], ["--freq", "10e9"], ["--temp", "-40"], ["--temp", "100"]],
+                         ids=" ".join)
+def test_cli_takes_the_range_edges(capsys, arguments):
+    assert cli.main(["spiral", "model"] + arguments) == 0
+
+
+def test_measured_lists_are_held():
+    from nespi.spiral.model import _numbers
+
+    assert _numbers([1, 2.5], "rays.up.widths", 2) == [1.0, 2.5]
+    for values in ([1.0], [1.0, 2.0, 3.0], [1.0, math.nan], [math.nan, 1.0], [1.0, "2"], "12"):
+        with pytest.raises(ValueError, match="rays.up.widths"):
+            _numbers(values, "rays.up.widths", 2)

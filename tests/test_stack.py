@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from nespi.stack import StackError, read_lef, read_stack
+from nespi.layers import kit_layers
+from nespi.stack import StackError, kit_temperatures, read_lef, read_stack
 
 KIT = "sky130A"
 LEF = "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
@@ -105,6 +106,17 @@ def test_unknown_kit(kit):
     with pytest.raises(StackError) as caught:
         read_stack(pdk_root=str(kit.parent), pdk="nokit")
     assert str(kit.parent / "nokit") in str(caught.value)
+
+
+def test_kit_temperatures(kit):
+    assert kit_temperatures(pdk_root=str(kit.parent), pdk=KIT) == (-40.0, 100.0)
+    with pytest.raises(StackError, match="no Liberty corner"):
+        kit_temperatures(pdk_root=str(kit.parent), pdk="nokit")
+
+
+def test_unknown_kit_layers(kit):
+    with pytest.raises(StackError, match="nokit.lyp"):
+        kit_layers(pdk_root=str(kit.parent), pdk="nokit")
 
 
 def test_no_pdk_root(monkeypatch):

@@ -70,14 +70,18 @@ class _Checker:
             if None not in (n, count) and count != n:
                 self.fail(f"n: measured {_show(count)} turns on the {RAY_NAMES[name]}, recorded {_show(n)}")
 
-        for figure, key, noun in (("w", "widths", "turn"), ("s", "spacings", "gap")):
+        for figure, key, noun, offset in (("w", "widths", "turn", 0), ("s", "spacings", "gap", 1)):
             target = self.get("recorded", figure, "number")
             if target is None:
                 continue
             for group, tolerance, label in ((ORTHOGONAL, ORTHOGONAL_TOLERANCE, figure),
                                             (DIAGONAL, DIAGONAL_TOLERANCE, f"{figure} at 45 degrees")):
-                self.worst(label, target, tolerance, noun,
-                           [(name, self.get("measured", f"rays.{name}.{key}", "list")) for name in group])
+                lists = [(name, self.get("measured", f"rays.{name}.{key}", "list")) for name in group]
+                for name, values in lists:
+                    if values is not None and n is not None and len(values) != n - offset:
+                        self.fail(f"measured: 'rays.{name}.{key}' holds {len(values)} values, "
+                                  f"recorded n = {_show(n)} needs {_show(n - offset)}")
+                self.worst(label, target, tolerance, noun, lists)
 
         r = self.get("recorded", "r", "number")
         if r is None:
@@ -99,6 +103,7 @@ class _Checker:
                  for name, values in rays if values is not None
                  for index, value in enumerate(values)]
         if not found:
+            self.fail(f"{label}: no values measured on any ray, recorded {_show(target)} um")
             return
         deviation, value, name, index = max(found, key=lambda item: item[0])
         if deviation > tolerance + SLACK:
@@ -130,6 +135,28 @@ class _Checker:
             if abs(value - target) > ORTHOGONAL_TOLERANCE + SLACK:
                 self.fail(f"shield {figure}: measured {_show(value)} um, recorded {_show(target)} um, "
                           f"tolerance {_show(ORTHOGONAL_TOLERANCE)} um")
+
+        recorded_count = self.get("recorded", "shield.strips", "number")
+        if recorded_count is not None and strips != recorded_count:
+            self.fail(f"shield: measured {_show(strips)} poly strips, recorded {_show(recorded_count)}")
+        counts = self.get("measured", "shield.quadrant_strips")
+        wanted = self.get("recorded", "shield.quadrant_strips")
+        if isinstance(counts, dict) and isinstance(wanted, dict):
+            for quadrant in ACROSS:
+                found, needed = counts.get(quadrant), wanted.get(quadrant)
+                if not (_is_number(found) and _is_number(needed)):
+                    self.fail(f"shield: no strip count for the {quadrant} quadrant")
+                elif found != needed:
+                    self.fail(f"shield: measured {_show(found)} strips in the {quadrant} quadrant, "
+                              f"recorded {_show(needed)}")
+        extent = self.get("measured", "shield.extent_um2", "number")
+        edge = self.get("measured", "shield.extent_edge_um", "number")
+        target = self.get("recorded", "shield.extent_um2", "number")
+        if None not in (extent, edge, target):
+            tolerance = ORTHOGONAL_TOLERANCE * edge
+            if abs(extent - target) > tolerance + SLACK:
+                self.fail(f"shield extent: measured {_show(extent)} um2 of poly with its slots closed, "
+                          f"recorded {_show(target)} um2, tolerance {_show(tolerance)} um2")
 
         if shield.get("irregular"):
             self.fail(f"shield: measured {shield['irregular']} poly shapes that are not rectangular strips")
@@ -187,6 +214,70 @@ def check(measured, recorded):
     return checker.failures
 
 
+# drawn copper against the rebuilt outline
+
+def _piece_tolerance(polygon):
+    """DR-4 tolerance of an XOR piece, by the direction most of its edges run in."""
+    diagonal = orthogonal = 0.0
+    for edge in polygon.each_edge():
+        if edge.dx() and edge.dy():
+            diagonal += edge.length()
+        else:
+            orthogonal += edge.length()
+    return DIAGONAL_TOLERANCE if diagonal > orthogonal else ORTHOGONAL_TOLERANCE
+
+
+def thickness(polygon, dbu=DBU):
+    """Mean width of a piece in um, twice its area over its perimeter (a sliver's width)."""
+    return 2 * polygon.area() / polygon.perimeter() * dbu
+
+
+def outline(gds, measured, recorded):
+    """Failures of the drawn met5, via4 and met4 against the outline rebuilt from the recorded inputs."""
+    import klayout.db as db
+
+    from ..layers import layer
+    from ..stack import StackError, read_stack
+    from . import layout
+    from .measure import MeasureError, load
+
+    params = recorded.get("params") if isinstance(recorded, dict) else None
+    if not isinstance(params, dict):
+        return ["recorded: no 'params' entry, so no outline to rebuild"]
+    try:
+        p = layout.Params(**params)
+    except TypeError as error:
+        return [f"recorded: 'params' does not fit the generator ({error})"]
+    failures = [f"recorded: '{name}' is {recorded.get(name)!r}, but 'params' has {getattr(p, name)!r}"
+                for name in ("n", "w", "s", "r") if recorded.get(name) != getattr(p, name)]
+
+    centre = measured.get("centre") if isinstance(measured, dict) else None
+    if not (isinstance(centre, list) and len(centre) == 2 and all(_is_number(v) for v in centre)):
+        return failures + ["measured: no 'centre' to place the rebuilt outline on"]
+    try:
+        rebuilt = layout.conductors(p, read_stack())
+        drawing, cell = load(gds)
+    except (ValueError, StackError, MeasureError) as error:
+        return failures + [f"outline: {error}"]
+    dbu = drawing.dbu
+    shift = db.Vector(round(centre[0] / dbu), round(centre[1] / dbu))
+
+    for name, region in rebuilt.items():
+        index = drawing.find_layer(*layer(f"{name}.drawing"))
+        drawn = db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
+        pieces = [polygon for polygon in (drawn ^ region.moved(shift)).merged().each()
+                  if thickness(polygon, dbu) > _piece_tolerance(polygon) + SLACK]
+        if not pieces:
+            continue
+        largest = max(pieces, key=lambda polygon: polygon.area())
+        spot = largest.bbox().center()
+        total = sum(polygon.area() for polygon in pieces) * dbu * dbu
+        failures.append(f"{name}: drawn and rebuilt outline differ in {len(pieces)} piece(s), "
+                        f"{_show(total)} um2 in all; the largest, {_show(largest.area() * dbu * dbu)} um2, "
+                        f"is at ({_show(spot.x * dbu)}, {_show(spot.y * dbu)}) um")
+    return failures
+
+
 class InputError(ValueError):
     pass
 
@@ -205,6 +296,7 @@ def main(argv=None):
                                      description="Check a measured nespi_spiral against its recorded inputs.")
     parser.add_argument("measured", help="JSON from nespi.spiral.measure")
     parser.add_argument("inputs", help="the generator's <name>.inputs.json")
+    parser.add_argument("gds", help="the measured GDS, held against the outline rebuilt from the inputs")
     args = parser.parse_args(argv)
     try:
         measured, recorded = _read(args.measured), _read(args.inputs)
@@ -212,7 +304,7 @@ def main(argv=None):
         print(f"check: {error}", file=sys.stderr)
         return 2
     try:
-        failures = check(measured, recorded)
+        failures = check(measured, recorded) + outline(args.gds, measured, recorded)
     except (TypeError, AttributeError, KeyError, ValueError) as error:
         # Anything malformed that the rules did not foresee must still fail.
         print(f"check: cannot compare {args.measured} with {args.inputs} ({error!r})", file=sys.stderr)

@@ -6,6 +6,7 @@ import os
 import sys
 from pathlib import Path
 
+from .. import corners
 from ..stack import read_stack
 from . import ngspice
 from .model import F_MODEL, Geometry, PiModel
@@ -30,27 +31,35 @@ def worst(found):
     return name, found[name]
 
 
-def _environment(name):
+def _environment(name, bench):
     value = os.environ.get(name)
     if not value:
-        raise SystemExit(f"compare: {name} is not set; signoff runs this bench")
+        raise SystemExit(f"{bench}: {name} is not set; signoff runs this bench")
     return value
 
 
-def main(argv=None):
-    folder = Path(_environment("SIGNOFF_DIR"))
-    header, cells = _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST")
-    temp = float(_environment("SIGNOFF_TEMP"))
-    corner = os.environ.get("SIGNOFF_RES", "")
-    corner = corner if corner in ("high", "low") else "nom"
+def corner_run(bench):
+    """Run folder, include lines of the extracted cells, temperature and the measured
+    spiral's pi model at this signoff corner."""
+    folder = Path(_environment("SIGNOFF_DIR", bench))
+    header, cells = _environment("SIGNOFF_HEADER", bench), _environment("SIGNOFF_NETLIST", bench)
+    temp = float(_environment("SIGNOFF_TEMP", bench))
+    try:
+        corner = corners.from_environment().res
+    except ValueError as error:
+        raise SystemExit(f"{bench}: {error}") from None
 
     try:
         measured = json.loads(Path(MEASURED).read_text())
     except (OSError, ValueError) as error:
-        raise SystemExit(f"compare: {MEASURED}: cannot read the measured geometry ({error})")
+        raise SystemExit(f"{bench}: {MEASURED}: cannot read the measured geometry ({error})")
     model = PiModel(Geometry.from_measurement(measured), read_stack(corner=corner))
+    return folder, [f".include {header}", f".include {cells}"], temp, model
 
-    z_diff, z_se = ngspice.ac([f".include {header}", f".include {cells}"], folder / "compare")
+
+def main(argv=None):
+    folder, includes, temp, model = corner_run("compare")
+    z_diff, z_se = ngspice.ac(includes, folder / "compare")
 
     found = errors(z_diff, z_se, model.figures(F_MODEL, temp))
     for name, value in found.items():

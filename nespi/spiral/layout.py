@@ -23,6 +23,11 @@ MCON_PITCH = 0.5
 TAP_LICON = 0.2
 PSDM_TAP = 0.125
 
+QUADRANTS = ("right", "left", "top", "bottom")
+
+# No cell of the block can exceed the block's own area limit.
+MAX_CELL_AREA = 200000.0    # um2
+
 
 @dataclasses.dataclass(frozen=True)
 class Params:
@@ -61,10 +66,26 @@ def check_params(p, stack):
         raise ValueError(f"frame = {p.frame} um is too narrow for the shield's contact rows (2 um)")
     for name in ("w", "s", "r", "strip", "slot", "margin", "frame", "lead"):
         to_dbu(getattr(p, name), name)
+    area = cell_area(p)
+    if area > MAX_CELL_AREA:
+        raise ValueError(f"r = {p.r:g} um makes a cell of {area:.6g} um2, more than the largest cell of "
+                         f"{MAX_CELL_AREA:g} um2, so r can be at most {largest_r(p):.6g} um")
     pitch = p.w + p.s
     if p.n * pitch - p.s >= p.r:
         raise ValueError(f"n = {p.n} turns of w = {p.w} um and s = {p.s} um need r over "
                          f"{p.n * pitch - p.s:g} um, more than r = {p.r} um allows")
+
+
+def cell_area(p):
+    """um2 of the cell's bounding box: the frame's square and the leads below it."""
+    side = 2 * (p.r + p.margin + p.frame)
+    return side * (side + p.lead)
+
+
+def largest_r(p):
+    """Largest r on the grid whose cell stays within MAX_CELL_AREA, the other parameters held."""
+    side = (-p.lead + math.sqrt(p.lead ** 2 + 4 * MAX_CELL_AREA)) / 2
+    return math.floor((side / 2 - p.margin - p.frame) / (GRID * DBU)) * GRID * DBU
 
 
 def _box(x1, y1, x2, y2):
@@ -112,12 +133,11 @@ class Drawing:
         self.shapes(f"{metal}.label").insert(db.Text(name, db.Trans(box.center())))
 
 
-def _via4_array(draw, box, stack):
+def _via4_array(box, stack):
     via = stack.via4
     size, space = _um(via.size), _um(via.space)
     margin = _um(max(via.enclosure_above, via.enclosure_below))
-    for cut in _cut_array(box.left, box.bottom, box.right, box.top, size, space, margin):
-        draw.shapes("via4.drawing").insert(cut)
+    return db.Region(_cut_array(box.left, box.bottom, box.right, box.top, size, space, margin))
 
 
 def _strips(half, frame_out, strip, slot, gap):
@@ -155,25 +175,35 @@ def _licons(box, along_x, band_low, band_high):
     return _cut_array(box.left, band_low, box.right, band_high, size, space, edge)
 
 
+def shield_strips(p, half, frame_out):
+    """Poly strips as (quadrant, box) in dbu about the spiral's centre."""
+    rows = _strips(half, frame_out, _um(p.strip), _um(p.slot), gap=_um(p.slot))
+    return [(quadrant, box) for quadrant in QUADRANTS for box in _quadrant_boxes(rows, quadrant)]
+
+
+def shield_extent(poly, slot):
+    """Region the strips cover once slots up to slot dbu wide are closed."""
+    grow = slot // 2 + 1
+    return poly.merged().sized(grow).sized(-grow)
+
+
 def _draw_shield(draw, p, half, frame_out, gap_half):
-    strip, slot = _um(p.strip), _um(p.slot)
-    rows = _strips(half, frame_out, strip, slot, gap=slot)
     poly = db.Region()
     contacts = db.Region()
     band_low = half + _um(0.6)
     band_high = band_low + _um(1.2)
-    for quadrant in ("right", "left", "top", "bottom"):
-        for box in _quadrant_boxes(rows, quadrant):
-            poly.insert(box)
-            along_x = quadrant in ("right", "left")
-            sign = 1 if quadrant in ("right", "top") else -1
-            low, high = sorted((sign * band_low, sign * band_high))
-            for cut in _licons(box, along_x, low, high):
-                contacts.insert(cut)
+    for quadrant, box in shield_strips(p, half, frame_out):
+        poly.insert(box)
+        along_x = quadrant in ("right", "left")
+        sign = 1 if quadrant in ("right", "top") else -1
+        low, high = sorted((sign * band_low, sign * band_high))
+        for cut in _licons(box, along_x, low, high):
+            contacts.insert(cut)
     draw.shapes("poly.drawing").insert(poly)
     draw.shapes("licon1.drawing").insert(contacts)
     npc = _frame_region(half + _um(0.2), frame_out - _um(0.2), gap_half)
     draw.shapes("npc.drawing").insert(npc)
+    return poly
 
 
 def _frame_region(inner, outer, gap_half):
@@ -226,6 +256,48 @@ def _draw_tie(draw, p, half, frame_out, port_y, gap_half):
     draw.port("VSS", "met1", _box(-stub_half, port_y, stub_half, port_y + _um(2.0)))
 
 
+@dataclasses.dataclass(frozen=True)
+class Frame:
+    """Extents of the cell in dbu about the spiral's centre."""
+    half: int        # shield and the frame's inner edge
+    frame_out: int
+    port_y: int
+    gap_half: int
+
+
+def _frame_of(p):
+    half = to_dbu(p.r, "r") + to_dbu(p.margin, "margin")
+    frame_out = half + to_dbu(p.frame, "frame")
+    return Frame(half, frame_out, -frame_out - to_dbu(p.lead, "lead"), to_dbu(p.slot, "slot") // 2)
+
+
+def _conductors(p, stack):
+    n, w, s, r = p.n, to_dbu(p.w, "w"), to_dbu(p.s, "s"), to_dbu(p.r, "r")
+    port_y = _frame_of(p).port_y
+    pad = w
+    coil = geometry.turns(n, w, s, r, pad, port_y)
+    met5 = db.Region(db.Polygon([db.Point(x, y) for x, y in coil.polygon]))
+
+    # underpass from the inner end down past the outer turn, then up to the P2 lead
+    left, right = coil.end_x - pad, coil.end_x
+    top_pad = _box(left, coil.inner_bottom, right, coil.inner_top)
+    exit_top = -r - s
+    exit_pad = _box(left, exit_top - pad, right, exit_top)
+    met4 = db.Region(_box(left, exit_pad.bottom, right, top_pad.top))
+    via4 = _via4_array(top_pad, stack) + _via4_array(exit_pad, stack)
+    met5.insert(_box(left, port_y, right, exit_top))
+    ports = {"P1": _box(coil.lead_x, port_y, coil.lead_x + w, port_y + _um(2.0)),
+             "P2": _box(left, port_y, right, port_y + _um(2.0))}
+    return {"met5": met5, "via4": via4, "met4": met4}, ports, coil, met4.bbox()
+
+
+def conductors(p, stack=None):
+    """met5, via4 and met4 of the spiral as drawn for p, in dbu about its centre."""
+    stack = stack or read_stack()
+    check_params(p, stack)
+    return _conductors(p, stack)[0]
+
+
 def draw(p=Params(), stack=None, layout=None):
     """The spiral as a klayout.db cell; returns (layout, cell, record)."""
     stack = stack or read_stack()
@@ -234,41 +306,34 @@ def draw(p=Params(), stack=None, layout=None):
     layout.dbu = DBU
     cell = layout.create_cell(CELL)
     pen = Drawing(layout, cell)
+    extents = _frame_of(p)
 
-    n, w, s, r = p.n, to_dbu(p.w, "w"), to_dbu(p.s, "s"), to_dbu(p.r, "r")
-    half = r + to_dbu(p.margin, "margin")
-    frame_out = half + to_dbu(p.frame, "frame")
-    port_y = -frame_out - to_dbu(p.lead, "lead")
-    gap_half = to_dbu(p.slot, "slot") // 2
-    pad = w
+    metals, ports, coil, underpass = _conductors(p, stack)
+    for name, region in metals.items():
+        pen.shapes(f"{name}.drawing").insert(region)
+    for name, box in ports.items():
+        pen.port(name, "met5", box)
 
-    coil = geometry.turns(n, w, s, r, pad, port_y)
-    pen.shapes("met5.drawing").insert(db.Polygon([db.Point(x, y) for x, y in coil.polygon]))
-    pen.port("P1", "met5", _box(coil.lead_x, port_y, coil.lead_x + w, port_y + _um(2.0)))
-
-    # underpass from the inner end down past the outer turn, then up to the P2 lead
-    left, right = coil.end_x - pad, coil.end_x
-    top_pad = _box(left, coil.inner_bottom, right, coil.inner_top)
-    exit_top = -r - s
-    exit_pad = _box(left, exit_top - pad, right, exit_top)
-    pen.shapes("met4.drawing").insert(_box(left, exit_pad.bottom, right, top_pad.top))
-    _via4_array(pen, top_pad, stack)
-    _via4_array(pen, exit_pad, stack)
-    pen.shapes("met5.drawing").insert(_box(left, port_y, right, exit_top))
-    pen.port("P2", "met5", _box(left, port_y, right, port_y + _um(2.0)))
-
+    poly = db.Region()
     if p.shield:
-        _draw_shield(pen, p, half, frame_out, gap_half)
-    _draw_tie(pen, p, half, frame_out, port_y, gap_half)
+        poly = _draw_shield(pen, p, extents.half, extents.frame_out, extents.gap_half)
+    _draw_tie(pen, p, extents.half, extents.frame_out, extents.port_y, extents.gap_half)
 
+    counts = {quadrant: 0 for quadrant in QUADRANTS}
+    if p.shield:
+        for quadrant, _ in shield_strips(p, extents.half, extents.frame_out):
+            counts[quadrant] += 1
     record = {
         "cell": CELL,
         "generator": "nespi.spiral.layout",
+        "params": dataclasses.asdict(p),
         "n": p.n, "w": p.w, "s": p.s, "r": p.r,
         "shield": {"present": p.shield, "strip": p.strip, "slot": p.slot,
-                   "half_size": half * DBU, "frame": p.frame},
-        "underpass": {"width": pad * DBU, "length": (top_pad.top - exit_pad.bottom) * DBU},
-        "leads": {"p1_x": coil.lead_x * DBU, "p2_x": left * DBU, "port_y": port_y * DBU},
+                   "half_size": extents.half * DBU, "frame": p.frame,
+                   "strips": sum(counts.values()), "quadrant_strips": counts,
+                   "extent_um2": round(shield_extent(poly, _um(p.slot)).area() * DBU * DBU, 6)},
+        "underpass": {"width": underpass.width() * DBU, "length": underpass.height() * DBU},
+        "leads": {"p1_x": coil.lead_x * DBU, "p2_x": underpass.left * DBU, "port_y": extents.port_y * DBU},
     }
     return layout, cell, record
 

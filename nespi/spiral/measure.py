@@ -10,6 +10,7 @@ import klayout.db as db
 
 from ..layers import layer
 from ..stack import StackError
+from .layout import shield_extent
 
 CELL = "nespi_spiral"
 
@@ -44,7 +45,7 @@ def _um(value, dbu):
 
 # reading
 
-def _load(path):
+def load(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such GDS file")
@@ -164,6 +165,18 @@ def _quadrant(box, centre):
     return "top" if dy > 0 else "bottom"
 
 
+def strip_row(quadrant, box, centre, dbu):
+    """A strip as [quadrant, low, high, start, end] in um: across it, then along it outwards."""
+    cx, cy = centre
+    spans = {
+        "right": (box.bottom - cy, box.top - cy, box.left - cx, box.right - cx),
+        "left": (box.bottom - cy, box.top - cy, cx - box.right, cx - box.left),
+        "top": (box.left - cx, box.right - cx, box.bottom - cy, box.top - cy),
+        "bottom": (box.left - cx, box.right - cx, cy - box.top, cy - box.bottom),
+    }[quadrant]
+    return [quadrant] + [_um(value, dbu) for value in spans]
+
+
 def _slots(boxes, horizontal):
     """Gaps between neighbouring strips that run side by side."""
     if horizontal:
@@ -222,9 +235,14 @@ def _shield(layout, cell, centre, dbu):
     sides = [value for value in frame["inner"].values() if value is not None]
     extent = poly.bbox()
     count = sum(len(boxes) for boxes in quadrants.values())
+    closed = shield_extent(poly, min(slots)) if slots else poly
     return {
         "present": count > 0,
         "strips": count,
+        "quadrant_strips": {name: len(boxes) for name, boxes in quadrants.items()},
+        "extent_um2": round(closed.area() * dbu * dbu, DIGITS),
+        "extent_edge_um": _um(closed.perimeter(), dbu),
+        "rows": [strip_row(name, box, centre, dbu) for name, boxes in quadrants.items() for box in sorted(boxes)],
         "irregular": irregular,
         "strip_min": _um(min(widths), dbu) if widths else None,
         "strip_max": _um(max(widths), dbu) if widths else None,
@@ -344,7 +362,7 @@ def _nets(layout, cell, labels, coil_point):
 
 def measure(gds_path):
     path = Path(gds_path)
-    layout, cell = _load(path)
+    layout, cell = load(path)
     dbu = layout.dbu
     try:
         met5 = _region(layout, cell, "met5.drawing").merged()

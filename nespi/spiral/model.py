@@ -13,7 +13,7 @@ import math
 
 import numpy as np
 
-from ..stack import TNOM
+from ..stack import TNOM, kit_temperatures
 from . import layout as spiral_layout
 
 MU0 = 4e-7 * math.pi
@@ -21,15 +21,23 @@ EPS0 = 8.854e-12
 EPS_SI = 11.7
 K1, K2 = 2.25, 3.55          # octagon, coil article table 1
 F_MODEL = 0.85e9
+# The inductor thesis holds eq. 6.20 and the pi model to measurements from 0.5 to
+# 10 GHz (sections 5.1 and 6.2.2), so we state no range beyond that.
+F_MAX = 10e9
+DBU = spiral_layout.DBU
 OCTAGON = 16 * math.tan(math.pi / 8)   # perimeter over apothem
 
 
 @dataclasses.dataclass(frozen=True)
 class Shield:
-    strip: float        # um
-    slot: float         # um
+    rows: tuple         # (quadrant, low, high, start, end) of every strip, um across it and then outwards along it
     half_size: float    # um, centre to the frame's inner edge
     frame: float        # um, width of the li1 and met1 tie
+    extent: float       # um2 of poly with its slots closed
+
+    @property
+    def strips(self):
+        return len(self.rows)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -73,7 +81,7 @@ class Geometry:
             n=p.n, w=p.w, s=p.s, r=p.r,
             underpass_width=p.w, underpass_length=p.r + p.s + p.w - inner,
             lead1=below, lead2=below - p.s, vias=per_side * per_side,
-            shield=Shield(p.strip, p.slot, p.r + p.margin, p.frame) if p.shield else None,
+            shield=_drawn_shield(p) if p.shield else None,
         )
 
     @classmethod
@@ -84,18 +92,84 @@ class Geometry:
             underpass = measured["underpass"]
             leads = measured["leads"]
             up = measured["rays"]["up"]
+            n = _whole(measured["n"], "n")
+            widths = _numbers(up["widths"], "rays.up.widths", n)
+            spacings = _numbers(up["spacings"], "rays.up.spacings", n - 1)
+            rows = None
+            if shield["present"]:
+                rows = tuple(sorted((str(row[0]), *_numbers(row[1:], "shield.rows", 4)) for row in shield["rows"]))
+                if not rows:
+                    raise ValueError("'shield.rows' is empty although the shield is present")
             return cls(
-                n=int(measured["n"]), w=float(np.mean(up["widths"])),
-                s=float(np.mean(up["spacings"])) if up["spacings"] else 0.0,
-                r=float(measured["r"]),
-                underpass_width=float(underpass["width"]), underpass_length=float(underpass["length"]),
-                lead1=float(leads["P1"]["length"]), lead2=float(leads["P2"]["length"]),
-                vias=int(min(underpass["via4"].values())),
-                shield=Shield(float(shield["strip_min"]), float(shield["slot_min"]), float(shield["half_size"]),
-                              float(shield["frame"]["width"])) if shield["present"] else None,
+                n=n, w=float(np.mean(widths)),
+                s=float(np.mean(spacings)) if spacings else 0.0,
+                r=_number(measured["r"], "r"),
+                underpass_width=_number(underpass["width"], "underpass.width"),
+                underpass_length=_number(underpass["length"], "underpass.length"),
+                lead1=_number(leads["P1"]["length"], "leads.P1.length"),
+                lead2=_number(leads["P2"]["length"], "leads.P2.length"),
+                vias=_whole(min(underpass["via4"].values()), "underpass.via4", least=0),
+                shield=Shield(rows, _number(shield["half_size"], "shield.half_size"),
+                              _number(shield["frame"]["width"], "shield.frame.width"),
+                              _number(shield["extent_um2"], "shield.extent_um2")) if rows else None,
             )
-        except (KeyError, TypeError, ValueError) as error:
+        except (KeyError, TypeError, ValueError, IndexError) as error:
             raise ValueError(f"measurement lacks or garbles {error}") from None
+
+
+def _number(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"'{name}' is {value!r}, not a number")
+    return float(value)
+
+
+def _whole(value, name, least=1):
+    if _number(value, name) != int(value) or value < least:
+        raise ValueError(f"'{name}' is {value!r}, not a whole number of at least {least}")
+    return int(value)
+
+
+def _numbers(values, name, count):
+    if not isinstance(values, (list, tuple)) or len(values) != count:
+        raise ValueError(f"'{name}' must hold {count} numbers, not {values!r:.60}")
+    return [_number(value, name) for value in values]
+
+
+def _drawn_shield(p):
+    """The shield the generator draws for p, read as the measurement reads it."""
+    import klayout.db as db
+
+    from .measure import strip_row
+
+    half = spiral_layout.to_dbu(p.r + p.margin, "r")
+    frame_out = half + spiral_layout.to_dbu(p.frame, "frame")
+    strips = spiral_layout.shield_strips(p, half, frame_out)
+    rows = tuple(sorted(tuple(strip_row(quadrant, box, (0, 0), DBU)) for quadrant, box in strips))
+    poly = db.Region([box for _, box in strips])
+    extent = round(spiral_layout.shield_extent(poly, spiral_layout.to_dbu(p.slot, "slot")).area() * DBU * DBU, 6)
+    return Shield(rows, half * DBU, p.frame, extent)
+
+
+def _branch(f, cox, r, c):
+    """Cox in series with R parallel C, as an admittance."""
+    w = 2 * math.pi * f
+    return 1 / (1 / (1j * w * cox) + r / (1 + 1j * w * r * c))
+
+
+def check_frequency(f, name="freq"):
+    """Refuse a frequency outside the model's range, (0, F_MAX]."""
+    if isinstance(f, bool) or not isinstance(f, (int, float)) or not math.isfinite(f) or not 0 < f <= F_MAX:
+        raise ValueError(f"{name} = {f!r} Hz is outside the model's range, above 0 and up to {F_MAX / 1e9:g} GHz")
+    return float(f)
+
+
+def check_temperature(temp, name="temp"):
+    """Refuse a temperature outside the range that the kit's corners span."""
+    low, high = kit_temperatures()
+    if isinstance(temp, bool) or not isinstance(temp, (int, float)) or not math.isfinite(temp) \
+            or not low <= temp <= high:
+        raise ValueError(f"{name} = {temp!r} C is outside the kit's model range, {low:g} to {high:g} C")
+    return float(temp)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -140,7 +214,8 @@ def _fringe_kept(space, height):
 
 class PiModel:
     def __init__(self, geometry, stack, frequency=F_MODEL):
-        self.geometry, self.stack, self.frequency = geometry, stack, frequency
+        self.geometry, self.stack = geometry, stack
+        self.frequency = check_frequency(frequency)
         g, st = geometry, stack
         if g.inner <= 0:
             raise ValueError(f"n = {g.n} turns leave no hollow at r = {g.r} um")
@@ -163,11 +238,12 @@ class PiModel:
         self.r_skin = sum(self.piece_resistance(p, TNOM) * (self.piece_skin(p, frequency, TNOM) - 1)
                           for p in self.pieces)
 
-        # capacitance, aF from here on until converted
-        self.cox1, self.cox2 = self._cox()
+        # capacitance
+        self.cox1, self.cox2, self.coxb1, self.coxb2 = self._cox()
         self.cp_underpass, self.cp_turns = self._cp()
         self.cp = self.cp_underpass + self.cp_turns
         self.rsub1, self.rsub2, self.csub1, self.csub2 = self._substrate()
+        self.rbare1, self.rbare2, self.cbare1, self.cbare2 = self._bare()
 
     # resistance
 
@@ -192,54 +268,102 @@ class PiModel:
     # capacitance
 
     def _cox(self):
+        """Cox to the shield at each port, and to the bare substrate beside it (leads
+        and any part of the coil that no strip shields)."""
         g, st = self.geometry, self.stack
-        if g.shield:
-            cover = g.shield.strip / (g.shield.strip + g.shield.slot)
-            height = st.met5_bottom - st.poly_top
-        else:
-            cover, height = 0.0, st.met5_bottom
-        area_cap = cover * st.met5_area_poly + (1 - cover) * st.met5_area_sub
-        fringe_cap = cover * st.met5_fringe_poly + (1 - cover) * st.met5_fringe_sub
-
         free = OCTAGON * (g.r + g.inner)
         facing = sum(OCTAGON * (g.outer_edge(k) - g.w + g.outer_edge(k + 1)) for k in range(g.n - 1))
-        spiral = (g.spiral_length * g.w * area_cap
-                  + (free + facing * _fringe_kept(g.s, height)) * fringe_cap)
 
-        # leads run outside the shield, over the substrate
+        def coil(area_cap, fringe_cap, height):
+            return g.spiral_length * g.w * area_cap + (free + facing * _fringe_kept(g.s, height)) * fringe_cap
+
         lead1 = g.lead1 * g.w * st.met5_area_sub + 2 * g.lead1 * st.met5_fringe_sub
         lead2 = g.lead2 * g.underpass_width * st.met5_area_sub + 2 * g.lead2 * st.met5_fringe_sub
-        under_area = st.met4_area_poly if g.shield else st.met5_area_sub
-        under_fringe = st.met4_fringe_poly if g.shield else st.met5_fringe_sub
-        underpass = g.underpass_length * (g.underpass_width * under_area + 2 * under_fringe)
-        return (spiral / 2 + lead1) * 1e-18, (spiral / 2 + lead2 + underpass) * 1e-18
+        bare = coil(st.met5_area_sub, st.met5_fringe_sub, st.met5_bottom)
+        if not g.shield:
+            underpass = g.underpass_length * (g.underpass_width * st.met5_area_sub + 2 * st.met5_fringe_sub)
+            return (bare / 2 + lead1) * 1e-18, (bare / 2 + lead2 + underpass) * 1e-18, 0.0, 0.0
+
+        cover = self.shield_cover()
+        shielded = cover * coil(st.met5_area_poly, st.met5_fringe_poly, st.met5_bottom - st.poly_top)
+        bare *= 1 - cover
+        underpass = g.underpass_length * (g.underpass_width * st.met4_area_poly + 2 * st.met4_fringe_poly)
+        return (shielded / 2 * 1e-18, (shielded / 2 + underpass) * 1e-18,
+                (bare / 2 + lead1) * 1e-18, (bare / 2 + lead2) * 1e-18)
+
+    def _bare(self):
+        """Substrate under what the shield leaves bare, at each port (eq. 6.38 and 6.39)."""
+        g, st = self.geometry, self.stack
+        if not g.shield:
+            return None, None, 0.0, 0.0
+        coil = (1 - self.shield_cover()) * g.spiral_length * g.w / 2
+        depth = st.substrate_depth * 1e-6
+        found = []
+        for area in (coil + g.lead1 * g.w, coil + g.lead2 * g.underpass_width):
+            area *= 1e-12
+            found.append((st.substrate_resistivity * depth / area, EPS0 * EPS_SI * area / depth))
+        (r1, c1), (r2, c2) = found
+        return r1, r2, c1, c2
 
     def _cp(self):
+        """Underpass crossings and turn-to-turn gaps, each weighted by the square of
+        its share of the port voltage, so that it stores the energy it really does."""
         g, st = self.geometry, self.stack
         crossing = (g.w * g.underpass_width * st.met5_area_met4 + 2 * g.underpass_width * st.met5_fringe_met4
                     + 2 * g.w * st.met4_fringe_met5)
-        underpass = (g.n - 1) * crossing
-
-        # Adjacent turns differ by one turn's share of the voltage, so each gap
-        # counts with that share squared rather than with the whole voltage.
-        side = st.met5_sidewall / (g.s + st.met5_sidewall_offset)
         total = g.spiral_length
+
+        # The underpass sits at the inner end, and it crosses turn k near that
+        # turn's end, so the turns inside k carry the voltage across the crossing.
+        inside = [sum(g.turn_length(j) for j in range(k + 1, g.n)) / total for k in range(g.n - 1)]
+        underpass = crossing * sum(share ** 2 for share in inside)
+
+        # Adjacent turns differ by one turn's share of the voltage.
+        side = st.met5_sidewall / (g.s + st.met5_sidewall_offset)
         turns = sum(side * OCTAGON * (g.outer_edge(k) - g.w - g.s / 2) * (g.turn_length(k) / total) ** 2
                     for k in range(g.n - 1))
         return underpass * 1e-18, turns * 1e-18
 
     # substrate or shield
 
-    def shield_strips(self):
-        """Strip rows of one quadrant as (low, high, start) in um, as the generator lays them."""
-        shield = self.geometry.shield
-        pitch = shield.strip + shield.slot
-        rows, y = [], shield.slot / 2
-        while y + shield.strip <= shield.half_size - pitch + 1e-9:
-            for low, high in ((y, y + shield.strip), (-y - shield.strip, -y)):
-                rows.append((low, high, max(abs(low), abs(high)) + shield.slot))
-            y += pitch
-        return rows
+    def _rows_under_coil(self):
+        """Each strip with the part of it under the coil's annulus, (row, x_in, x_out) in um."""
+        g = self.geometry
+        found = []
+        for row in g.shield.rows:
+            _, low, high, start, _ = row
+            centre = (low + high) / 2
+            x_out = min(self._octagon_x(g.r, centre), g.shield.half_size)
+            x_in = max(self._octagon_x(g.inner, centre), start)
+            found.append((row, x_in, x_out))
+        return found
+
+    def shield_cover(self):
+        """Share of the coil's annulus that the drawn poly shields.
+
+        A slot narrower than the oxide between met5 and poly lets almost no field
+        through to the silicon, so each strip is taken to cover half of any such
+        slot beside it, and the slot at the quadrant's diagonal too.
+        """
+        g, st = self.geometry, self.stack
+        height = st.met5_bottom - st.poly_top
+        by_quadrant = {}
+        for row, x_in, x_out in self._rows_under_coil():
+            by_quadrant.setdefault(row[0], []).append((row, x_in, x_out))
+        covered = 0.0
+        for strips in by_quadrant.values():
+            strips.sort(key=lambda item: item[0][1])
+            for index, ((_, low, high, start, _), x_in, x_out) in enumerate(strips):
+                below = low - strips[index - 1][0][2] if index else math.inf
+                above = strips[index + 1][0][1] - high if index + 1 < len(strips) else math.inf
+                width = high - low + sum(gap / 2 for gap in (below, above) if gap <= height)
+                diagonal = max(abs(low), abs(high))
+                if start - diagonal <= height:
+                    x_in = max(self._octagon_x(g.inner, (low + high) / 2), diagonal)
+                if x_out > x_in:
+                    covered += (x_out - x_in) * width
+        annulus = OCTAGON / 2 * (g.r ** 2 - g.inner ** 2)
+        return min(1.0, covered / annulus)
 
     def _octagon_x(self, apothem, y):
         """Extent of an octagon of this apothem at height y (right half)."""
@@ -259,24 +383,23 @@ class PiModel:
             c_total = EPS0 * EPS_SI * area / depth
             return 2 * r_total, 2 * r_total, c_total / 2, c_total / 2
 
+        # Each strip carries the current that the coil above it couples in, so it
+        # counts with the square of its covered area, spread evenly along it.
         shield = g.shield
-        per_length = st.poly_rsh / shield.strip
         weights, powers, strip_area, strip_edge = 0.0, 0.0, 0.0, 0.0
-        for low, high, start in self.shield_strips():
-            centre = (low + high) / 2
-            x_out = min(self._octagon_x(g.r, centre), shield.half_size)
-            x_in = max(self._octagon_x(g.inner, centre), start)
-            length = shield.half_size + shield.frame / 2 - start
-            strip_area += length * shield.strip
-            strip_edge += 2 * length + 2 * shield.strip
+        for (_, low, high, start, end), x_in, x_out in self._rows_under_coil():
+            width, length = high - low, end - start
+            strip_area += length * width
+            strip_edge += 2 * length + 2 * width
             if x_out <= x_in:
                 continue
             near, far = shield.half_size - x_out, shield.half_size - x_in
-            weight = x_out - x_in
+            weight = (x_out - x_in) * width
             weights += weight
-            powers += weight * weight * per_length * (near + (far - near) / 3)
-        quadrants = 4
-        r_strips = powers * quadrants / (weights * quadrants) ** 2
+            powers += weight * weight * st.poly_rsh / width * (near + (far - near) / 3)
+        if not weights:
+            raise ValueError("no shield strip lies under the coil")
+        r_strips = powers / weights ** 2
 
         # li1 and met1 frame, fed along its length, tied at the bottom centre and open at the top
         per_um = 1 / (shield.frame / st.met1_rsh + shield.frame / st.li_rsh)
@@ -288,8 +411,8 @@ class PiModel:
         # bypass the shield's resistance with an ideal ground.
         self.r_strips, self.r_frame = r_strips, r_frame
         r_total = r_strips + r_frame
-        c_poly = quadrants * (strip_area * st.poly_area_sub + strip_edge * st.poly_fringe_sub) * 1e-18
-        c_silicon = EPS0 * EPS_SI * (2 * shield.half_size) ** 2 * 1e-12 / (st.substrate_depth * 1e-6)
+        c_poly = (strip_area * st.poly_area_sub + strip_edge * st.poly_fringe_sub) * 1e-18
+        c_silicon = EPS0 * EPS_SI * shield.extent * 1e-12 / (st.substrate_depth * 1e-6)
         c_total = 1 / (1 / c_poly + 1 / c_silicon)
         return 2 * r_total, 2 * r_total, c_total / 2, c_total / 2
 
@@ -301,13 +424,19 @@ class PiModel:
         rs = self.rs(f, temp) if rs is None else rs
         series = 1 / (rs + 1j * w * self.ls) + 1j * w * self.cp
 
-        def shunt(cox, rsub, csub):
-            zsub = rsub / (1 + 1j * w * rsub * csub)
-            return 1 / (1 / (1j * w * cox) + zsub)
-
-        y1 = shunt(self.cox1, self.rsub1, self.csub1)
-        y2 = shunt(self.cox2, self.rsub2, self.csub2)
+        y1, y2 = self.shunt(1, f), self.shunt(2, f)
         return np.array([[series + y1, -series], [-series, series + y2]])
+
+    def shunt(self, port, f):
+        """Admittance from a port to VSS: Cox into the shield, and Cox into the bare substrate."""
+        return _branch(f, *(getattr(self, f"{name}{port}") for name in ("cox", "rsub", "csub"))) \
+            + self.bare_shunt(port, f)
+
+    def bare_shunt(self, port, f):
+        """The leads' and the unshielded coil's branch into the bare substrate, or 0."""
+        if not getattr(self, f"coxb{port}"):
+            return 0.0
+        return _branch(f, *(getattr(self, f"{name}{port}") for name in ("coxb", "rbare", "cbare")))
 
     def network(self, frequencies, temp=TNOM, rs_at_model_frequency=False):
         """scikit-rf two-port over these frequencies."""
@@ -320,6 +449,8 @@ class PiModel:
 
     def figures(self, f=F_MODEL, temp=TNOM):
         """L (H) and Q, differential and single-ended, from Z as the de-embedding lab takes them."""
+        check_frequency(f)
+        check_temperature(temp)
         net = self.network([f], temp)
         w = 2 * math.pi * f
 
@@ -349,4 +480,6 @@ class PiModel:
             "Rsub2_ohm": self.rsub2,
             "Csub1_fF": self.csub1 * 1e15,
             "Csub2_fF": self.csub2 * 1e15,
+            "Coxb1_fF": self.coxb1 * 1e15,
+            "Coxb2_fF": self.coxb2 * 1e15,
         }

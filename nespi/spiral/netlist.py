@@ -7,7 +7,7 @@ PORTS = "P1 P2 VSS S1 S2"
 
 def _geometry_line(model):
     g = model.geometry
-    shield = f"shield strip {g.shield.strip:g} slot {g.shield.slot:g}" if g.shield else "no shield"
+    shield = f"shield of {g.shield.strips} poly strips" if g.shield else "no shield"
     return f"n {g.n} w {g.w:g} s {g.s:g} r {g.r:g}, {shield}"
 
 
@@ -37,6 +37,14 @@ def model_subckt(model, source):
     lines.append(f"Csub1 S1 VSS {model.csub1:.6g}")
     lines.append(f"Rsub2 S2 VSS {model.rsub2:.6g}")
     lines.append(f"Csub2 S2 VSS {model.csub2:.6g}")
+
+    # leads and unshielded coil over the bare substrate
+    for port in (1, 2):
+        cox = getattr(model, f"coxb{port}")
+        if cox:
+            lines.append(f"Coxb{port} P{port} B{port} {cox:.6g}")
+            lines.append(f"Rbare{port} B{port} VSS {getattr(model, f'rbare{port}'):.6g}")
+            lines.append(f"Cbare{port} B{port} VSS {getattr(model, f'cbare{port}'):.6g}")
     lines.append(".ends inductor")
     return "\n".join(lines) + "\n"
 
