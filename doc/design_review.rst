@@ -1,125 +1,182 @@
 Design review table
 ===================
 
-Each finding of the architecture's design review is held by a test or a run,
-or waits for the step of the order of work that builds the part it concerns.
-The second group holds the cases of the later review of the plan. Test names
-are pytest node ids under ``tests/``.
-
-Findings of the design review
------------------------------
+Every finding of the design reviews is held by a test or a run, or waits for
+the step of the order of work that builds the part it concerns. DR findings
+come from the review of the architecture, R2 cases from the second review of
+the plan, R3 from the review of the spiral cell as built and R4 from the
+review of the bias core and the offset loop. Test names are pytest node ids
+under ``tests/``, and a signoff run means ``signoff run signoff/wakeup.toml``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 30 62
+   :widths: 22 8 35 35
 
-   * - Finding
-     - Subject
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
      - Test or run
-   * - DR-1
-     - Mirror-ratio fault cannot fail the supply row
-     - Not built yet (step 4, PTAT core and detector). The supply bench will
-       print the branch-to-core current ratio, a ``[[goal]]`` will hold it
-       between 0.8 and 1.25, and the ``mirror_ratio_4x`` fault will point at
-       ``goals``. Listed as ``nespi:fault:mirror_ratio_4x``. Note that
-       signoff 1.6c hands a goal only the ``spec.ROW`` figures: a goal on a
-       bench's own figure (``spiral.q_se`` was tried) reports that the run
-       measured no such figure. The ratio therefore needs a row of the
-       project's configuration, as ``spiral_model`` has, for the goal to read.
-   * - DR-2
-     - Match formula ignores the capacitance at DET
-     - Not built yet (step 2, match search). A unit test of the search
-       against an ngspice ``.ac`` of the same L-match, and the s11 row at
-       every corner once the block exists.
-   * - DR-3
-     - Spiral model without a temperature coefficient
-     - ``test_ngspice.py::test_series_resistance_follows_temperature`` (Rs
-       at 85 C over Rs at 27 C in ngspice, 1.20 within 0.02), because the
-       model's DC resistance is the kit's ``res_generic_m5`` and
-       ``res_generic_m4``. The ``spiral`` bench shows q_diff moving with the
-       corners in every ``signoff run``.
-   * - DR-4
-     - GDS measurement could not pass on a clean octagon
-     - ``test_check.py`` holds every tolerance just inside and just past its
-       limit, and ``test_measure.py::test_recovers_drawn_geometry`` reads four
-       drawn geometries back within them.
-   * - DR-5
-     - Faulted copies crashed instead of failing a check
-     - ``signoff run`` faults check: ``one_turn_removed`` and
-       ``shield_deleted`` are both caught by ``make check-spiral`` with its
-       message, after ``make spiral`` has rebuilt GDS, model and extraction
-       in the copy from the measurement alone.
-   * - DR-6
-     - Items lost to the stopped inductor LVS not listed
-     - ``signoff run`` report: the lvs item of ``nespi_spiral`` errors with
-       the message quoted in its ``tool:`` row, pex passes on our own
-       extraction, and nothing else fails under the spiral. The GDS check
-       stands in for LVS.
-   * - DR-7
-     - One-turn fault fails S11 only at the MiM-low corners
-     - The ``one_turn_removed`` fault points at the GDS check (see DR-5). The
-       faulted S11 at every corner goes into the design study with the match
-       bench (step 5).
-   * - DR-8
-     - Follower detector cannot reach the output stretch row
-     - Not built yet (step 4). The output row at every corner, and a hand
-       calculation of the rectified current held against a transient at tt.
-   * - DR-9
-     - No ``original`` check for analog
-     - Not built yet (step 3, primitives). Our own KLayout check with its
-       short tests.
-   * - DR-10
-     - Pending rows and stretch rows
-     - ``signoff/pending`` after each run: rows under which nothing failed
-       were removed, and the unmet stretch row is listed as
-       ``nespi:stretch:spiral_q`` with its best figure.
-   * - DR-11
-     - CI time budget
-     - The whole ``signoff run`` of the spiral takes about 10 s. The per-bench
-       budgets apply from step 4, when the block's benches come.
-   * - DR-12
-     - Detector pair too small for the offset row
-     - Not built yet (steps 4 and 7). The 30-sample offset row with the
-       loop closed, and one run with the loop opened.
-
-Cases of the second review
---------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 30 62
-
-   * - Case
-     - Subject
-     - Test, run or status
-   * - R2-1
-     - The offset loop's lower corner is measured by no row, and a fast
+   * - DR-1. A mirror four times too large leaves the supply current under
+       2 uA, so the mirror fault cannot fail the supply row
+     - serious
+     - The supply bench prints the branch-to-core current ratio, and a
+       project ``[[spec]]`` row holds it between 0.8 and 1.25 (signoff 1.6c
+       hands a goal only ``spec.ROW`` figures)
+     - Not built yet (bias issue). The ``mirror_ratio_4x`` fault entry must
+       fail that row. Listed as ``nespi:fault:mirror_ratio_4x``
+   * - DR-2. The match formula gives -6.3 dB of S11 at the plan's own design
+       point, because the capacitance at DET was left out
+     - serious
+     - The match condition Rp = 50 (1 + (Rp B)^2) with every capacitance at
+       DET, and a search for the worst S11 over the MiM corners
+     - Not built yet (model-check issue). A unit test of the search against
+       an ngspice ``.ac`` of the same L-match, and the s11 row at every
+       corner
+   * - DR-3. The spiral model had no temperature coefficient, so the cold
+       corners judged the match on a 27 C coil
+     - serious
+     - The DC part of Rs is the kit's ``res_generic_m5`` and ``_m4``
+     - ``test_ngspice.py::test_series_resistance_follows_temperature``
+       (1.20 within 0.02 at 85 C), and the ``spiral`` bench at every corner
+   * - DR-4. The GDS measurement could not pass a clean octagon, whose 45
+       degree edges move in steps of 3.54 nm
+     - serious
+     - One dbu on orthogonal edges, half a diagonal step plus one dbu on
+       45 degree edges, for the rays and for the XOR of the outline
+     - ``test_check.py::test_tolerance_edges``,
+       ``test_outline.py::test_sliver_tolerance`` and
+       ``test_measure.py::test_recovers_drawn_geometry``
+   * - DR-5. Faulted copies crashed instead of failing a check
+     - serious
+     - The measurement only writes geometry, a separate check judges it, and
+       each fault's ``build`` remakes GDS, model and extraction
+     - signoff run, faults check: ``one_turn_removed`` and
+       ``shield_deleted`` caught by ``make check-spiral`` with their
+       messages
+   * - DR-6. Items lost to the stopped inductor LVS were not listed
+     - serious
+     - A ``tool:`` row quoting signoff's message, and the GDS check standing
+       in
+     - signoff run report: the lvs item of ``nespi_spiral`` errors with the
+       quoted message and nothing else fails under the spiral
+   * - DR-7. The one-turn fault fails S11 only at the MiM-low corners, by
+       about 1 dB
+     - serious
+     - The fault points at the GDS check, which sees it exactly
+     - signoff run, faults check. The faulted S11 at every corner goes into
+       the design study with the match bench (block issue)
+   * - DR-8. A source-follower detector can never reach the output stretch
+       row
+     - serious
+     - A subthreshold NMOS common-source pair with res_xhigh_po loads
+     - Not built yet (detector issue). The output row at every corner, and
+       the hand calculation held against a transient at tt
+   * - DR-9. signoff makes no ``original`` check for analog
+     - minor
+     - Our own KLayout check against the kit's sky130_fd_pr cells
+     - Not built yet (transistor primitive issue)
+   * - DR-10. Pending rows and stretch rows
+     - minor
+     - A row goes once nothing fails under it, and an unmet stretch row is
+       listed as ``nespi:stretch:ROW`` with its figures
+     - ``signoff/pending`` after each signoff run (``spiral_q`` and
+       ``ladder``)
+   * - DR-11. The CI time budget did not add up
+     - minor
+     - Per-run budgets and the spec check budgeted as a sum of runs
+     - The whole signoff run of the spiral takes about 17 s. The per-bench
+       budgets apply once the block's benches come
+   * - DR-12. The detector pair was too small for the offset row
+     - minor
+     - An offset loop with a small OTA driving MN2's gate
+     - Not built yet (block issue). The 30-sample offset row with the loop
+       closed, and one run with it opened
+   * - R2-1. No row measures the offset loop's lower corner, and a fast
        pseudo-resistor at ff_hot can cancel a wake-up burst
-     - Not built yet. The baseband bench will print the lower -3 dB
-       frequency with a goal of 10 Hz or less at every corner, and the slow
-       element is proven at ff_hot before the core layout starts. The rule
-       stands in the pending row of ``nespi_wakeup_core``.
-   * - R2-2
-     - With the offset loop, MN2 no longer follows VB, so a bias step looks
-       like a carrier
-     - Not built yet. The loop's MiM returns to VB, and a supply-step bench
-       with a goal shows the replica cancelling the step. The rule stands in
-       the pending row of ``nespi_wakeup_core``.
-   * - R2-3
-     - The planned extraction dropped the shield's resistance from S11, gain
-       and Q
-     - Fixed. The ``inductor`` device has the shield-side nodes S1 and S2 as
-       pins, the extraction ends Cox on them, and the model keeps Rsub and
-       Csub from them to VSS.
-       The project's spec row ``spiral_model`` holds the extracted spiral in
-       ngspice against the full pi model within 1 % at every corner, and the
-       fault ``cox_to_vss`` (Cox ended on VSS as first planned) fails it by
-       2.6 to 6.3 %. In ngspice at tt the shield's 12 ohm takes single-ended
-       Q from 4.04 to 3.90, and a tie of 60 ohm to 3.45. Also
-       ``test_model.py::test_extraction_ends_cox_on_the_shield_nodes`` and
-       ``test_model.py::test_shield_resistance_counts``.
-   * - R2-4
-     - Bandwidth is signed off with no load on the 3 Mohm outputs
-     - Not built yet. The port table and datasheet will state the largest
-       load on OUTP and OUTN, and every baseband bench will carry it. The
-       rule stands in the pending row of ``nespi_wakeup_core``.
+     - serious
+     - The baseband bench prints the lower -3 dB frequency, held to 10 Hz
+       at every corner, with the slow element proven at ff_hot first
+     - Not built yet. The rule stands in the pending row of
+       ``nespi_wakeup_core``
+   * - R2-2. With the offset loop, MN2 no longer follows VB, so a bias step
+       looks like a carrier
+     - serious
+     - The loop's MiM returns to VB, and a supply-step bench shows the
+       replica cancelling the step
+     - Not built yet. The rule stands in the pending row of
+       ``nespi_wakeup_core``
+   * - R2-3. The planned extraction dropped the shield's resistance from
+       S11, gain and Q
+     - serious
+     - The ``inductor`` device has the shield nodes S1 and S2 as pins, and
+       the extraction ends Cox on them
+     - The ``spiral_model`` row at every corner, the ``cox_to_vss`` fault
+       (2.7 to 6.3 %), and ``test_model.py::test_shield_resistance_counts``
+   * - R2-4. Bandwidth is signed off with no load on the 3 Mohm outputs
+     - serious
+     - The port table states the largest load on OUTP and OUTN, and every
+       baseband bench carries it
+     - Not built yet. The rule stands in the pending row of
+       ``nespi_wakeup_core``
+   * - R3-1. A met5 bar across the right flat shorts all turns and passes
+       the GDS check
+     - serious
+     - The drawn met5, via4 and met4 are held against the outline rebuilt
+       from the recorded inputs by an XOR
+     - ``test_outline.py::test_layout_fault_fails`` (the bar, a missing via4,
+       and the five kinds of the random draw) and
+       ``test_outline.py::test_bar_across_the_flat_misses_every_ray``
+   * - R3-2. A shield with 8 strips of 768 passes, and the model keeps Q
+     - serious
+     - Strip counts and covered extent measured and checked, and the model
+       built from the drawn poly
+     - ``test_outline.py::test_missing_strips_fail``,
+       ``test_model.py::test_half_the_strips_lower_single_ended_q`` and
+       ``test_model.py::test_missing_poly_couples_to_the_substrate``
+   * - R3-3. Missing or short measurement fields pass, because the worst-of
+       helper returns quietly on no values
+     - serious
+     - Every field is held by name, lists by length, and an empty pick or a
+       NaN fails. An unknown resistor or MiM corner fails
+     - ``test_check.py::test_bad_fields_fail``,
+       ``test_check.py::test_no_values_is_never_a_pass``,
+       ``test_model.py::test_measured_lists_are_held`` and
+       ``test_corners.py``
+   * - R3-4. Cp was about three times too large, with every underpass
+       crossing at the full port voltage
+     - serious
+     - Crossings weighted by the square of their voltage share, as the gaps
+       are. Cp went from 73.5 to 24.3 fF
+     - ``test_model.py::test_cp_by_hand`` (within 10 % either way)
+   * - R3-5. Lumped Cox puts the differential self-resonance about 30 % low
+     - minor
+     - None: the pi model is the inductor thesis's and stays. A 64-section
+       ladder is printed beside it and the limitation is stated in
+       ``doc/spiral.rst``
+     - The stretch row ``ladder`` in every signoff run (10.7 to 11.1 %
+       against 3 %), ``test_ladder.py`` and the listed miss
+       ``test_ladder.py::test_pi_model_matches_the_ladder``
+   * - R3-6. The ``spiral_model`` row compares the model with itself
+     - minor
+     - Every place that cites the row says that it checks the SPICE writer
+       and the corners, not the model against the layout
+     - ``doc/spiral.rst`` and the comment in ``signoff/wakeup.toml``
+   * - R4-1. The bias loop oscillates at every corner without compensation
+     - serious
+     - A compensation MiM from the PMOS gate line to VDD
+     - Not built yet (bias issue). A loop-gain bench with a phase-margin
+       row of at least 45 degrees and a kick transient at every corner
+   * - R4-2. The pseudo-resistor's own capacitance closes the offset loop in
+       band when the OTA's gain is high
+     - serious
+     - An OTA gain near 20 dB
+     - Not built yet (block issue). The baseband bench with the loop closed
+       and opened, and a row on the in-band gain difference
+
+The minor finds of the spiral review are mended too. The silicon under the
+shield stays a capacitor only, with its estimated effect in
+``doc/spiral.rst``. An unknown resistor corner fails (``test_corners.py``). A
+NaN after a finite value fails (``test_check.py::test_bad_fields_fail``).
+Least and greatest picks are tested on unequal values in both orders
+(``test_check.py::test_worst_in_either_order``), and the stretch row carries
+no ``tool:`` prefix.

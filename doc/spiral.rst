@@ -32,11 +32,15 @@ follows the architecture's table.
      - met5 minimum spacing, 1.6 um
    * - r
      - 190 um (380 um across)
-     - 5 nm grid
+     - 5 nm grid, and a cell of at most 200000 um2 (208.66 um with the
+       default margin, frame and leads)
    * - strip, slot
      - 1.5 um, 0.5 um
      - a poly contact must fit the strip, and the slot is at least poly's
        0.21 um spacing and a multiple of 0.01 um
+
+No cell of the block may be larger than the block's own area row, so the
+generator refuses any r whose cell would exceed 200000 um2.
 
 The coil runs counter-clockwise from the P1 lead and steps in by one pitch on a
 45 degree jog in the bottom flat of each turn. Jogs shift left by one diagonal
@@ -70,12 +74,69 @@ tap.
      - met1
      - stub from the shield frame, between P1 and P2
 
+Area budget
+-----------
+
+The architecture gives the spiral cell at most 0.155 mm2 and the rest of the
+block (core, MiMs and wiring) at most 0.04 mm2, inside the 0.2 mm2 area row.
+Today's first-cut cell is 400 x 420 um, 0.168 mm2, which is over its budget
+and leaves only 0.032 mm2 for the rest. The match search of the model-check
+issue must pick a coil whose cell fits 0.155 mm2.
+
+GDS check
+---------
+
+The GDS check stands in for the spiral's LVS, which signoff cannot run on
+sky130 (see the ``tool:`` row in ``signoff/pending``). ``nespi spiral measure``
+only writes geometry, and ``nespi spiral check MEASURED INPUTS GDS`` judges it
+against the generator's recorded inputs (``build/gds/nespi_spiral.inputs.json``).
+
+- Seven rays from the centre read n, w, s and r. Widths and spacings must agree
+  to one dbu on orthogonal edges and to half a diagonal step plus one dbu
+  (2.77 nm) on 45 degree edges, r to 0.01 um. Every per-turn list must hold n
+  values (n - 1 for spacings), and an empty, missing or non-numeric field
+  fails with its name.
+- The drawn met5, via4 and met4 are held against the outline rebuilt from the
+  recorded parameters by a KLayout XOR, placed on the measured centre. A piece
+  of the XOR fails when its mean width (twice its area over its perimeter)
+  exceeds the tolerance of the edges it runs along, and the failure names the
+  layer, the piece count and the place of the largest piece.
+- The poly strips are counted in all and in each quadrant, and the covered
+  extent (the poly with slots no wider than the drawn slot closed) must agree
+  with the record to one dbu along its outline (4.6 um2 on the default
+  shield).
+- The frame must not close a loop, and P1, P2 and VSS must land on the nets
+  of the spiral and the shield.
+
+A random draw of 26 layout faults on the default coil had left eight that the
+rays alone passed. Each of their five kinds is a test on a copy of the built GDS
+in ``tests/test_outline.py``, and the check now fails all of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault on a copy of the default coil
+     - What the check reports
+   * - met5 bar of 100 x 10 um across the right flat, off every ray
+     - ``met5: drawn and rebuilt outline differ in 8 piece(s), 161.94185 um2
+       in all; the largest, 24.71025 um2, is at (103.955, 45) um``
+   * - one via4 cut missing at the underpass, and half of the 72 cuts
+     - a via4 difference
+   * - 40 x 40 um met4 patch under the coil
+     - a met4 difference at (120, 0) um
+   * - one turn narrowed by 4 um over 20 um on the bottom flat
+     - a met5 difference at (50, -158) um
+   * - met5 bar joining two turns on the bottom flat
+     - a met5 difference at (41, -167) um
+   * - one quadrant of the shield removed, 8 strips of 768, one strip fewer
+     - the strip counts
+
 Model
 -----
 
-The build reads only the measured GDS (``nespi spiral measure``), never the
-generator's parameters, so a faulted copy still builds and is caught by the
-GDS check rather than by a crash.
+The build reads only the measured GDS, never the generator's parameters, so a
+faulted copy still builds and is caught by the GDS check rather than by a
+crash.
 
 .. list-table::
    :header-rows: 1
@@ -92,69 +153,144 @@ GDS check rather than by a crash.
        effective skin depth (t/w)^(1/3) delta
    * - Cp
      - the underpass crossings (met5 over met4, area and both fringes) and
-       the sidewall capacitance between turns, each gap weighted by the
-       square of one turn's share of the voltage
+       the sidewall capacitance between turns, each weighted by the square of
+       its share of the port voltage. The underpass sits at the inner end's
+       voltage and crosses each turn near that turn's end, so a crossing
+       sees the share carried by the turns inside it
    * - Cox
-     - met5 over the shield (or the substrate), area and fringe, with the
-       fringe of each edge that faces the next turn cut to
-       (2/pi) atan(s/h). Each port takes half the coil, and its own lead
+     - met5 over the poly that is drawn, area and fringe, with the fringe of
+       each edge that faces the next turn cut to (2/pi) atan(s/h). Slots
+       narrower than the 4.9 um of oxide between met5 and poly count as
+       covered, because little field reaches the silicon through them. Each
+       port takes half the coil. The leads and any part of the coil that no
+       strip covers couple to the bare substrate instead (Coxb)
    * - Rsub, Csub
-     - with the shield, the strips' distributed resistance to the frame and
-       the frame's to the tie, and the poly's capacitance to the substrate in
-       series with the silicon below it (eq. 6.39). Without it, eq. 6.38 and
-       6.39 of the substrate
+     - the strips' distributed resistance to the frame, each strip weighted
+       by the coil area above it, the frame's resistance to the tie, and the
+       drawn poly's capacitance to the substrate in series with the silicon
+       below the covered extent (eq. 6.39). Without a shield, and under Coxb,
+       eq. 6.38 and 6.39 of the substrate
+
+The model states its range as above 0 and up to 10 GHz, where the inductor
+thesis held eq. 6.20 and the pi model to its measurements (sections 5.1 and
+6.2.2), and temperatures from -40 to 100 C, the span of the kit's
+characterised corners. ``nespi spiral model`` refuses anything outside with a
+message that names the parameter and the range.
 
 The model is written as two SPICE views. ``build/models/inductor.spice`` holds
-the subcircuit ``inductor P1 P2 VSS S1 S2`` with the series branch and Rsub and
-Csub from S1 and S2 to VSS. The DC resistance is the kit's own devices, so
-temperature and the metal corner come from the kit. The skin-effect excess is a
-fixed resistor, evaluated at 0.85 GHz and 27 C (0.2 % of Rs). Our extraction
-``build/extracted/nespi_spiral.spice`` places that device and writes Cox from
-each port to its shield node, and Cp between the ports, as wiring
-capacitance, which is what signoff's pex check counts.
+the subcircuit ``inductor P1 P2 VSS S1 S2`` with the series branch, Rsub and
+Csub from S1 and S2 to VSS, and the bare-substrate branches. The DC resistance
+is the kit's own devices, so temperature and the metal corner come from the
+kit. The skin-effect excess is a fixed resistor, evaluated at 0.85 GHz and 27 C
+(0.2 % of Rs). Our extraction ``build/extracted/nespi_spiral.spice`` places
+that device and writes Cox from each port to its shield node, and Cp between
+the ports, as wiring capacitance, which is what signoff's pex check counts.
 
 The kit's resistor models give ``tref = 30``, which ngspice does not read, so
 their coefficients act about ngspice's own TNOM of 27 C. The model does the
 same. The LEF's met5 sheet resistance (0.0285 ohm/sq) is printed by
 ``nespi stack`` but not used, because simulation takes the model's 0.0275.
 
-Results
--------
+Limitations
+~~~~~~~~~~~
 
-The default coil, from ``nespi spiral model`` on the measured GDS at 27 C and
-the nominal metal corner:
+Half of Cox at each port is the inductor thesis's pi model, and it stays. A
+distributed ladder of 64 sections with the same Ls, Rs, Cox, Rsub and Csub
+totals (``nespi spiral ladder``, ``nespi/spiral/ladder.py``) puts the coil's
+capacitance along the winding instead. Against it the pi model reads L about
+10 % high and Q about 10 % low at 0.85 GHz, and its differential self-resonance
+33 % low. The ladder's leads stay at the ports, and its sections have no mutual
+coupling, so it is a yardstick rather than a better model. The comparison runs
+in every ``signoff run`` as the stretch row ``ladder`` (3 % wanted) and is
+listed as ``nespi:stretch:ladder``.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Differential
-     - Single-ended
-   * - L at 0.85 GHz
-     - 29.0 nH
-     - 33.7 nH
-   * - Q at 0.85 GHz
-     - 4.70
-     - 3.90
+   * - Default coil, 27 C, 0.85 GHz
+     - Pi model
+     - 64-section ladder
+     - Pi against ladder
+   * - L differential
+     - 27.97 nH
+     - 25.50 nH
+     - +9.7 %
+   * - Q differential
+     - 4.86
+     - 5.45
+     - -10.7 %
+   * - L single-ended
+     - 32.45 nH
+     - 29.62 nH
+     - +9.5 %
+   * - Q single-ended
+     - 4.02
+     - 4.47
+     - -9.9 %
+   * - Self-resonance, differential
+     - 2.21 GHz
+     - 3.28 GHz
+     - -32.8 %
+   * - Self-resonance, single-ended
+     - 1.62 GHz
+     - 1.78 GHz
+     - -9.2 %
 
-Ls is 24.0 nH, Rs 21.75 ohm at 0.85 GHz, Cp 73.5 fF, Cox 372 fF at P1 and
-390 fF at P2, Rsub 12.2 ohm and Csub 98 fF at each port. ngspice ``.ac`` on
-the two SPICE views agrees with the model's own Z to better than 0.1 % at
-27 C and 85 C.
+The silicon under the shield is a capacitor only. Its own resistance, 65 ohm
+under the whole shield with the thesis's substrate, is left out.
+``tests/test_model.py::test_silicon_resistance_left_out`` puts it in series
+with the silicon capacitance and finds under 0.1 % on the shield branch's
+resistance at 0.85 GHz and under 0.01 % on single-ended Q, because the
+silicon's 0.2 pF dominates that branch. The review estimated about 8 % on the
+shield's resistance, which is what the 65 ohm gives in parallel with the
+shield rather than in series with the silicon capacitance. We have not
+simulated which path the substrate really offers, so the figure is open.
 
-The project's own spec row ``spiral_model`` repeats that comparison in every
-``signoff run``, on the netlist signoff simulates and at each corner's
-temperature and metal corner, and must stay within 1 %. The worst corner is
-ff_cold at 0.19 %, because the skin-effect resistor keeps its value from 27 C
-and the nominal metal.
+Results
+-------
+
+The default coil, from ``nespi spiral model`` on the measured GDS at 27 C and
+the nominal metal corner: Ls 23.99 nH, Rs 21.75 ohm at 0.85 GHz, Cp 24.3 fF,
+Cox 375 fF at P1 and 394 fF at P2 to the shield and 5.7 and 5.4 fF to the bare
+substrate, Rsub 12.2 ohm and Csub 101 fF at each port. Before the crossings were
+weighted by their voltage share, Cp was 73.5 fF.
+
+The ``spiral`` bench of ``signoff run`` gives these figures at 0.85 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - L differential
+     - Q differential
+     - L single-ended
+     - Q single-ended
+   * - tt, 27 C
+     - 27.97 nH
+     - 4.86
+     - 32.45 nH
+     - 4.02
+   * - ss_hot, 85 C, metal high (worst)
+     - 27.78 nH
+     - 3.43
+     - 31.88 nH
+     - 2.84
+
+Differential Q at the other corners is 5.38 (ss_cold), 7.99 (ff_cold), 5.14
+(ff_hot), 4.12 (sf) and 6.14 (fs). It falls under the stretch row's 4 at ss_hot,
+because met5 is 16 % more resistive at the high corner and 20 % more at 85 C.
+The row is listed as unmet in ``signoff/pending`` until the match search picks
+the coil.
+
+The project's own spec row ``spiral_model`` holds the extracted netlist in
+ngspice against the pi model it was written from, at each corner's temperature
+and metal corner, within 1 %. It checks the SPICE writer and the corners, not
+the model against the layout. The worst corner is ff_cold at 0.19 %, because
+the skin-effect resistor keeps its value from 27 C and the nominal metal.
 
 Magic's extraction of the same GDS gives 972 fF from the coil to VSS against
-the model's 762 fF of Cox. Magic takes no fringe shielding or coupling across
-45 degree gaps (two 45 degree met5 lines 2 um apart extract like two lone
-lines), which accounts for the difference, so ``tests/test_magic_cox.py``
-requires Magic to read between 1.0 and 1.35 times the model.
-
-Q differential falls under the stretch row's 4 at the hot, resistor-high
-corners, because met5 is 16 % more resistive there and 20 % more at 85 C. The
-row is listed as unmet in ``signoff/pending`` until the sizer of the next step
-picks the coil.
+the model's 780 fF of Cox, shield and bare together. Magic takes no fringe
+shielding or coupling across 45 degree gaps (two 45 degree met5 lines 2 um
+apart extract like two lone lines), which accounts for the difference, so
+``tests/test_magic_cox.py`` requires Magic to read between 1.0 and 1.35 times
+the model.

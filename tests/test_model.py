@@ -267,8 +267,12 @@ def test_silicon_resistance_left_out(model, stack):
 
     (q_without, r_without), (q_with, r_with) = q_se(0.0), q_se(r_silicon)
     assert q_without == pytest.approx(model.figures()["q_se"], rel=1e-6)
-    assert abs(r_with / r_without - 1) < 0.01
-    assert abs(q_with / q_without - 1) < 0.01
+    assert abs(r_with / r_without - 1) < 0.001
+    assert abs(q_with / q_without - 1) < 0.0001
+
+    # the same 65 ohm across the shield instead would take 8 to 9 % off its resistance
+    across = 1 / (1 / model.rsub1 + 1 / (2 * r_silicon))
+    assert 0.08 < 1 - across / model.rsub1 < 0.09
 
 
 # Inputs past the model's range are refused, naming the parameter and its range.

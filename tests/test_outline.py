@@ -170,3 +170,16 @@ def test_missing_gds_fails(built, tmp_path):
     source, record = built
     failures = outline(tmp_path / "none.gds", measure(source), record)
     assert len(failures) == 1 and "no such GDS file" in failures[0]
+
+
+@pytest.mark.parametrize("big, small", [((100, -20), (-140, 60)), ((-140, 60), (100, -20))], ids=["right", "left"])
+def test_largest_piece_is_named_in_either_order(built, tmp_path, big, small):
+    def damage(drawing, cell):
+        shapes = cell.shapes(drawing.layer(*layer("met4.drawing")))
+        shapes.insert(_um_box(small[0], small[1], small[0] + 10, small[1] + 10))
+        shapes.insert(_um_box(big[0], big[1], big[0] + 40, big[1] + 40))
+
+    failures = [failure for failure in _damaged(built, tmp_path, damage) if failure.startswith("met4:")]
+    assert len(failures) == 1, failures
+    assert "2 piece(s), 1700 um2 in all; the largest, 1600 um2" in failures[0]
+    assert failures[0].endswith(f"at ({big[0] + 20}, {big[1] + 20}) um")

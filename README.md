@@ -23,14 +23,15 @@ make test     # unit tests, then the same signoff run
 
 `signoff` judges what the build made and builds nothing itself. The last line of its run decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in [signoff/pending](signoff/pending), which is the one list of what is still open, and no release is cut while it holds a row. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail the build.
 
-The spiral cannot be signed off while signoff stays as it is: a cell with an `inductor` device goes to the kit's KLayout LVS deck, which stops on sky130 (see the `tool:` row in signoff/pending). Our GDS check (`make check-spiral`) stands in for it.
+The spiral cannot be signed off while signoff stays as it is: a cell with an `inductor` device goes to the kit's KLayout LVS deck, which stops on sky130 (see the `tool:` row in signoff/pending). Our GDS check (`make check-spiral`) stands in for it. It reads n, w, s and r back from the GDS, holds the drawn met5, via4 and met4 against the outline rebuilt from the generator's recorded inputs, and counts the shield's strips (doc/spiral.rst).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | nespi/stack.py | layer stack read at run time from the kit's LEF, Magic technology file and resistor models |
-| nespi/spiral/ | geometry, layout, measurement and check, pi model, SPICE views, ngspice and Magic runners |
+| nespi/corners.py | signoff's resistor and MiM corner names, read into the stack's |
+| nespi/spiral/ | geometry, layout, measurement and check, pi model and its ladder comparison, SPICE views, ngspice and Magic runners |
 | netlists/ | schematics (plain SPICE here; Hdl21 generators come with the transistor primitives) |
 | benches/ | ngspice decks that signoff runs at every corner |
 | signoff/ | wakeup.toml, and copies of the locked limits and pending list |
@@ -43,8 +44,9 @@ The command line is `nespi` (or `python -m nespi`):
 nespi stack                                   # the kit's stack as read
 nespi spiral gds -o build/gds/nespi_spiral.gds
 nespi spiral measure build/gds/nespi_spiral.gds -o measured.json
-nespi spiral check measured.json build/gds/nespi_spiral.inputs.json
+nespi spiral check measured.json build/gds/nespi_spiral.inputs.json build/gds/nespi_spiral.gds
 nespi spiral model --n 8 --w 10 --s 2 --r 190 --freq 0.85e9 --temp 85
+nespi spiral ladder --geometry measured.json  # pi model against a 64-section ladder
 ```
 
 Netlists are meant to come from Hdl21 with sky130-hdl21 in `.venv-hdl21`. The spiral's views are plain SPICE, because its `inductor` device is our own model and takes no kit parameters.
