@@ -132,12 +132,16 @@ def test_incomplete_inputs_fail(spiral):
         "measured: 'rays.up.widths' is not a list of numbers"]
 
 
+def _json_files(tmp_path, measured, record):
+    good, inputs = tmp_path / "measured.json", tmp_path / "inputs.json"
+    good.write_text(json.dumps(measured))
+    inputs.write_text(json.dumps(record))
+    return good, inputs
+
+
 def test_main_exit_status(built, tmp_path, capsys):
     gds, measured, record = built
-    good = tmp_path / "measured.json"
-    good.write_text(json.dumps(measured))
-    inputs = tmp_path / "inputs.json"
-    inputs.write_text(json.dumps(record))
+    good, inputs = _json_files(tmp_path, measured, record)
     wrong = tmp_path / "wrong.json"
     wrong.write_text(json.dumps(_nudged(measured, {"rays.up.n": 7})))
 
@@ -153,9 +157,7 @@ def test_unreadable_inputs_never_pass(built, tmp_path, capsys, which, bad):
     gds, measured, record = built
     if bad == "garbled.json":
         assert (CASES / bad).is_file(), f"test input {CASES / bad} is missing"
-    good = {"measured": tmp_path / "measured.json", "inputs": tmp_path / "inputs.json"}
-    good["measured"].write_text(json.dumps(measured))
-    good["inputs"].write_text(json.dumps(record))
+    good = dict(zip(("measured", "inputs"), _json_files(tmp_path, measured, record)))
     good[which] = CASES / bad
 
     assert main([str(good["measured"]), str(good["inputs"]), str(gds)]) == 2
@@ -165,10 +167,7 @@ def test_unreadable_inputs_never_pass(built, tmp_path, capsys, which, bad):
 
 def test_main_needs_the_gds(built, tmp_path, capsys):
     gds, measured, record = built
-    good = tmp_path / "measured.json"
-    good.write_text(json.dumps(measured))
-    inputs = tmp_path / "inputs.json"
-    inputs.write_text(json.dumps(record))
+    good, inputs = _json_files(tmp_path, measured, record)
     assert main([str(good), str(inputs), str(tmp_path / "none.gds")]) == 1
     assert "no such GDS file" in capsys.readouterr().out
     with pytest.raises(SystemExit):

@@ -6,17 +6,6 @@ import pytest
 from nespi.spiral import ladder, ngspice
 from nespi.spiral.layout import Params
 from nespi.spiral.model import F_MODEL, Geometry, PiModel
-from nespi.stack import read_stack
-
-
-@pytest.fixture(scope="module")
-def stack():
-    return read_stack()
-
-
-@pytest.fixture(scope="module")
-def model(stack):
-    return PiModel(Geometry.from_params(Params(), stack), stack)
 
 
 @pytest.fixture(scope="module")

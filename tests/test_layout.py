@@ -9,17 +9,11 @@ from nespi.layers import layer
 from nespi.spiral import layout
 from nespi.spiral.geometry import GRID
 from nespi.spiral.layout import CELL, Params, check_params, draw
-from nespi.stack import read_stack
 
 # nm, on the 1 nm database unit
 MET5_WIDTH = 1600
 MET5_SPACE = 1600
 POLY_SPACE = 210
-
-
-@pytest.fixture(scope="module")
-def stack():
-    return read_stack()
 
 
 @pytest.fixture(scope="module")

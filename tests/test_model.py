@@ -7,17 +7,6 @@ from nespi import cli
 from nespi.spiral import netlist
 from nespi.spiral.layout import Params
 from nespi.spiral.model import Geometry, PiModel, greenhouse_self, skin_factor, wheeler
-from nespi.stack import read_stack
-
-
-@pytest.fixture(scope="module")
-def stack():
-    return read_stack()
-
-
-@pytest.fixture(scope="module")
-def model(stack):
-    return PiModel(Geometry.from_params(Params(), stack), stack)
 
 
 def test_wheeler_by_hand(stack):

@@ -3,15 +3,7 @@ import math
 import pytest
 
 from nespi.spiral import ngspice
-from nespi.spiral.layout import Params
-from nespi.spiral.model import F_MODEL, Geometry, PiModel
-from nespi.stack import read_stack
-
-
-@pytest.fixture(scope="module")
-def model():
-    stack = read_stack()
-    return PiModel(Geometry.from_params(Params(), stack), stack)
+from nespi.spiral.model import F_MODEL
 
 
 def test_series_resistance_follows_temperature(model, tmp_path):

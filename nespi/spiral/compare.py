@@ -24,6 +24,13 @@ def errors(z_diff, z_se, figures, frequency=F_MODEL):
     return {name: 100 * abs(simulated[name] / figures[name] - 1) for name in simulated}
 
 
+def report(found, total):
+    """The errors as 'name_error_pct = number' lines, the worst as total."""
+    for name, value in found.items():
+        print(f"{name}_error_pct = {value:.6g}")
+    print(f"{total} = {worst(found)[1]:.6g}")
+
+
 def worst(found):
     if not found:
         raise ValueError("no error to take the worst of")
@@ -61,10 +68,7 @@ def main(argv=None):
     folder, includes, temp, model = corner_run("compare")
     z_diff, z_se = ngspice.ac(includes, folder / "compare")
 
-    found = errors(z_diff, z_se, model.figures(F_MODEL, temp))
-    for name, value in found.items():
-        print(f"{name}_error_pct = {value:.6g}")
-    print(f"z_error_pct = {worst(found)[1]:.6g}")
+    report(errors(z_diff, z_se, model.figures(F_MODEL, temp)), "z_error_pct")
     return 0
 
 

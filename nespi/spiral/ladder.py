@@ -242,10 +242,8 @@ def main(argv=None):
 
     folder, includes, temp, model = compare.corner_run("ladder")
     z_diff, z_se = ngspice.ac(includes, folder / "ladder")
-    found = compare.errors(z_diff, z_se, figures_from_y(ladder_y(model, F_MODEL, temp), F_MODEL))
-    for name, value in found.items():
-        print(f"{name}_error_pct = {value:.6g}")
-    print(f"lq_error_pct = {compare.worst(found)[1]:.6g}")
+    compare.report(compare.errors(z_diff, z_se, figures_from_y(ladder_y(model, F_MODEL, temp), F_MODEL)),
+                   "lq_error_pct")
     return 0
 
 
