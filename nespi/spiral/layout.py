@@ -187,12 +187,12 @@ def shield_extent(poly, slot):
     return poly.merged().sized(grow).sized(-grow)
 
 
-def _draw_shield(draw, p, half, frame_out, gap_half):
+def _draw_shield(draw, strips, half, frame_out, gap_half):
     poly = db.Region()
     contacts = db.Region()
     band_low = half + _um(0.6)
     band_high = band_low + _um(1.2)
-    for quadrant, box in shield_strips(p, half, frame_out):
+    for quadrant, box in strips:
         poly.insert(box)
         along_x = quadrant in ("right", "left")
         sign = 1 if quadrant in ("right", "top") else -1
@@ -315,14 +315,14 @@ def draw(p=Params(), stack=None, layout=None):
         pen.port(name, "met5", box)
 
     poly = db.Region()
+    strips = shield_strips(p, extents.half, extents.frame_out) if p.shield else []
     if p.shield:
-        poly = _draw_shield(pen, p, extents.half, extents.frame_out, extents.gap_half)
+        poly = _draw_shield(pen, strips, extents.half, extents.frame_out, extents.gap_half)
     _draw_tie(pen, p, extents.half, extents.frame_out, extents.port_y, extents.gap_half)
 
     counts = {quadrant: 0 for quadrant in QUADRANTS}
-    if p.shield:
-        for quadrant, _ in shield_strips(p, extents.half, extents.frame_out):
-            counts[quadrant] += 1
+    for quadrant, _ in strips:
+        counts[quadrant] += 1
     record = {
         "cell": CELL,
         "generator": "nespi.spiral.layout",

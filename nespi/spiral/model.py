@@ -239,6 +239,7 @@ class PiModel:
                           for p in self.pieces)
 
         # capacitance
+        self.cover = self.shield_cover() if g.shield else 0.0
         self.cox1, self.cox2, self.coxb1, self.coxb2 = self._cox()
         self.cp_underpass, self.cp_turns = self._cp()
         self.cp = self.cp_underpass + self.cp_turns
@@ -284,7 +285,7 @@ class PiModel:
             underpass = g.underpass_length * (g.underpass_width * st.met5_area_sub + 2 * st.met5_fringe_sub)
             return (bare / 2 + lead1) * 1e-18, (bare / 2 + lead2 + underpass) * 1e-18, 0.0, 0.0
 
-        cover = self.shield_cover()
+        cover = self.cover
         shielded = cover * coil(st.met5_area_poly, st.met5_fringe_poly, st.met5_bottom - st.poly_top)
         bare *= 1 - cover
         underpass = g.underpass_length * (g.underpass_width * st.met4_area_poly + 2 * st.met4_fringe_poly)
@@ -296,7 +297,7 @@ class PiModel:
         g, st = self.geometry, self.stack
         if not g.shield:
             return None, None, 0.0, 0.0
-        coil = (1 - self.shield_cover()) * g.spiral_length * g.w / 2
+        coil = (1 - self.cover) * g.spiral_length * g.w / 2
         depth = st.substrate_depth * 1e-6
         found = []
         for area in (coil + g.lead1 * g.w, coil + g.lead2 * g.underpass_width):
