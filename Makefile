@@ -13,10 +13,12 @@ SPIRAL_INPUTS = build/gds/nespi_spiral.inputs.json
 SPIRAL_MEASURED = build/spiral/nespi_spiral.measured.json
 SPIRAL_MODEL = build/models/inductor.spice
 SPIRAL_EXTRACTED = build/extracted/nespi_spiral.spice
+PRIMITIVES = nespi_nmirror nespi_pmirror nespi_ccpair
+HDL21_PYTHON ?= .venv-hdl21/bin/python
 
-.PHONY: all venv spiral check-spiral bench plots unit test signoff clean
+.PHONY: all venv spiral check-spiral cells variants check-original bench plots unit test signoff clean
 
-all: venv spiral signoff
+all: venv spiral cells signoff
 
 # venvs
 venv: .venv/installed .venv-hdl21/installed
@@ -41,6 +43,25 @@ spiral:
 check-spiral:
 	$(PYTHON) -m nespi spiral check $(SPIRAL_MEASURED) $(SPIRAL_INPUTS) $(SPIRAL_GDS)
 
+# primitives: layout in .venv, schematic from Hdl21 in .venv-hdl21
+cells:
+	for cell in $(PRIMITIVES); do \
+		$(PYTHON) -m nespi.cells $$cell -o build/gds/$$cell.gds && \
+		$(HDL21_PYTHON) -m nespi.netlists $$cell -o build/netlists/$$cell.spice || exit 1; \
+	done
+
+# the generators away from their defaults, through DRC and LVS
+VARIANTS = tests/cases/primitive_variants.toml
+variants:
+	$(PYTHON) -m nespi.cells.variants $(VARIANTS) --gds build/variants/gds
+	$(HDL21_PYTHON) -m nespi.cells.variants $(VARIANTS) --netlists build/variants/netlists
+	$(PYTHON) -m nespi.original build/variants/gds/*.gds
+	$(SIGNOFF) run signoff/primitives.toml --only drc,lvs
+
+# no cell of the kit's sky130_fd_pr library in any GDS we build
+check-original: spiral cells
+	$(PYTHON) -m nespi.original build/gds/*.gds
+
 # sizer and Greenhouse timing, printed only
 bench: venv
 	$(PYTHON) -m nespi.spiral.bench
@@ -53,9 +74,9 @@ plots: venv
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-test: unit signoff
+test: unit signoff variants
 
-signoff: spiral
+signoff: spiral cells check-original
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -9,25 +9,13 @@ are integer and on the grid when the constants are.
 import dataclasses
 import math
 
-DBU = 0.001
-GRID = 5
+from ..grid import DBU, GRID, snap, to_dbu  # noqa: F401
 
 DIRECTIONS = {
     "E": (1, 0), "NE": (1, 1), "N": (0, 1), "NW": (-1, 1),
     "W": (-1, 0), "SW": (-1, -1), "S": (0, -1), "SE": (1, -1),
 }
 RING = ("E", "NE", "N", "NW", "W", "SW", "S", "SE")
-
-
-def to_dbu(value_um, name):
-    dbu = round(value_um / DBU)
-    if abs(dbu * DBU - value_um) > 1e-9 or dbu % GRID:
-        raise ValueError(f"{name} = {value_um} um is off the 5 nm grid")
-    return dbu
-
-
-def snap(value_dbu):
-    return GRID * round(value_dbu / GRID)
 
 
 def diagonal(value_dbu):

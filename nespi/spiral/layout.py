@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..layers import layer
+from ..drawing import Drawing, box as _box, cut_array as _cut_array, um as _um
 from ..stack import read_stack
 from . import geometry
 from .geometry import DBU, GRID, to_dbu
@@ -89,50 +89,6 @@ def largest_r(p, area=MAX_CELL_AREA):
     side = (-p.lead + math.sqrt(p.lead ** 2 + 4 * area)) / 2
     return math.floor((side / 2 - p.margin - p.frame) / (GRID * DBU)) * GRID * DBU
 
-
-def _box(x1, y1, x2, y2):
-    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-
-
-def _um(value):
-    return round(value / DBU)
-
-
-def _cut_array(x1, y1, x2, y2, size, space, margin):
-    """Square cuts centred in a box, on the grid; all in dbu."""
-    cuts = []
-    counts = []
-    for low, high in ((x1, x2), (y1, y2)):
-        room = high - low - 2 * margin
-        count = max(0, (room + space) // (size + space))
-        counts.append(count)
-    if not all(counts):
-        return cuts
-    span_x = counts[0] * size + (counts[0] - 1) * space
-    span_y = counts[1] * size + (counts[1] - 1) * space
-    x0 = GRID * ((x1 + x2 - span_x) // (2 * GRID))
-    y0 = GRID * ((y1 + y2 - span_y) // (2 * GRID))
-    for i in range(counts[0]):
-        for j in range(counts[1]):
-            x = x0 + i * (size + space)
-            y = y0 + j * (size + space)
-            cuts.append(db.Box(x, y, x + size, y + size))
-    return cuts
-
-
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout, self.cell = layout, cell
-        self.indices = {}
-
-    def shapes(self, name):
-        if name not in self.indices:
-            self.indices[name] = self.layout.layer(*layer(name))
-        return self.cell.shapes(self.indices[name])
-
-    def port(self, name, metal, box):
-        self.shapes(f"{metal}.pin").insert(box)
-        self.shapes(f"{metal}.label").insert(db.Text(name, db.Trans(box.center())))
 
 
 def _via4_array(box, stack):

@@ -1,0 +1,35 @@
+"""nespi_ccpair: common-centroid transistor pair with dummies."""
+
+import dataclasses
+import json
+from pathlib import Path
+
+import klayout.db as db
+
+from ..drawing import Drawing
+from ..grid import DBU
+from . import mos
+from .params import BODY, PairParams, check_pair, pair_rows, pair_sides
+
+CELL = "nespi_ccpair"
+
+
+def draw(p=PairParams(), layout=None):
+    device = check_pair(p)
+    layout = layout or db.Layout()
+    layout.dbu = DBU
+    cell = layout.create_cell(CELL)
+    pen = Drawing(layout, cell)
+    mos.draw_rows(pen, device, p.w, p.l, pair_rows(p), ["S", "GA", "DA", "GB", "DB"], BODY[device.polarity])
+    record = {"cell": CELL, "generator": __name__, "params": dataclasses.asdict(p), "pattern": pair_sides(p)}
+    return layout, cell, record
+
+
+def write(path, p=PairParams()):
+    layout, cell, record = draw(p)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    path.with_suffix(".inputs.json").write_text(json.dumps(record, indent=2) + "\n")
+    return record
+

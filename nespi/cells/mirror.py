@@ -1,0 +1,38 @@
+"""nespi_nmirror and nespi_pmirror: interdigitated long-channel current mirrors."""
+
+import dataclasses
+import json
+from pathlib import Path
+
+import klayout.db as db
+
+from ..drawing import Drawing
+from ..grid import DBU
+from . import mos
+from .params import BODY, MirrorParams, check_mirror, mirror_legs, mirror_rows
+
+CELLS = {"n": "nespi_nmirror", "p": "nespi_pmirror"}
+DEFAULTS = {"nespi_nmirror": MirrorParams(), "nespi_pmirror": MirrorParams(device="pfet_01v8")}
+
+
+def draw(p=MirrorParams(), layout=None):
+    device = check_mirror(p)
+    layout = layout or db.Layout()
+    layout.dbu = DBU
+    cell = layout.create_cell(CELLS[device.polarity])
+    pen = Drawing(layout, cell)
+    rows = mirror_rows(p)
+    mos.draw_rows(pen, device, p.w, p.l, rows, list(mirror_legs(p)), BODY[device.polarity])
+    record = {"cell": cell.name, "generator": __name__, "params": dataclasses.asdict(p),
+              "pattern": [[unit.drain for unit in row] for row in rows]}
+    return layout, cell, record
+
+
+def write(path, p=MirrorParams()):
+    layout, cell, record = draw(p)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    path.with_suffix(".inputs.json").write_text(json.dumps(record, indent=2) + "\n")
+    return record
+

@@ -1,0 +1,69 @@
+"""Primitive variants from a cases file: GDS in .venv, or netlists in .venv-hdl21."""
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+from .params import MirrorParams, PairParams
+
+PARAMS = {"mirror": MirrorParams, "ccpair": PairParams}
+
+
+def read(path):
+    try:
+        cases = tomllib.loads(Path(path).read_text())["variant"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise SystemExit(f"{path}: cannot read the variants ({error})")
+    variants = {}
+    for case in cases:
+        values = dict(case["params"])
+        if "ratio" in values:
+            values["ratio"] = tuple(values["ratio"])
+        variants[case["name"]] = (case["generator"], PARAMS[case["generator"]](**values))
+    return variants
+
+
+def write_gds(variants, folder):
+    from . import ccpair, mirror
+
+    draw = {"mirror": mirror.draw, "ccpair": ccpair.draw}
+    for name, (generator, params) in variants.items():
+        layout, cell, _ = draw[generator](params)
+        cell.name = name
+        layout.write(str(folder / f"{name}.gds"))
+
+
+def write_netlists(variants, folder):
+    import hdl21 as h
+
+    from ..netlists import mos
+
+    build = {"mirror": mos.mirror, "ccpair": mos.ccpair}
+    for name, (generator, params) in variants.items():
+        module = build[generator](params)
+        module.name = name
+        with (folder / f"{name}.spice").open("w") as out:
+            out.write(f"* {name}: written by nespi.cells.variants from {generator} parameters\n")
+            h.netlist(module, out, fmt="spice")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m nespi.cells.variants")
+    parser.add_argument("cases")
+    parser.add_argument("--gds", help="folder for the GDS files")
+    parser.add_argument("--netlists", help="folder for the schematic netlists (run in .venv-hdl21)")
+    parser.add_argument("--list", action="store_true", help="print the variant names")
+    args = parser.parse_args(argv)
+    variants = read(args.cases)
+    if args.list:
+        print(" ".join(variants))
+    for folder, write in ((args.gds, write_gds), (args.netlists, write_netlists)):
+        if folder:
+            Path(folder).mkdir(parents=True, exist_ok=True)
+            write(variants, Path(folder))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""Hdl21 netlists of the primitives, run in .venv-hdl21."""

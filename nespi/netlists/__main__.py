@@ -1,0 +1,33 @@
+"""Write a primitive's schematic netlist at its default size: python -m nespi.netlists CELL -o FILE."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import hdl21 as h
+
+from ..cells.params import MirrorParams, PairParams
+from . import mos
+
+CELLS = {
+    "nespi_nmirror": lambda: mos.mirror(MirrorParams()),
+    "nespi_pmirror": lambda: mos.mirror(MirrorParams(device="pfet_01v8")),
+    "nespi_ccpair": lambda: mos.ccpair(PairParams()),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m nespi.netlists")
+    parser.add_argument("cell", choices=sorted(CELLS))
+    parser.add_argument("-o", "--output", required=True)
+    args = parser.parse_args(argv)
+    path = Path(args.output)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w") as out:
+        out.write(f"* {args.cell}: written by nespi.netlists (Hdl21, sky130-hdl21) from the cell's default parameters\n")
+        h.netlist(CELLS[args.cell](), out, fmt="spice")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,41 @@
+"""Hdl21 modules of the transistor primitives, one instance per drawn unit."""
+
+import hdl21 as h
+import sky130_hdl21 as sky
+
+from ..cells.params import (BODY, MirrorParams, PairParams, check_mirror, check_pair, mirror_ports,
+                            mirror_rows, pair_ports, pair_rows)
+
+DEVICES = {"nfet_01v8": sky.primitives.NMOS_1p8V_STD, "pfet_01v8": sky.primitives.PMOS_1p8V_STD}
+
+
+def _module(name, device, w, l, ports, rows, body):
+    module = h.Module(name=name)
+    signals = {port: module.add(h.Port(name=port)) for port in ports}
+
+    def net(name):
+        if name not in signals:
+            signals[name] = module.add(h.Signal(name=name))
+        return signals[name]
+
+    params = sky.Sky130MosParams(w=w, l=l)
+    count = 0
+    for row in rows:
+        for unit in row:
+            kind = "dummy" if unit.dummy(body) else unit.drain.lower()
+            instance = DEVICES[device.name](params)(d=net(unit.drain), g=net(unit.gate), s=net(unit.source),
+                                                    b=net(body))
+            module.add(instance, name=f"{kind}{count}")
+            count += 1
+    return module
+
+
+def mirror(p=MirrorParams()):
+    device = check_mirror(p)
+    name = "nespi_nmirror" if device.polarity == "n" else "nespi_pmirror"
+    return _module(name, device, p.w, p.l, mirror_ports(p), mirror_rows(p), BODY[device.polarity])
+
+
+def ccpair(p=PairParams()):
+    device = check_pair(p)
+    return _module("nespi_ccpair", device, p.w, p.l, pair_ports(p), pair_rows(p), BODY[device.polarity])

@@ -1,0 +1,115 @@
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from nespi.layers import layer
+from nespi.original import KIT_GDS, OriginalError, copies
+from nespi.spiral import layout
+from nespi.stack import kit_dir, read_stack
+
+# Has diff, tap, poly and met1, no subcells, and no symmetry, so exactly one orientation matches.
+KIT_CELL = "sky130_fd_pr__rf_nfet_01v8_mcM04W5p00L0p15"
+RENAMED = "nespi_nfet"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    library = db.Layout()
+    library.read(str(kit_dir() / KIT_GDS))
+    return library
+
+
+@pytest.fixture(scope="module")
+def spiral(tmp_path_factory):
+    path = tmp_path_factory.mktemp("original") / "nespi_spiral.gds"
+    layout.write(path, layout.Params(), read_stack())
+    return path
+
+
+def _paste(kit, path, name=KIT_CELL, trans=None, nudge=False):
+    ours = db.Layout()
+    ours.dbu = kit.dbu
+    cell = ours.create_cell(name)
+    cell.copy_tree(kit.cell(KIT_CELL))
+    if trans is not None:
+        cell.transform(trans)
+    if nudge:
+        poly = ours.find_layer(*layer("poly.drawing"))
+        next(iter(cell.shapes(poly).each())).transform(db.Trans(1, 0))
+    ours.write(str(path))
+    return path
+
+
+def _shape_findings(findings):
+    return {(finding.kit_cell, finding.orientation) for finding in findings if finding.reason == "shapes"}
+
+
+def _run(*args):
+    return subprocess.run([sys.executable, "-m", "nespi.original", *map(str, args)],
+                          capture_output=True, text=True, timeout=60)
+
+
+# copies of a kit cell
+
+def test_kit_name_fails(kit, tmp_path):
+    findings = copies(_paste(kit, tmp_path / "named.gds"))
+    assert any(finding.reason == "name" and finding.kit_cell == KIT_CELL for finding in findings)
+
+
+def test_renamed_copy_fails_by_shapes(kit, tmp_path):
+    findings = copies(_paste(kit, tmp_path / "renamed.gds", RENAMED))
+    assert all(finding.cell == RENAMED for finding in findings)
+    assert (KIT_CELL, "R0") in _shape_findings(findings)
+
+
+def test_rotated_mirrored_copy_fails_by_shapes(kit, tmp_path):
+    findings = copies(_paste(kit, tmp_path / "turned.gds", RENAMED, db.Trans(1, True, 0, 0)))
+    assert (KIT_CELL, "MXR90") in _shape_findings(findings)
+
+
+def test_nudged_poly_passes(kit, tmp_path):
+    assert copies(_paste(kit, tmp_path / "nudged.gds", RENAMED, nudge=True)) == []
+
+
+def test_spiral_passes(spiral):
+    assert copies(spiral) == []
+
+
+# inputs the check cannot use
+
+def test_missing_kit_fails(spiral, tmp_path):
+    result = _run(spiral, "--kit-gds", tmp_path / "nokit.gds")
+    assert result.returncode == 1
+    assert "nokit.gds" in result.stderr
+    assert "kit_copies" not in result.stdout
+
+
+@pytest.mark.parametrize("content", [None, b"not a gds\n", "empty"])
+def test_unusable_gds_fails(tmp_path, content):
+    path = tmp_path / "ours.gds"
+    if content == "empty":
+        db.Layout().write(str(path))
+    elif content is not None:
+        path.write_bytes(content)
+    with pytest.raises(OriginalError, match="ours.gds"):
+        copies(path)
+
+
+# command line
+
+def test_cli_pass(spiral):
+    result = _run(spiral)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "1 cell checked" in result.stdout
+    assert result.stdout.splitlines()[-1] == "kit_copies = 0"
+
+
+def test_cli_fail(kit, spiral, tmp_path):
+    copied = _paste(kit, tmp_path / "named.gds")
+    expected = len(copies(copied))
+    result = _run(spiral, copied)
+    assert result.returncode == 1
+    assert KIT_CELL in result.stdout
+    assert result.stdout.splitlines()[-1] == f"kit_copies = {expected}"
