@@ -74,7 +74,7 @@ plots: venv
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-test: unit signoff variants
+test: unit variants signoff
 
 signoff: spiral cells check-original
 	$(SIGNOFF) run $(CONFIG)

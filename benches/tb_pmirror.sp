@@ -26,8 +26,8 @@ let ratio1 = i(Vout1) / 100n
 let ratio2 = i(Vout2) / 100n
 let error1_pct = abs(ratio1 / 1 - 1) * 100
 let error2_pct = abs(ratio2 / 4 - 1) * 100
-let mid_error1_pct = abs(i(Vmid1) / 100n / 1 - 1) * 100
-let mid_error2_pct = abs(i(Vmid2) / 100n / 4 - 1) * 100
-print vsg ratio1 ratio2 error1_pct error2_pct mid_error1_pct mid_error2_pct
+let mid_ratio1 = i(Vmid1) / 100n
+let mid_ratio2 = i(Vmid2) / 100n
+print vsg ratio1 ratio2 error1_pct error2_pct mid_ratio1 mid_ratio2
 .endc
 .end

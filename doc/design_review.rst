@@ -80,8 +80,15 @@ under ``tests/``, and a signoff run means ``signoff run signoff/wakeup.toml``.
        the hand calculation held against a transient at tt
    * - DR-9. signoff makes no ``original`` check for analog
      - minor
-     - Our own KLayout check against the kit's sky130_fd_pr cells
-     - Not built yet (transistor primitive issue)
+     - Our own KLayout check, ``nespi/original.py``, against the kit's
+       sky130_fd_pr cells by name and by diff, tap, poly and met1 under the
+       eight orientations. ``make check-original`` runs it on every GDS in
+       ``build/gds`` before signoff, and ``make variants`` on the variants
+     - ``test_original.py`` (a kit cell pasted at run time fails by name, by
+       shapes renamed, and by shapes rotated and mirrored; one poly box moved
+       by one dbu passes; the spiral and the three primitives pass; a missing
+       kit GDS, a missing, garbled or empty GDS fail). A kit cell flattened
+       into a larger cell of ours is not caught (``doc/primitives.rst``)
    * - DR-10. Pending rows and stretch rows
      - minor
      - A row goes once nothing fails under it, and an unmet stretch row is

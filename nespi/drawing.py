@@ -1,5 +1,8 @@
 """Shared klayout.db drawing helpers: boxes, cut arrays and a pen keyed by the kit's layer names."""
 
+import json
+from pathlib import Path
+
 import klayout.db as db
 
 from .grid import DBU, GRID
@@ -50,3 +53,12 @@ class Drawing:
     def port(self, name, metal, area):
         self.shapes(f"{metal}.pin").insert(area)
         self.shapes(f"{metal}.label").insert(db.Text(name, db.Trans(area.center())))
+
+
+def write(path, layout, record):
+    """Write the GDS and, beside it, the generator's inputs as JSON."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    path.with_suffix(".inputs.json").write_text(json.dumps(record, indent=2) + "\n")
+    return record

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import gds
 from .layers import kit_layers, layer
 from .stack import StackError, kit_dir
 
@@ -54,17 +55,7 @@ class _Kit:
 
 def read_gds(path):
     """Read a GDS, raising OriginalError if it is missing, unreadable or has no cells."""
-    path = Path(path)
-    if not path.is_file():
-        raise OriginalError(f"{path}: no such GDS")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise OriginalError(f"{path}: cannot read as GDS ({error})") from None
-    if layout.cells() == 0:
-        raise OriginalError(f"{path}: contains no cells")
-    return layout
+    return gds.read(path, OriginalError)
 
 
 def copies(gds_path, kit_gds=None):

@@ -267,3 +267,67 @@ def test_cli_fail(tmp_path):
     assert run.returncode == 1
     assert _figures(run.stdout)["centroid_error_um"] == pytest.approx(0.25)
     assert "x: " in run.stderr
+
+
+# extracted netlist
+
+DECK = """* nespi_ccpair extracted
+.subckt nespi_ccpair DA DB GA GB S VSS
+X0 DA GA S VSS sky130_fd_pr__nfet_01v8 ad=0.9 pd=5.72 w=2.5 l=2.5
+X1 DA GA S VSS sky130_fd_pr__nfet_01v8 ad=0.9 pd=5.72 w=2.5 l=2.5
+X2 DB GB S VSS sky130_fd_pr__nfet_01v8 ad=0.9 pd=5.72 w=2.5 l=2.5
+X3 DB GB S VSS sky130_fd_pr__nfet_01v8 ad=0.9 pd=5.72
++ w=2 l=3
+X4 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2.5
+.ends
+"""
+
+
+def _pair_deck(ga, gb):
+    lines = [f"X{n} DA GA S VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2.5" for n in range(ga)]
+    lines += [f"X{ga + n} DB GB S VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2.5" for n in range(gb)]
+    return "\n".join([".subckt nespi_ccpair DA DB GA GB S VSS", *lines, ".ends", ""])
+
+
+@pytest.fixture(scope="module")
+def drawn_pair(tmp_path_factory):
+    from nespi.cells import ccpair
+
+    path = tmp_path_factory.mktemp("ccpair") / "nespi_ccpair.gds"
+    ccpair.write(path)
+    return centroid.measure(path)
+
+
+def test_netlist_gates(tmp_path):
+    path = tmp_path / "pair.spice"
+    path.write_text(DECK)
+    sides = centroid.netlist_gates(path, ("GA", "GB"))
+    assert sides["GA"] == (2, pytest.approx(2 * 2.5 * 2.5))
+    assert sides["GB"] == (2, pytest.approx(2.5 * 2.5 + 2 * 3))
+
+
+def test_netlist_without_transistors(tmp_path):
+    path = tmp_path / "empty.spice"
+    path.write_text(".subckt nespi_ccpair DA DB GA GB S VSS\nR0 DA DB 1k\n.ends\n")
+    with pytest.raises(centroid.MeasureError, match="no transistor"):
+        centroid.netlist_gates(path, ("GA", "GB"))
+
+
+def test_netlist_transistor_without_w(tmp_path):
+    path = tmp_path / "now.spice"
+    path.write_text(DECK.replace("+ w=2 l=3", "+ l=3"))
+    with pytest.raises(centroid.MeasureError, match="without a readable w and l"):
+        centroid.netlist_gates(path, ("GA", "GB"))
+
+
+def test_against_netlist_passes(drawn_pair, tmp_path):
+    path = tmp_path / "pair.spice"
+    path.write_text(_pair_deck(4, 4))
+    assert centroid.against_netlist(drawn_pair, path)["GA"] == (4, pytest.approx(4 * 2.5 * 2.5))
+
+
+def test_against_netlist_one_ga_short(drawn_pair, tmp_path):
+    path = tmp_path / "pair.spice"
+    path.write_text(_pair_deck(3, 4))
+    with pytest.raises(centroid.MeasureError, match="GA: the GDS holds 4 gates .* 3 of"):
+        centroid.against_netlist(drawn_pair, path)

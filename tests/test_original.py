@@ -113,3 +113,15 @@ def test_cli_fail(kit, spiral, tmp_path):
     assert result.returncode == 1
     assert KIT_CELL in result.stdout
     assert result.stdout.splitlines()[-1] == f"kit_copies = {expected}"
+
+
+@pytest.mark.parametrize("name", ["nespi_nmirror", "nespi_pmirror", "nespi_ccpair"])
+def test_primitives_pass(tmp_path, name):
+    from nespi.cells import ccpair, mirror
+
+    path = tmp_path / f"{name}.gds"
+    if name == "nespi_ccpair":
+        ccpair.write(path)
+    else:
+        mirror.write(path, mirror.DEFAULTS[name])
+    assert copies(path) == []

@@ -1,11 +1,10 @@
 """nespi_ccpair: common-centroid transistor pair with dummies."""
 
 import dataclasses
-import json
-from pathlib import Path
 
 import klayout.db as db
 
+from .. import drawing
 from ..drawing import Drawing
 from ..grid import DBU
 from . import mos
@@ -26,10 +25,6 @@ def draw(p=PairParams(), layout=None):
 
 
 def write(path, p=PairParams()):
-    layout, cell, record = draw(p)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    path.with_suffix(".inputs.json").write_text(json.dumps(record, indent=2) + "\n")
-    return record
+    layout, _, record = draw(p)
+    return drawing.write(path, layout, record)
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..layers import layer
+from .. import gds
 from ..stack import StackError
 
 CELL = "nespi_ccpair"
@@ -96,32 +96,15 @@ def _show(value):
 # reading
 
 def load(path, cell_name=None):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise MeasureError(f"{path}: KLayout cannot read this GDS ({str(error).splitlines()[0]})") from None
-    if layout.cells() == 0:
-        raise MeasureError(f"{path}: the GDS holds no cells")
-
-    if cell_name is not None:
-        if not layout.has_cell(cell_name):
-            raise MeasureError(f"{path}: no cell {cell_name}")
-        return layout, layout.cell(cell_name)
-    if layout.has_cell(CELL):
-        return layout, layout.cell(CELL)
-    tops = list(layout.each_top_cell())
-    if len(tops) != 1:
-        raise MeasureError(f"{path}: no cell {CELL} and {len(tops)} top cells to choose from (use --cell)")
-    return layout, layout.cell(tops[0])
+    layout = gds.read(path, MeasureError)
+    if cell_name is None:
+        return layout, gds.cell(layout, path, CELL, MeasureError)
+    if not layout.has_cell(cell_name):
+        raise MeasureError(f"{path}: no cell {cell_name}")
+    return layout, layout.cell(cell_name)
 
 
-def _index(layout, name):
-    number, datatype = layer(name)
-    return layout.find_layer(number, datatype)
+_index = gds.index
 
 
 def _labels(layout, cell):
@@ -139,17 +122,7 @@ def _labels(layout, cell):
 # connectivity
 
 def _extract(layout, cell):
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    regions = {}
-    for name in CONDUCTORS + CUTS:
-        index = _index(layout, f"{name}.drawing")
-        regions[name] = l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
-    for name in CONDUCTORS:
-        l2n.connect(regions[name])
-    for lower, upper in STACK:
-        l2n.connect(regions[lower], regions[upper])
-    l2n.extract_netlist()
-    return l2n, regions
+    return gds.connectivity(layout, cell, CONDUCTORS, CUTS, STACK)
 
 
 def _side_poly(l2n, regions, labels, name, path, cell):

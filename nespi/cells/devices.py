@@ -2,6 +2,7 @@
 
 import dataclasses
 import functools
+import math
 import re
 
 from ..stack import StackError, kit_dir
@@ -57,8 +58,8 @@ def mos(name, pdk_root=None, pdk=None):
 def check_size(device, w, l, long_channel=True):
     """Refuse W and L the kit cannot build or that break the long-channel rule."""
     for label, value in (("w", w), ("l", l)):
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
-            raise ValueError(f"{label} = {value!r} must be a positive number of um")
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not 0 < value < math.inf:
+            raise ValueError(f"{label} = {value!r} must be a positive, finite number of um")
     if w < device.wmin:
         raise ValueError(f"w = {w:g} um is under the kit's minimum of {device.wmin:g} um for {device.name}")
     if l < device.lmin:

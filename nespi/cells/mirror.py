@@ -1,11 +1,10 @@
 """nespi_nmirror and nespi_pmirror: interdigitated long-channel current mirrors."""
 
 import dataclasses
-import json
-from pathlib import Path
 
 import klayout.db as db
 
+from .. import drawing
 from ..drawing import Drawing
 from ..grid import DBU
 from . import mos
@@ -29,10 +28,6 @@ def draw(p=MirrorParams(), layout=None):
 
 
 def write(path, p=MirrorParams()):
-    layout, cell, record = draw(p)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    path.with_suffix(".inputs.json").write_text(json.dumps(record, indent=2) + "\n")
-    return record
+    layout, _, record = draw(p)
+    return drawing.write(path, layout, record)
 

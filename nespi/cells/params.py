@@ -67,8 +67,8 @@ def check_mirror(p):
     if not isinstance(p.ratio, tuple) or not p.ratio:
         raise ValueError(f"ratio = {p.ratio!r} must be a tuple of at least one output leg")
     for leg, ratio in enumerate(p.ratio, 1):
-        if not isinstance(ratio, (int, float)) or isinstance(ratio, bool) or not ratio > 0:
-            raise ValueError(f"ratio of OUT{leg} = {ratio!r} must be a positive number")
+        if not isinstance(ratio, (int, float)) or isinstance(ratio, bool) or not 0 < ratio < math.inf:
+            raise ValueError(f"ratio of OUT{leg} = {ratio!r} must be a positive, finite number")
         units = ratio * p.fingers
         if abs(units - round(units)) > 1e-9:
             raise ValueError(f"ratio of OUT{leg} = {ratio:g} gives {units:g} unit fingers with fingers = "
@@ -158,6 +158,3 @@ def pair_ports(p):
 def gate_area(p):
     """um2 of gate on each side of a pair."""
     return p.units * p.w * p.l
-
-
-__all__ = [name for name in dir() if not name.startswith("_") and name not in ("dataclasses", "math")]

@@ -13,14 +13,20 @@ PARAMS = {"mirror": MirrorParams, "ccpair": PairParams}
 def read(path):
     try:
         cases = tomllib.loads(Path(path).read_text())["variant"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise SystemExit(f"{path}: cannot read the variants ({error})")
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise SystemExit(f"{path}: cannot read the variants ({error!r})")
     variants = {}
-    for case in cases:
-        values = dict(case["params"])
-        if "ratio" in values:
-            values["ratio"] = tuple(values["ratio"])
-        variants[case["name"]] = (case["generator"], PARAMS[case["generator"]](**values))
+    for number, case in enumerate(cases, 1):
+        try:
+            name, generator, values = case["name"], case["generator"], dict(case["params"])
+            if "ratio" in values:
+                values["ratio"] = tuple(values["ratio"])
+            params = PARAMS[generator](**values)
+        except (KeyError, TypeError, ValueError) as error:
+            raise SystemExit(f"{path}: variant {number} is not complete ({error!r})")
+        if name in variants:
+            raise SystemExit(f"{path}: variant {name} is listed twice")
+        variants[name] = (generator, params)
     return variants
 
 

@@ -1,12 +1,11 @@
 """nespi_spiral: octagonal met5 spiral, met4 underpass, patterned poly shield on VSS."""
 
 import dataclasses
-import json
 import math
-from pathlib import Path
 
 import klayout.db as db
 
+from .. import drawing
 from ..drawing import Drawing, box as _box, cut_array as _cut_array, um as _um
 from ..stack import read_stack
 from . import geometry
@@ -298,12 +297,8 @@ def draw(p=Params(), stack=None, layout=None):
 
 def write(path, p=Params(), stack=None):
     """Write the GDS and, beside it, the generator's inputs as JSON."""
-    layout, cell, record = draw(p, stack)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    path.with_suffix(".inputs.json").write_text(json.dumps(record, indent=2) + "\n")
-    return record
+    layout, _, record = draw(p, stack)
+    return drawing.write(path, layout, record)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..layers import layer
+from .. import gds
 from ..stack import StackError
 from .layout import shield_extent
 
@@ -46,27 +46,11 @@ def _um(value, dbu):
 # reading
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise MeasureError(f"{path}: KLayout cannot read this GDS ({str(error).splitlines()[0]})") from None
-    if layout.cells() == 0:
-        raise MeasureError(f"{path}: the GDS holds no cells, so no spiral")
-    if layout.has_cell(CELL):
-        return layout, layout.cell(CELL)
-    tops = list(layout.each_top_cell())
-    if len(tops) != 1:
-        raise MeasureError(f"{path}: no cell {CELL} and {len(tops)} top cells to choose from")
-    return layout, layout.cell(tops[0])
+    layout = gds.read(path, MeasureError)
+    return layout, gds.cell(layout, path, CELL, MeasureError)
 
 
-def _index(layout, name):
-    number, datatype = layer(name)
-    return layout.find_layer(number, datatype)
+_index = gds.index
 
 
 def _region(layout, cell, name):
@@ -303,16 +287,7 @@ def _leads(met5, centre, r, labels, dbu):
 # connectivity
 
 def _nets(layout, cell, labels, coil_point):
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    regions = {}
-    for name in CONDUCTORS + CUTS:
-        index = _index(layout, f"{name}.drawing")
-        regions[name] = l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
-    for name in CONDUCTORS:
-        l2n.connect(regions[name])
-    for lower, upper in STACK:
-        l2n.connect(regions[lower], regions[upper])
-    l2n.extract_netlist()
+    l2n, regions = gds.connectivity(layout, cell, CONDUCTORS, CUTS, STACK)
 
     circuit = l2n.netlist().circuit_by_name(cell.name)
     shield_ids = set()

@@ -1,0 +1,201 @@
+Transistor primitives
+=====================
+
+The detector and the PTAT bias are built from three transistor cells: the
+current mirrors ``nespi_nmirror`` (nfet_01v8) and ``nespi_pmirror``
+(pfet_01v8), and the common-centroid pair ``nespi_ccpair``. Their matching
+sets the bias ratio and the detector's offset, so each is drawn from
+identical unit devices and signed off on its own.
+
+Layout
+------
+
+Every unit is a single-finger transistor on a diffusion island of its own,
+with the source on the left, the gate in the middle and the drain on the
+right. Because every island is the same shape and has the same neighbours,
+Magic extracts the same device for each unit, including its source and drain
+areas. A ratio is therefore a count of units, and a netlist never carries
+``m=`` on a subcircuit of ours.
+
+The units sit in a row with dummies at both ends. Above each row runs a band
+of met1 rails, one for each net, with the body's rail first. Each source,
+drain and gate goes up to its rail on a li1 strap and lands on it through an
+mcon. The gate contacts sit on a poly head above the diffusion, under one NPC
+strip for the row. Dummies have gate, source and drain on the body rail,
+which joins the tap ring at both ends, so they need no wiring of their own.
+
+A two-row pair has a band above each row, and the rails of the same net in
+the two bands are joined by met2 jumpers to the right of the rows. The body
+ring is a p tap in psdm for nfet cells. For pfet cells it is an n tap in nsdm,
+and the nwell covers the ring and everything inside it. The ring carries li1
+and met1 all round, and the body port is labelled on its lower side. A pfet
+cell has no substrate tap of its own, so the cell that places it ties the
+substrate.
+
+Short gates (below 0.48 um) widen the source and drain stripes so that the
+li1 straps of the gate and of the diffusion stay 0.17 um apart. Every
+contact column is a single column of licons, centred in its stripe.
+
+Mirrors
+~~~~~~~
+
+The reference leg IREF is diode-connected. Each output leg OUTk has
+``ratio[k] * fingers`` units, and the legs are interdigitated from the row's
+centre outwards. Legs with an odd count take the most central places first.
+The rest are placed in mirror-image pairs, each pair going to the leg that is
+furthest behind its share. The default 1:1:4 mirror is drawn as
+
+====  ====  ====  ====  ====  ====  ====  ====
+D     OUT2  OUT2  IREF  OUT1  OUT2  OUT2  D
+====  ====  ====  ====  ====  ====  ====  ====
+
+where D is a dummy. OUT2's centroid is at the row centre. IREF and OUT1 sit
+half a unit pitch either side of it, because a single unit cannot be split.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Refused when
+   * - device
+     - nfet_01v8 (nmirror), pfet_01v8 (pmirror)
+     - not one of these two (the message lists them)
+   * - w
+     - 2 um a unit
+     - under the kit's minimum, read from the kit's Magic device defaults
+       (0.42 um), or off the 5 nm grid
+   * - l
+     - 4 um
+     - under 2 um, the long-channel minimum, unless ``long_channel=False``,
+       then under the kit's minimum of 0.15 um
+   * - ratio
+     - (1, 4), one entry for each output leg
+     - a leg that is not a whole number of units (``ratio * fingers``)
+   * - fingers
+     - 1 unit in the reference
+     - 0, or not a whole number
+   * - dummies
+     - 1 at each end
+     - under 1
+
+Common-centroid pair
+~~~~~~~~~~~~~~~~~~~~
+
+Side A has gate GA and drain DA, side B has GB and DB, and both share the
+source S. The ``abba`` pattern is one row of ABBA repeated. The ``2d``
+pattern, the default, is two rows, where the second row is the first with A
+and B swapped, so ABBA over BAAB for four units a side. Units per side must
+be even for either pattern to have a common centroid. The default is four
+units of W 2.5 um and L 2.5 um a side, 25 um2 of gate each, which is the
+architecture's first cut for the detector's MN1 and MN2.
+
+Netlists
+--------
+
+The schematics come from Hdl21 with sky130-hdl21 (``nespi/netlists/mos.py``,
+run in ``.venv-hdl21``), from the same parameter classes as the layout. Hdl21
+states both devices as the kit names them (``sky130_fd_pr__nfet_01v8`` and
+``sky130_fd_pr__pfet_01v8``), so no plain deck is needed. There is one
+instance for each drawn unit, dummies included, and signoff's LVS matches
+every device with its size.
+
+Sign-off
+--------
+
+Each primitive at its default size is a cell of ``signoff/wakeup.toml``.
+The figures below come from the signoff run of the commit that added this
+page.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+     - Area
+     - DRC, LVS, PEX
+   * - nespi_nmirror
+     - IREF OUT1 OUT2 VSS
+     - 332.13 um2
+     - pass, 8 devices and 4 ports match
+   * - nespi_pmirror
+     - IREF OUT1 OUT2 VDD
+     - 337.77 um2
+     - pass, 8 devices and 4 ports match
+   * - nespi_ccpair
+     - DA DB GA GB S VSS
+     - 456.60 um2
+     - pass, 12 devices and 6 ports match
+
+Ten more configurations away from the defaults are listed in
+``tests/cases/primitive_variants.toml``. They cover a pfet pair, six units a
+side, short and narrow devices, half-unit ratios with two reference fingers,
+four pfet legs and wide long devices. ``make variants`` builds them and runs
+them through DRC and LVS with ``signoff/primitives.toml``, and all ten pass.
+
+Mirror ratio
+~~~~~~~~~~~~
+
+The benches ``tb_nmirror`` and ``tb_pmirror`` feed 100 nA into IREF of the
+extracted cell and hold each output at the reference's drain voltage. The
+rows ``nmirror_ratio_1``, ``nmirror_ratio_4``, ``pmirror_ratio_1`` and
+``pmirror_ratio_4`` hold each leg within 2 % of its drawn ratio at every
+corner. Because the units extract as identical devices, the error is under
+1e-8 % everywhere. The rows therefore check the count and the wiring of the
+legs, and the planted fault ``mirror_leg_short`` (OUT2 one unit short, in
+layout and schematic alike, so LVS still matches) moves ``error2_pct`` to
+25 %.
+
+A second instance in each bench holds the outputs at half the supply, which
+shows the channel-length modulation that the bias design must allow for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - nmirror OUT1, OUT2
+     - pmirror OUT1, OUT2
+   * - tt
+     - 1.0335, 4.1339
+     - 0.9984, 3.9937
+   * - ss_cold
+     - 1.0221, 4.0884
+     - 0.9955, 3.9820
+   * - ff_hot
+     - 1.0421, 4.1683
+     - 1.0007, 4.0028
+
+The nfet mirror's diode sits at 0.55 V at tt (0.48 V at ff_hot), so an output
+at 0.9 V carries 3 to 4 % more current. The pfet mirror's diode drop is close
+to half the supply, so its outputs move by less than 0.5 %. These figures come
+from ``signoff sim signoff/wakeup.toml nmirror --corner CORNER`` and the same
+for pmirror.
+
+Centroid
+~~~~~~~~
+
+``nespi.cells.centroid`` measures the pair from its GDS alone. It takes the
+gates as poly over diffusion and follows each gate's poly through licon, li1,
+mcon, met1, via and met2 to the GA or GB label. It then computes the
+area-weighted centroid of each side. The signoff bench ``ccpair`` runs it
+with the extracted netlist beside it, and it stops if the GDS and the
+netlist disagree on either side's gate count or area. The rows hold the
+centroid distance on the worse axis to one grid step (0.005 um), the area
+ratio to 0.1 %, and the gate count to four a side. The default pair measures
+0 um on both axes, with equal areas of 25 um2. The planted fault
+``ccpair_unit_shifted`` moves one A unit by 0.1 um, and the x error becomes
+0.025 um.
+
+No kit cell copied
+------------------
+
+signoff makes no ``original`` check for analog designs, so
+``nespi/original.py`` stands in (``make check-original``, which runs before
+signoff on every GDS in ``build/gds``, and ``make variants`` on the
+variants). It reads the kit's ``sky130_fd_pr.gds`` at run time. It fails on
+any cell of ours whose name equals a kit cell's, or whose flattened diff, tap,
+poly and met1 equal a kit cell's under any of the eight orientations. A cell
+with none of these layers is compared on every drawn layer it has. The check
+compares whole cells only, so a kit cell flattened into a larger cell of ours
+is not caught. Nothing from the kit is committed, and the tests paste a kit
+cell into a temporary GDS at run time.

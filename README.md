@@ -4,13 +4,15 @@ nespi is an open layout library for SKY130 and its first block, a microwatt wake
 
 The first cell is the spiral `nespi_spiral`: an octagon on met5 with a met4 underpass and a patterned poly shield on VSS. Its model is written as the SPICE subcircuit `inductor`, whose DC resistance is the kit's met5 and met4 resistor devices, so temperature and the metal corner come from the kit.
 
+The transistor primitives are the current mirrors `nespi_nmirror` and `nespi_pmirror` and the common-centroid pair `nespi_ccpair` (doc/primitives.rst). Each is drawn from identical single-finger units with dummies at both ends, and each is signed off as a cell of its own.
+
 ## Building
 
 On a fresh machine with the tools below:
 
 ```
 make          # venvs, every layout, netlist and model from source, then signoff
-make test     # unit tests, then the same signoff run
+make test     # unit tests, the primitive variants through DRC and LVS, then the same signoff run
 make bench    # time a full sizer search and one Greenhouse summation (printed only)
 make plots    # doc/spiral_lq.png and doc/match_corners.png
 ```
@@ -34,10 +36,13 @@ The spiral cannot be signed off while signoff stays as it is: a cell with an `in
 | nespi/stack.py | layer stack read at run time from the kit's LEF, Magic technology file and resistor models |
 | nespi/corners.py | signoff's resistor and MiM corner names, read into the stack's |
 | nespi/spiral/ | geometry, layout, measurement and check, pi model and its ladder comparison, Greenhouse summation, sizer, match search, kit coil comparison, SPICE views, ngspice and Magic runners |
+| nespi/cells/ | transistor primitives (mirror, ccpair, their shared row builder mos.py), the centroid measurement and the variants |
+| nespi/netlists/ | Hdl21 generators of the primitives' schematics, run in `.venv-hdl21` |
+| nespi/original.py | our check that no GDS of ours holds a cell of the kit's sky130_fd_pr library |
 | nespi/views/ | plots for the docs |
-| netlists/ | schematics (plain SPICE here; Hdl21 generators come with the transistor primitives) |
+| netlists/ | the spiral's schematic, plain SPICE |
 | benches/ | ngspice decks that signoff runs at every corner |
-| signoff/ | wakeup.toml, and copies of the locked limits and pending list |
+| signoff/ | wakeup.toml, primitives.toml (the variants' DRC and LVS), and copies of the locked limits and pending list |
 | doc/ | design notes and the review table, doc/design_review.rst |
 | tests/ | unit tests; cases/ holds our own inputs, faults/ the planted bugs |
 
@@ -57,4 +62,13 @@ nespi spiral match            # coil, trim and series MiM for the worst S11 over
 nespi spiral kit-coils        # the model against the kit's fixed coils
 ```
 
-Netlists are meant to come from Hdl21 with sky130-hdl21 in `.venv-hdl21`. The spiral's views are plain SPICE, because its `inductor` device is our own model and takes no kit parameters.
+The primitives have module entry points of their own:
+
+```
+python -m nespi.cells nespi_ccpair -o build/gds/nespi_ccpair.gds              # layout, in .venv
+.venv-hdl21/bin/python -m nespi.netlists nespi_ccpair -o build/netlists/nespi_ccpair.spice
+python -m nespi.cells.centroid build/gds/nespi_ccpair.gds                     # gate centroids
+python -m nespi.original build/gds/*.gds                                      # no kit cell copied
+```
+
+The primitives' schematics come from Hdl21 with sky130-hdl21 in `.venv-hdl21`, which states nfet_01v8 and pfet_01v8 as the kit names them. The spiral's views are plain SPICE, because its `inductor` device is our own model and takes no kit parameters.
