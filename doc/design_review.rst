@@ -86,9 +86,12 @@ under ``tests/``, and a signoff run means ``signoff run signoff/wakeup.toml``.
        ``build/gds`` before signoff, and ``make variants`` on the variants
      - ``test_original.py`` (a kit cell pasted at run time fails by name, by
        shapes renamed, and by shapes rotated and mirrored; one poly box moved
-       by one dbu passes; the spiral and the three primitives pass; a missing
-       kit GDS, a missing, garbled or empty GDS fail). A kit cell flattened
-       into a larger cell of ours is not caught (``doc/primitives.rst``)
+       by one dbu passes; a kit device flattened into a primitive beside our
+       own wiring fails, and passes once one of its poly boxes moves by one
+       dbu; a metal-only kit cell fails beside ours and passes under a wider
+       met1 plate of ours; the spiral and the three primitives pass; a
+       missing kit GDS, a missing, garbled or empty GDS fail). The copies
+       that the search still misses are named in ``doc/primitives.rst``
    * - DR-10. Pending rows and stretch rows
      - minor
      - A row goes once nothing fails under it, and an unmet stretch row is

@@ -171,6 +171,33 @@ to half the supply, so its outputs move by less than 0.5 %. These figures come
 from ``signoff sim signoff/wakeup.toml nmirror --corner CORNER`` and the same
 for pmirror.
 
+Mismatch decides how well the legs track in silicon. Thirty fixed-seed
+samples at tt (``signoff sim signoff/wakeup.toml nmirror --corner tt
+--samples 30``, and the same for pmirror) give these sigmas of the ratio
+with the outputs held at the diode's voltage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - OUT1 (1:1)
+     - OUT2 (1:4), over 4
+   * - nespi_nmirror
+     - 5.4 %
+     - 3.6 %
+   * - nespi_pmirror
+     - 6.3 %
+     - 4.2 %
+
+A hand estimate agrees. At 100 nA the units run in weak inversion, where a
+threshold offset dVt changes the current by dVt / (n U_T). In the same run
+the nfet diode's Vgs has a sigma of 1.5 mV, which is one unit's threshold
+offset at a fixed current. Two units then differ by 2.1 mV, and with n near
+1.4 that gives 5.9 % for one unit against one unit, beside the 5.4 %
+measured. The 1:4 leg averages four units, so its sigma is lower. A design that needs the ratio
+tighter must use larger units or more of them, which the ``w``, ``l`` and
+``fingers`` parameters give. No row gates these sigmas yet.
+
 Centroid
 ~~~~~~~~
 
@@ -192,10 +219,23 @@ No kit cell copied
 signoff makes no ``original`` check for analog designs, so
 ``nespi/original.py`` stands in (``make check-original``, which runs before
 signoff on every GDS in ``build/gds``, and ``make variants`` on the
-variants). It reads the kit's ``sky130_fd_pr.gds`` at run time. It fails on
-any cell of ours whose name equals a kit cell's, or whose flattened diff, tap,
-poly and met1 equal a kit cell's under any of the eight orientations. A cell
-with none of these layers is compared on every drawn layer it has. The check
-compares whole cells only, so a kit cell flattened into a larger cell of ours
-is not caught. Nothing from the kit is committed, and the tests paste a kit
-cell into a temporary GDS at run time.
+variants). It reads the kit's ``sky130_fd_pr.gds`` at run time and fails in
+three cases:
+
+- a cell of ours has the name of a kit cell;
+- a cell's flattened diff, tap, poly and met1 equal a kit cell's under any of
+  the eight orientations (a cell with none of these layers is compared on
+  every drawn layer it has);
+- a kit cell sits whole inside a larger cell of ours. Each polygon of ours is
+  looked up by its shape against the largest poly polygon of every kit cell
+  (diffusion or met1 where it has no poly), in every orientation. At a hit,
+  every shape of a kit device must lie within ours, so our own wires landing
+  on the copy do not hide it. A kit cell of metal alone must equal our
+  shapes clipped to its box, because a bare rectangle lies inside any wider
+  wire of ours.
+
+The search misses a copy whose anchor polygon has merged with a shape of
+ours, for example a gate poly that our wiring extends, and a metal-only kit
+cell that our wiring overlaps. Only the sky130_fd_pr library is read.
+Nothing from the kit is committed, and the tests paste kit cells into
+temporary GDS files at run time.

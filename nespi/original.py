@@ -37,12 +37,16 @@ class OriginalError(Exception):
 class Finding:
     cell: str
     kit_cell: str
-    reason: str             # "name" or "shapes"
-    orientation: str = ""   # of the kit cell in ours, for "shapes"
+    reason: str             # "name", "shapes" or "embedded"
+    orientation: str = ""   # of the kit cell in ours
+    at: tuple = ()          # lower left of the kit cell's box in ours, um, for "embedded"
 
     def __str__(self):
         if self.reason == "name":
             return f"cell {self.cell} has the name of a kit cell"
+        if self.reason == "embedded":
+            return (f"cell {self.cell} holds the shapes of kit cell {self.kit_cell} placed {self.orientation} "
+                    f"at ({self.at[0]:g}, {self.at[1]:g})")
         return f"cell {self.cell} has the shapes of kit cell {self.kit_cell} placed {self.orientation}"
 
 
@@ -51,6 +55,7 @@ class _Kit:
     dbu: float
     names: frozenset
     by_signature: dict      # signature -> [(kit cell name, regions placed at the origin)]
+    by_anchor: dict         # anchor key -> [(kit cell name, orientation, regions about the anchor)]
 
 
 def read_gds(path):
@@ -79,13 +84,20 @@ def _read_kit(path):
         raise OriginalError(f"kit library: {error}") from None
 
     by_signature = {}
+    by_anchor = {}
     for cell in layout.each_cell():
         regions = _flat(layout, cell)
         if regions:
             placed = _placed(regions, ORIENTATIONS[0][1])
             by_signature.setdefault(_signature(placed), []).append((cell.name, placed))
+            for name, trans in ORIENTATIONS:
+                turned = {pair: region.transformed(trans) for pair, region in regions.items()}
+                pair, polygon = _anchor(turned)
+                origin = polygon.bbox().p1
+                about = {key: region.moved(-origin.x, -origin.y) for key, region in turned.items()}
+                by_anchor.setdefault(_key(pair, polygon), []).append((cell.name, name, about))
     names = frozenset(cell.name for cell in layout.each_cell())
-    return _Kit(layout.dbu, names, by_signature)
+    return _Kit(layout.dbu, names, by_signature, by_anchor)
 
 
 def _compare(layout, kit):
@@ -98,10 +110,62 @@ def _compare(layout, kit):
         regions = _flat(layout, cell, scale)
         if not regions:
             continue
+        equal = set()
         for kit_cell, orientation in _equal_shapes(regions, kit):
+            equal.add(kit_cell)
             if kit_cell != cell.name:
                 findings.append(Finding(cell.name, kit_cell, "shapes", orientation))
+        for kit_cell, orientation, at in _embedded(regions, kit):
+            if kit_cell not in equal and kit_cell != cell.name:
+                findings.append(Finding(cell.name, kit_cell, "embedded", orientation,
+                                        (round(at.x * layout.dbu, 3), round(at.y * layout.dbu, 3))))
     return findings
+
+
+def _anchor(regions):
+    """The largest polygon of the first compared layer that the cell has."""
+    order = _anchor_order()
+    pair = min(regions, key=lambda key: (order.get(key, len(order)), key))
+    polygon = max(regions[pair].each(), key=lambda shape: (shape.area(), str(shape)))
+    return pair, polygon
+
+
+def _key(pair, polygon):
+    origin = polygon.bbox().p1
+    return pair, str(polygon.moved(-origin.x, -origin.y))
+
+
+def _embedded(regions, kit):
+    """Yield (kit cell, orientation, lower left) where a kit cell's shapes sit whole in ours.
+
+    Every polygon of ours is looked up by its shape against each kit cell's anchor. At a
+    hit, every shape of a kit device (a cell with poly or diffusion) must lie within ours,
+    so wiring of ours that lands on the copy does not hide it. A kit cell of metal alone
+    must equal our shapes clipped to its box, because a bare rectangle lies within any
+    larger wire.
+    """
+    device = set(_anchor_order()) - {_layer_pairs()[0][LAYERS.index("met1.drawing")]}
+    found = set()
+    for pair, region in regions.items():
+        for polygon in region.each():
+            for kit_cell, orientation, about in kit.by_anchor.get(_key(pair, polygon), ()):
+                if kit_cell in found:
+                    continue
+                origin = polygon.bbox().p1
+                moved = {key: part.moved(origin.x, origin.y) for key, part in about.items()}
+                window = db.Box()
+                for part in moved.values():
+                    window += part.bbox()
+                if device & set(moved):
+                    copied = all((part - regions.get(key, db.Region())).is_empty() for key, part in moved.items())
+                else:
+                    clip = db.Region(window)
+                    layers = set(moved) | {key for key, ours in regions.items() if not (ours & clip).is_empty()}
+                    copied = all(((regions.get(key, db.Region()) & clip) ^ moved.get(key, db.Region())).is_empty()
+                                 for key in layers)
+                if copied:
+                    found.add(kit_cell)
+                    yield kit_cell, orientation, window.p1
 
 
 def _equal_shapes(regions, kit):
@@ -114,6 +178,14 @@ def _equal_shapes(regions, kit):
             if kit_cell not in found and _same(placed, kit_regions):
                 found.add(kit_cell)
                 yield kit_cell, name
+
+
+@functools.lru_cache(maxsize=None)
+def _anchor_order():
+    """Poly first: a gate is the least common shape in a layout."""
+    compared, _ = _layer_pairs()
+    poly = compared[LAYERS.index("poly.drawing")]
+    return {pair: rank for rank, pair in enumerate([poly] + [pair for pair in compared if pair != poly])}
 
 
 @functools.lru_cache(maxsize=None)

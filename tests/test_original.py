@@ -125,3 +125,69 @@ def test_primitives_pass(tmp_path, name):
     else:
         mirror.write(path, mirror.DEFAULTS[name])
     assert copies(path) == []
+
+
+# a kit cell flattened into a larger cell of ours
+
+def _embed(kit, path, nudge=False):
+    from nespi.cells import mirror
+
+    ours, cell, _ = mirror.draw(mirror.DEFAULTS["nespi_nmirror"])
+    copy = ours.create_cell("pasted")
+    copy.copy_tree(kit.cell(KIT_CELL))
+    if nudge:
+        poly = ours.find_layer(*layer("poly.drawing"))
+        next(iter(copy.shapes(poly).each())).transform(db.Trans(1, 0))
+    offset = cell.bbox().right + 2000
+    cell.insert(db.CellInstArray(copy.cell_index(), db.Trans(1, True, offset, 0)))
+    cell.flatten(True)
+
+    # a met1 wire of ours running into the copy's box from outside
+    met1 = ours.layer(*layer("met1.drawing"))
+    box = cell.bbox()
+    cell.shapes(met1).insert(db.Box(offset - 1500, 0, offset + 100, 300))
+    assert cell.bbox() == box
+    ours.write(str(path))
+    return path
+
+
+def test_embedded_copy_fails(kit, tmp_path):
+    findings = copies(_embed(kit, tmp_path / "embedded.gds"))
+    embedded = {(finding.cell, finding.kit_cell, finding.orientation) for finding in findings
+                if finding.reason == "embedded"}
+    assert ("nespi_nmirror", KIT_CELL, "MXR90") in embedded
+
+
+def test_embedded_nudged_copy_passes(kit, tmp_path):
+    assert copies(_embed(kit, tmp_path / "nudged.gds", nudge=True)) == []
+
+
+METAL_CELL = "sky130_fd_pr__cap_vpp_02p4x04p6_m1m2_noshield"
+
+
+def _metal_beside(kit, path, plate):
+    from nespi.cells import mirror
+
+    ours, cell, _ = mirror.draw(mirror.DEFAULTS["nespi_nmirror"])
+    copy = ours.create_cell("pasted")
+    copy.copy_tree(kit.cell(METAL_CELL))
+    offset = cell.bbox().right + 2000
+    cell.insert(db.CellInstArray(copy.cell_index(), db.Trans(offset, 0)))
+    cell.flatten(True)
+    if plate:
+        # one met1 plate of ours over the whole copy
+        box = cell.bbox()
+        cell.shapes(ours.layer(*layer("met1.drawing"))).insert(
+            db.Box(offset - 500, box.bottom - 500, box.right + 500, box.top + 500))
+    ours.write(str(path))
+    return path
+
+
+def test_metal_kit_cell_beside_ours_fails(kit, tmp_path):
+    findings = copies(_metal_beside(kit, tmp_path / "metal.gds", plate=False))
+    assert ("nespi_nmirror", METAL_CELL) in {(finding.cell, finding.kit_cell) for finding in findings
+                                             if finding.reason == "embedded"}
+
+
+def test_metal_inside_a_plate_of_ours_passes(kit, tmp_path):
+    assert copies(_metal_beside(kit, tmp_path / "plate.gds", plate=True)) == []
