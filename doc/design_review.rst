@@ -101,8 +101,10 @@ under ``tests/``, and a signoff run means ``signoff run signoff/wakeup.toml``.
    * - DR-11. The CI time budget did not add up
      - minor
      - Per-run budgets and the spec check budgeted as a sum of runs
-     - The whole signoff run of the spiral takes about 20 s. The per-bench
-       budgets apply once the block's benches come
+     - The whole signoff run of the spiral and the three transistor
+       primitives took 23 s on an idle 8-core machine, against 14 to 16 s
+       for the spiral alone. The variants' DRC and LVS add about 6 s. The
+       per-bench budgets apply once the block's benches come
    * - DR-12. The detector pair was too small for the offset row
      - minor
      - An offset loop with a small OTA driving MN2's gate

@@ -70,7 +70,7 @@ def _column(centre, low, high):
                                  um(LICON), um(LICON_SPACE), um(DIFF_LICON))]
 
 
-def _draw_unit(pen, x0, y0, w, l, unit, regions):
+def _draw_unit(x0, y0, w, l, unit, regions):
     """One island: source left, gate, drain right; returns its three terminals."""
     sd, gate = _sd(l), um(l)
     width = um(w)
@@ -126,7 +126,7 @@ def draw_rows(pen, device, w, l, rows, rails, body):
         band = y0 + um(w) + um(BAND_GAP)
         terminals = []
         for column, unit in enumerate(row):
-            island, unit_terminals = _draw_unit(pen, column * pitch, y0, w, l, unit, regions)
+            island, unit_terminals = _draw_unit(column * pitch, y0, w, l, unit, regions)
             islands.append(island)
             terminals.extend(unit_terminals)
 

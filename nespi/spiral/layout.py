@@ -89,7 +89,6 @@ def largest_r(p, area=MAX_CELL_AREA):
     return math.floor((side / 2 - p.margin - p.frame) / (GRID * DBU)) * GRID * DBU
 
 
-
 def _via4_array(box, stack):
     via = stack.via4
     size, space = _um(via.size), _um(via.space)
