@@ -104,8 +104,7 @@ Sign-off
 --------
 
 Each primitive at its default size is a cell of ``signoff/wakeup.toml``.
-The figures below come from the signoff run of the commit that added this
-page.
+The figures below come from the signoff run of ``.ci/run`` on commit 17cb7fe.
 
 .. list-table::
    :header-rows: 1
