@@ -8,19 +8,17 @@ from .. import drawing
 from ..drawing import Drawing
 from ..grid import DBU
 from . import mos
-from .params import BODY, PairParams, check_pair, pair_rows, pair_sides
-
-CELL = "nespi_ccpair"
+from .params import BODY, PAIR_CELL, PairParams, check_pair, pair_rows, pair_sides
 
 
 def draw(p=PairParams(), layout=None):
     device = check_pair(p)
     layout = layout or db.Layout()
     layout.dbu = DBU
-    cell = layout.create_cell(CELL)
+    cell = layout.create_cell(PAIR_CELL)
     pen = Drawing(layout, cell)
     mos.draw_rows(pen, device, p.w, p.l, pair_rows(p), ["S", "GA", "DA", "GB", "DB"], BODY[device.polarity])
-    record = {"cell": CELL, "generator": __name__, "params": dataclasses.asdict(p), "pattern": pair_sides(p)}
+    record = {"cell": PAIR_CELL, "generator": __name__, "params": dataclasses.asdict(p), "pattern": pair_sides(p)}
     return layout, cell, record
 
 

@@ -10,8 +10,8 @@ import klayout.db as db
 
 from .. import gds
 from ..stack import StackError
+from .params import PAIR_CELL as CELL
 
-CELL = "nespi_ccpair"
 SIDE_A = "GA"
 SIDE_B = "GB"
 LIMIT = 0.005            # um, the SKY130 manufacturing grid
@@ -121,10 +121,6 @@ def _labels(layout, cell):
 
 # connectivity
 
-def _extract(layout, cell):
-    return gds.connectivity(layout, cell, CONDUCTORS, CUTS, STACK)
-
-
 def _side_poly(l2n, regions, labels, name, path, cell):
     """Poly of every net that a label of this name lands on."""
     points = labels.get(name)
@@ -191,7 +187,7 @@ def measure(gds_path, cell=None, a=SIDE_A, b=SIDE_B):
         # Labels are read first, so that flattening does not lift the
         # subcells' own texts into the pair's top cell.
         top.flatten(True)
-        l2n, regions = _extract(layout, top)
+        l2n, regions = gds.connectivity(layout, top, CONDUCTORS, CUTS, STACK)
         poly_index, diff_index = _index(layout, "poly.drawing"), _index(layout, "diff.drawing")
     except StackError as error:
         raise MeasureError(f"{path}: {error}") from None

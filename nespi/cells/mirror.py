@@ -8,17 +8,14 @@ from .. import drawing
 from ..drawing import Drawing
 from ..grid import DBU
 from . import mos
-from .params import BODY, MirrorParams, check_mirror, mirror_legs, mirror_rows
-
-CELLS = {"n": "nespi_nmirror", "p": "nespi_pmirror"}
-DEFAULTS = {"nespi_nmirror": MirrorParams(), "nespi_pmirror": MirrorParams(device="pfet_01v8")}
+from .params import BODY, DEFAULTS, MIRROR_CELLS, MirrorParams, check_mirror, mirror_legs, mirror_rows  # noqa: F401
 
 
 def draw(p=MirrorParams(), layout=None):
     device = check_mirror(p)
     layout = layout or db.Layout()
     layout.dbu = DBU
-    cell = layout.create_cell(CELLS[device.polarity])
+    cell = layout.create_cell(MIRROR_CELLS[device.polarity])
     pen = Drawing(layout, cell)
     rows = mirror_rows(p)
     mos.draw_rows(pen, device, p.w, p.l, rows, list(mirror_legs(p)), BODY[device.polarity])

@@ -6,7 +6,8 @@ import math
 from ..grid import to_dbu
 from .devices import check_size, mos
 
-CELLS = {"nespi_nmirror": "nfet_01v8", "nespi_pmirror": "pfet_01v8"}
+MIRROR_CELLS = {"n": "nespi_nmirror", "p": "nespi_pmirror"}
+PAIR_CELL = "nespi_ccpair"
 BODY = {"n": "VSS", "p": "VDD"}
 PATTERNS = ("abba", "2d")
 
@@ -41,6 +42,10 @@ class PairParams:
     pattern: str = "2d"         # "abba": one row; "2d": ABBA over BAAB
     dummies: int = 1            # at each end of every row
     long_channel: bool = True
+
+
+DEFAULTS = {"nespi_nmirror": MirrorParams(), "nespi_pmirror": MirrorParams(device="pfet_01v8"),
+            PAIR_CELL: PairParams()}
 
 
 def _whole(name, value, least):

@@ -6,26 +6,22 @@ from pathlib import Path
 
 import hdl21 as h
 
-from ..cells.params import MirrorParams, PairParams
+from ..cells.params import DEFAULTS, PairParams
 from . import mos
-
-CELLS = {
-    "nespi_nmirror": lambda: mos.mirror(MirrorParams()),
-    "nespi_pmirror": lambda: mos.mirror(MirrorParams(device="pfet_01v8")),
-    "nespi_ccpair": lambda: mos.ccpair(PairParams()),
-}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m nespi.netlists")
-    parser.add_argument("cell", choices=sorted(CELLS))
+    parser.add_argument("cell", choices=sorted(DEFAULTS))
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
+    params = DEFAULTS[args.cell]
+    module = (mos.ccpair if isinstance(params, PairParams) else mos.mirror)(params)
     path = Path(args.output)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w") as out:
         out.write(f"* {args.cell}: written by nespi.netlists (Hdl21, sky130-hdl21) from the cell's default parameters\n")
-        h.netlist(CELLS[args.cell](), out, fmt="spice")
+        h.netlist(module, out, fmt="spice")
     return 0
 
 

@@ -3,8 +3,8 @@
 import hdl21 as h
 import sky130_hdl21 as sky
 
-from ..cells.params import (BODY, MirrorParams, PairParams, check_mirror, check_pair, mirror_ports,
-                            mirror_rows, pair_ports, pair_rows)
+from ..cells.params import (BODY, MIRROR_CELLS, PAIR_CELL, MirrorParams, PairParams, check_mirror, check_pair,
+                            mirror_ports, mirror_rows, pair_ports, pair_rows)
 
 DEVICES = {"nfet_01v8": sky.primitives.NMOS_1p8V_STD, "pfet_01v8": sky.primitives.PMOS_1p8V_STD}
 
@@ -32,10 +32,9 @@ def _module(name, device, w, l, ports, rows, body):
 
 def mirror(p=MirrorParams()):
     device = check_mirror(p)
-    name = "nespi_nmirror" if device.polarity == "n" else "nespi_pmirror"
-    return _module(name, device, p.w, p.l, mirror_ports(p), mirror_rows(p), BODY[device.polarity])
+    return _module(MIRROR_CELLS[device.polarity], device, p.w, p.l, mirror_ports(p), mirror_rows(p), BODY[device.polarity])
 
 
 def ccpair(p=PairParams()):
     device = check_pair(p)
-    return _module("nespi_ccpair", device, p.w, p.l, pair_ports(p), pair_rows(p), BODY[device.polarity])
+    return _module(PAIR_CELL, device, p.w, p.l, pair_ports(p), pair_rows(p), BODY[device.polarity])
