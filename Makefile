@@ -15,6 +15,12 @@ SPIRAL_MODEL = build/models/inductor.spice
 SPIRAL_EXTRACTED = build/extracted/nespi_spiral.spice
 PRIMITIVES = nespi_nmirror nespi_pmirror nespi_ccpair
 HDL21_PYTHON ?= .venv-hdl21/bin/python
+# hdl21 7 installs only on Python 3.7 to 3.12, so its venv takes the first of
+# these that is one, whatever python3 is
+HDL21_CANDIDATES ?= python3.12 python3.11 python3.10 python3.9 python3.8 python3
+HDL21_ACCEPTS = -c 'import sys; sys.exit(not (3, 7) <= sys.version_info < (3, 13))'
+HDL21_BASE_PYTHON ?= $(shell for p in $(HDL21_CANDIDATES); do \
+	$$p $(HDL21_ACCEPTS) 2>/dev/null && { command -v $$p; break; }; done)
 
 .PHONY: all venv spiral check-spiral cells variants check-original bench plots unit test signoff clean
 
@@ -29,22 +35,29 @@ venv: .venv/installed .venv-hdl21/installed
 	.venv/bin/pip install -q --disable-pip-version-check --no-deps -e . --config-settings editable_mode=compat
 	touch $@
 
+# A venv left by a failed or wrong-interpreter run is removed first, and again
+# on failure, so that the next run starts clean.
 .venv-hdl21/installed: requirements-hdl21.txt
-	$(BASE_PYTHON) -m venv .venv-hdl21
-	.venv-hdl21/bin/pip install -q --disable-pip-version-check -r requirements-hdl21.txt
+	@test -n "$(HDL21_BASE_PYTHON)" && $(HDL21_BASE_PYTHON) $(HDL21_ACCEPTS) 2>/dev/null || { echo "make: hdl21 7 needs Python 3.7 to" \
+		"3.12, and '$(HDL21_BASE_PYTHON)' is not one (tried $(HDL21_CANDIDATES)); set HDL21_BASE_PYTHON" >&2; exit 1; }
+	rm -rf .venv-hdl21
+	$(HDL21_BASE_PYTHON) -m venv .venv-hdl21 && \
+	.venv-hdl21/bin/pip install -q --disable-pip-version-check -r requirements-hdl21.txt || \
+	{ rm -rf .venv-hdl21; exit 1; }
 	touch $@
 
-# spiral: the build reads only the measured GDS, so a faulted copy still builds
-spiral:
+# spiral: the build reads only the measured GDS, so a faulted copy still builds.
+# The venvs are order-only, so that an existing one is never rebuilt here.
+spiral: | .venv/installed
 	$(PYTHON) -m nespi spiral gds -o $(SPIRAL_GDS)
 	$(PYTHON) -m nespi spiral measure $(SPIRAL_GDS) -o $(SPIRAL_MEASURED)
 	$(PYTHON) -m nespi spiral model --geometry $(SPIRAL_MEASURED) --spice $(SPIRAL_MODEL) --extracted $(SPIRAL_EXTRACTED)
 
-check-spiral:
+check-spiral: | .venv/installed
 	$(PYTHON) -m nespi spiral check $(SPIRAL_MEASURED) $(SPIRAL_INPUTS) $(SPIRAL_GDS)
 
 # primitives: layout in .venv, schematic from Hdl21 in .venv-hdl21
-cells:
+cells: | .venv/installed .venv-hdl21/installed
 	for cell in $(PRIMITIVES); do \
 		$(PYTHON) -m nespi.cells $$cell -o build/gds/$$cell.gds && \
 		$(HDL21_PYTHON) -m nespi.netlists $$cell -o build/netlists/$$cell.spice || exit 1; \
@@ -76,7 +89,8 @@ unit: venv
 
 test: unit variants signoff
 
-signoff: spiral cells check-original
+# the GDS check stands in for the spiral's LVS, so it must pass before signoff
+signoff: spiral cells check-spiral check-original
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -38,13 +38,36 @@ def index(layout, name):
     return layout.find_layer(number, datatype)
 
 
-def connectivity(layout, cell, conductors, cuts, stack):
-    """Nets of a cell from kit layer names (poly, licon1, ...) and the pairs that touch."""
+def texts(layout, cell, names):
+    """Texts of the cell itself on these kit layers (met1.label, ...) as {text: [point]}."""
+    found = {}
+    for name in names:
+        number = index(layout, name)
+        if number is None:
+            continue
+        for shape in cell.shapes(number).each(db.Shapes.STexts):
+            found.setdefault(shape.text.string, []).append(shape.text.trans.disp)
+    return found
+
+
+def connectivity(layout, cell, conductors, cuts, stack, derived=None):
+    """Nets of a cell from kit layer names (poly, licon1, ...) and the pairs that touch.
+
+    derived names layers made from two others, as {"sd": ("-", "diff", "poly")},
+    so that a gate splits its island into source and drain.
+    """
+    derived = derived or {}
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     regions = {}
-    for name in conductors + cuts:
+    operands = [name for _, first, second in derived.values() for name in (first, second)]
+    for name in dict.fromkeys(conductors + cuts + tuple(operands)):
+        if name in derived:
+            continue
         number = index(layout, f"{name}.drawing")
         regions[name] = l2n.make_layer(number, name) if number is not None else l2n.make_layer(name)
+    for name, (operator, first, second) in derived.items():
+        regions[name] = regions[first] - regions[second] if operator == "-" else regions[first] & regions[second]
+        l2n.register(regions[name], name)
     for name in conductors:
         l2n.connect(regions[name])
     for lower, upper in stack:

@@ -17,8 +17,10 @@ def draw(p=PairParams(), layout=None):
     layout.dbu = DBU
     cell = layout.create_cell(PAIR_CELL)
     pen = Drawing(layout, cell)
-    mos.draw_rows(pen, device, p.w, p.l, pair_rows(p), ["S", "GA", "DA", "GB", "DB"], BODY[device.polarity])
-    record = {"cell": PAIR_CELL, "generator": __name__, "params": dataclasses.asdict(p), "pattern": pair_sides(p)}
+    body = BODY[device.polarity]
+    _, placed = mos.draw_rows(pen, device, p.w, p.l, pair_rows(p), ["S", "GA", "DA", "GB", "DB"], body)
+    record = {"cell": PAIR_CELL, "generator": __name__, "params": dataclasses.asdict(p),
+              "sides": pair_sides(p), "units": mos.record_units(placed, layout.dbu), "ring": body}
     return layout, cell, record
 
 

@@ -10,6 +10,7 @@ import klayout.db as db
 
 from .. import gds
 from ..stack import StackError
+from . import extracted
 from .params import PAIR_CELL as CELL
 
 SIDE_A = "GA"
@@ -108,15 +109,7 @@ _index = gds.index
 
 
 def _labels(layout, cell):
-    """Texts of the cell itself on met1.label and met1.pin as {text: [point]}."""
-    found = {}
-    for name in LABEL_LAYERS:
-        index = _index(layout, name)
-        if index is None:
-            continue
-        for shape in cell.shapes(index).each(db.Shapes.STexts):
-            found.setdefault(shape.text.string, []).append(shape.text.trans.disp)
-    return found
+    return gds.texts(layout, cell, LABEL_LAYERS)
 
 
 # connectivity
@@ -247,34 +240,11 @@ def check(result, limit=LIMIT, area_tolerance=AREA_TOLERANCE):
 
 def netlist_gates(path, nets):
     """Transistor count and gate area (um2) on each gate net of an extracted SPICE netlist."""
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read the netlist ({error})") from None
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     found = {net: [0, 0.0] for net in nets}
-    devices = 0
-    for line in lines:
-        tokens = line.split()
-        if not tokens or tokens[0][0].lower() not in "xm" or not any("fet" in token for token in tokens):
-            continue
-        values = dict(token.split("=", 1) for token in tokens if "=" in token)
-        try:
-            w, l = float(values["w"]), float(values["l"])
-        except (KeyError, ValueError):
-            raise MeasureError(f"{path}: transistor line without a readable w and l: {line.strip()}") from None
-        devices += 1
-        gate = tokens[2]
-        if gate in found:
-            found[gate][0] += 1
-            found[gate][1] += w * l
-    if not devices:
-        raise MeasureError(f"{path}: no transistor in the netlist")
+    for device in extracted.transistors(path, MeasureError):
+        if device.gate in found:
+            found[device.gate][0] += 1
+            found[device.gate][1] += device.w * device.l
     return {net: tuple(value) for net, value in found.items()}
 
 

@@ -18,9 +18,10 @@ def draw(p=MirrorParams(), layout=None):
     cell = layout.create_cell(MIRROR_CELLS[device.polarity])
     pen = Drawing(layout, cell)
     rows = mirror_rows(p)
-    mos.draw_rows(pen, device, p.w, p.l, rows, list(mirror_legs(p)), BODY[device.polarity])
+    body = BODY[device.polarity]
+    _, placed = mos.draw_rows(pen, device, p.w, p.l, rows, list(mirror_legs(p)), body)
     record = {"cell": cell.name, "generator": __name__, "params": dataclasses.asdict(p),
-              "pattern": [[unit.drain for unit in row] for row in rows]}
+              "units": mos.record_units(placed, layout.dbu), "ring": body, "reference": "IREF"}
     return layout, cell, record
 
 

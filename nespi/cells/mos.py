@@ -71,7 +71,7 @@ def _column(centre, low, high):
 
 
 def _draw_unit(x0, y0, w, l, unit, regions):
-    """One island: source left, gate, drain right; returns its three terminals."""
+    """One island: source left, gate, drain right; returns the island and its three terminals."""
     sd, gate = _sd(l), um(l)
     width = um(w)
     island = box(x0, y0, x0 + 2 * sd + gate, y0 + width)
@@ -102,7 +102,8 @@ def draw_rows(pen, device, w, l, rows, rails, body):
 
     rows holds Unit lists, rails the band's nets in order from the row up. The
     body net gets a rail of its own in every band, joined to the ring, so that
-    dummies and body-tied sources stay in li1. Returns the port areas by net.
+    dummies and body-tied sources stay in li1. Returns the port areas by net and,
+    row by row, each unit with its gate box.
     """
     nets = [body] + [net for net in rails if net != body]
     regions = {name: db.Region() for name in ("diff", "poly", "licon", "li", "mcon", "met1", "via1", "met2", "npc")}
@@ -120,15 +121,19 @@ def draw_rows(pen, device, w, l, rows, rails, body):
 
     ports = {}
     islands = []
+    placed = []
     y0 = 0
     rail_boxes = {net: [] for net in nets}
     for index, row in enumerate(rows):
         band = y0 + um(w) + um(BAND_GAP)
         terminals = []
+        placed.append([])
         for column, unit in enumerate(row):
             island, unit_terminals = _draw_unit(column * pitch, y0, w, l, unit, regions)
             islands.append(island)
             terminals.extend(unit_terminals)
+            sd = _sd(l)
+            placed[-1].append((unit, box(island.left + sd, island.bottom, island.right - sd, island.top)))
 
         # contact strip over the gate heads
         heads = [t for t in terminals if t.y > y0 + um(w)]
@@ -217,7 +222,14 @@ def draw_rows(pen, device, w, l, rows, rails, body):
             pen.shapes(f"{layer_name}.drawing").insert(regions[name].merged())
     for net, area in ports.items():
         pen.port(net, "met1", area)
-    return ports
+    return ports, placed
+
+
+def record_units(placed, dbu):
+    """The drawn order as the generator records it: per row, each unit's nets and gate box in um."""
+    return [[{"source": unit.source, "gate": unit.gate, "drain": unit.drain,
+              "x": gate.center().x * dbu, "y": gate.center().y * dbu,
+              "w": gate.height() * dbu, "l": gate.width() * dbu} for unit, gate in row] for row in placed]
 
 
 def _by_row(islands):

@@ -1,0 +1,318 @@
+"""Drawn order of a matched cell, read back from its GDS and held to the generator's record.
+
+A reading lists every unit device with its position, size and terminal nets,
+each net named by the labels it reaches, and the tap ring around the units. The
+MOS reader finds gates as poly over diff and reads the source on the gate's left
+and the drain on its right. Arrays of other devices add a reader of their own
+units and share the rest: the comparison, the ring and the leg centroids.
+"""
+
+import argparse
+import dataclasses
+import json
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import gds
+from ..grid import DBU
+from ..stack import StackError
+from . import extracted
+
+CONDUCTORS = ("poly", "sd", "tap", "li1", "met1", "met2", "met3")
+CUTS = ("licon1", "mcon", "via", "via2")
+DERIVED = {"sd": ("-", "diff", "poly")}
+STACK = (("poly", "licon1"), ("sd", "licon1"), ("tap", "licon1"), ("licon1", "li1"), ("li1", "mcon"),
+         ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"))
+LABEL_LAYERS = ("met1.label", "met1.pin")
+TERMINALS = ("source", "gate", "drain")
+UNLABELLED = "unlabelled"
+OPEN = "open"
+# Centroids are float sums, so a distance of exactly the limit may read 1e-15
+# over it; we allow 1e-9 um.
+SLACK = 1e-9
+
+
+class OrderError(ValueError):
+    """The cell or its record cannot be read."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Unit:
+    x: float        # um, gate centre
+    y: float
+    w: float        # um
+    l: float
+    nets: tuple     # source, gate, drain
+
+    @property
+    def key(self):
+        return round(self.x / DBU), round(self.y / DBU)
+
+    def dummy(self, body):
+        return all(net == body for net in self.nets)
+
+    def __str__(self):
+        return f"{'|'.join(self.nets)} at ({self.x:g}, {self.y:g}) um"
+
+
+@dataclasses.dataclass(frozen=True)
+class Ring:
+    pieces: int     # merged tap polygons
+    closed: bool    # one loop whose opening holds every gate
+    net: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Reading:
+    cell: str
+    units: tuple
+    ring: Ring
+
+
+# reading
+
+def _net_names(l2n, regions, labels):
+    names = {}
+    for text, points in labels.items():
+        for point in points:
+            net = l2n.probe_net(regions["met1"], point)
+            if net is not None:
+                names.setdefault(net.cluster_id, set()).add(text)
+    return names
+
+
+def _region(layout, top, name):
+    number = gds.index(layout, name)
+    return db.Region(top.begin_shapes_rec(number)) if number is not None else db.Region()
+
+
+def _inside(polygon):
+    """A point inside a rectilinear polygon."""
+    return polygon.decompose_convex()[0].bbox().center()
+
+
+def read(path, cell=None):
+    """Units and tap ring of a MOS array, from its GDS alone."""
+    layout = gds.read(path, OrderError)
+    if cell and not layout.has_cell(cell):
+        raise OrderError(f"{path}: no cell {cell}")
+    top = gds.cell(layout, path, cell or "", OrderError)
+    labels = gds.texts(layout, top, LABEL_LAYERS)
+
+    # labels first, so that flattening does not lift a subcell's texts
+    top.flatten(True)
+    try:
+        l2n, regions = gds.connectivity(layout, top, CONDUCTORS, CUTS, STACK, DERIVED)
+    except StackError as error:
+        raise OrderError(f"{path}: {error}") from None
+    names = _net_names(l2n, regions, labels)
+
+    def name(region, point):
+        net = l2n.probe_net(regions[region], point)
+        if net is None:
+            return OPEN
+        return "+".join(sorted(names.get(net.cluster_id, ()))) or UNLABELLED
+
+    gates = (_region(layout, top, "poly.drawing") & _region(layout, top, "diff.drawing")).merged()
+    if gates.is_empty():
+        raise OrderError(f"{path}: no gate (poly over diff) in cell {top.name}")
+    units = []
+    for gate in gates.each():
+        box = gate.bbox()
+        middle = box.center().y
+        nets = (name("sd", db.Point(box.left - 1, middle)), name("poly", box.center()),
+                name("sd", db.Point(box.right + 1, middle)))
+        units.append(Unit(box.center().x * DBU, middle * DBU, box.height() * DBU, box.width() * DBU, nets))
+    units.sort(key=lambda unit: (unit.y, unit.x))
+
+    tap = _region(layout, top, "tap.drawing").merged()
+    closed, net = False, OPEN
+    if tap.count() == 1:
+        ring = next(tap.each())
+        net = name("tap", _inside(ring))
+        if ring.holes() == 1:
+            opening = db.Region(db.Polygon(list(ring.each_point_hole(0))))
+            closed = (gates - opening).is_empty()
+    return Reading(top.name, tuple(units), Ring(tap.count(), closed, net))
+
+
+# the generator's record
+
+def recorded(record):
+    """Units and ring net of a generator's record (the GDS's .inputs.json)."""
+    try:
+        rows = record["units"]
+        units = [Unit(float(item["x"]), float(item["y"]), float(item["w"]), float(item["l"]),
+                      tuple(str(item[terminal]) for terminal in TERMINALS)) for row in rows for item in row]
+        ring = str(record["ring"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise OrderError(f"the record holds no readable units and ring ({type(error).__name__}: {error})") from None
+    if not units:
+        raise OrderError("the record holds no units")
+    return units, ring
+
+
+def load_record(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise OrderError(f"{path}: cannot read the generator's record ({error})") from None
+
+
+# comparison
+
+def differences(reading, record):
+    """One line for every unit that differs from the record, and for the ring."""
+    units, body = recorded(record)
+    found = {unit.key: unit for unit in reading.units}
+    lines = []
+    for want in units:
+        have = found.pop(want.key, None)
+        if have is None:
+            lines.append(f"no unit at ({want.x:g}, {want.y:g}) um, where {want} is recorded")
+        elif have.nets == tuple(reversed(want.nets)) and have.nets != want.nets:
+            lines.append(f"source and drain reversed: {have}, recorded {'|'.join(want.nets)}")
+        elif have.nets != want.nets:
+            lines.append(f"{have}, recorded {'|'.join(want.nets)}")
+        elif (round(have.w / DBU), round(have.l / DBU)) != (round(want.w / DBU), round(want.l / DBU)):
+            lines.append(f"{have} is W {have.w:g} L {have.l:g} um, recorded W {want.w:g} L {want.l:g} um")
+    for have in found.values():
+        lines.append(f"unit {have} is not in the record")
+    return lines
+
+
+def ring_differences(reading, record):
+    _, body = recorded(record)
+    ring = reading.ring
+    lines = []
+    if not ring.closed:
+        lines.append(f"tap ring: {ring.pieces} piece(s), not one closed loop around every gate")
+    if ring.net != body:
+        lines.append(f"tap ring on net {ring.net}, recorded {body}")
+    return lines
+
+
+# leg centroids
+
+def leg_centroids(reading, body):
+    """Gate-area centroid (x, y) in um of each drain net, dummies left out."""
+    sums = {}
+    for unit in reading.units:
+        if unit.dummy(body):
+            continue
+        area = unit.w * unit.l
+        total = sums.setdefault(unit.nets[2], [0.0, 0.0, 0.0])
+        total[0] += area
+        total[1] += area * unit.x
+        total[2] += area * unit.y
+    return {net: (x / area, y / area) for net, (area, x, y) in sums.items()}
+
+
+def leg_offsets(centroids, reference):
+    """Distance of each other leg's centroid from the reference's, on the worse axis."""
+    if reference not in centroids:
+        raise OrderError(f"no unit drains into the reference {reference}")
+    x0, y0 = centroids[reference]
+    return {net: max(abs(x - x0), abs(y - y0)) for net, (x, y) in centroids.items() if net != reference}
+
+
+def farthest(offsets):
+    """The leg whose centroid is farthest from the reference, and its distance."""
+    if not offsets:
+        raise OrderError("no output leg beside the reference")
+    leg = max(offsets, key=offsets.get)
+    return leg, offsets[leg]
+
+
+# the extracted netlist
+
+def against_netlist(reading, path):
+    """Raise unless the netlist holds the same transistors, by gate net and the pair of
+    source and drain nets, as the GDS."""
+    def count(items):
+        found = {}
+        for gate, ends in items:
+            found[gate, ends] = found.get((gate, ends), 0) + 1
+        return found
+
+    drawn = count((unit.nets[1], tuple(sorted((unit.nets[0], unit.nets[2])))) for unit in reading.units)
+    netlist = count((device.gate, tuple(sorted((device.source, device.drain))))
+                    for device in extracted.transistors(path, OrderError))
+    if drawn != netlist:
+        raise OrderError(f"the GDS holds {sum(drawn.values())} units and the netlist {path} "
+                         f"{sum(netlist.values())} transistors, and they differ by gate and end nets: "
+                         f"GDS {sorted(drawn.items())}, netlist {sorted(netlist.items())}")
+
+
+# figures
+
+def figures(reading, record):
+    units, body = recorded(record)
+    found = {
+        "units": len(reading.units),
+        "dummies": sum(unit.dummy(body) for unit in reading.units),
+        "order_errors": len(differences(reading, record)),
+        "ring_closed": int(not ring_differences(reading, record)),
+        "ring_pieces": reading.ring.pieces,
+    }
+    reference = record.get("reference")
+    if reference:
+        offsets = leg_offsets(leg_centroids(reading, body), reference)
+        for leg in sorted(offsets):
+            found[f"{leg.lower()}_centroid_um"] = offsets[leg]
+        found["leg_centroid_um"] = farthest(offsets)[1]
+    return found
+
+
+def _show(value):
+    if isinstance(value, int):
+        return str(value)
+    text = f"{value:.6f}".rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m nespi.cells.order",
+        description="Read a matched cell's units and tap ring from its GDS and hold them to the generator's "
+                    "record. leg_centroid_um is the farthest output leg's centroid from the reference's, "
+                    "on the worse axis.")
+    parser.add_argument("gds")
+    parser.add_argument("--record", help="generator's record (default: the GDS's .inputs.json)")
+    parser.add_argument("--netlist", help="extracted netlist that must hold the same transistors")
+    parser.add_argument("--leg-limit", type=float, help="largest leg centroid distance, um")
+    parser.add_argument("--measure-only", action="store_true",
+                        help="print the figures and leave the judgement to the sign-off rows")
+    args = parser.parse_args(argv)
+
+    gds_path = Path(args.gds)
+    try:
+        record = load_record(args.record or gds_path.with_suffix(".inputs.json"))
+        reading = read(gds_path, record.get("cell"))
+        found = figures(reading, record)
+        if args.netlist:
+            against_netlist(reading, args.netlist)
+    except OrderError as error:
+        print(f"order: {error}", file=sys.stderr)
+        return 2
+    for key, value in found.items():
+        print(f"{key} = {_show(value)}")
+
+    failures = differences(reading, record) + ring_differences(reading, record)
+    if args.leg_limit is not None and "leg_centroid_um" in found and found["leg_centroid_um"] > args.leg_limit + SLACK:
+        failures.append(f"leg centroid {_show(found['leg_centroid_um'])} um from the reference, "
+                        f"past the {args.leg_limit:g} um limit")
+    for line in failures:
+        print(f"order: {line}", file=sys.stderr)
+    if failures and not args.measure_only:
+        return 1
+    if not failures:
+        print(f"order: pass, {reading.cell} holds its {found['units']} recorded units in order", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,306 @@
+import json
+import shutil
+
+import klayout.db as db
+import pytest
+
+from nespi.cells import ccpair, mirror, mos, order
+from nespi.cells.params import DEFAULTS, PAIR_CELL
+from nespi.layers import layer
+
+MIRROR_LIMIT = 5.12   # um, one unit pitch of the default mirrors
+UNIT_LAYERS = ("diff.drawing", "poly.drawing", "licon1.drawing", "li1.drawing", "mcon.drawing")
+RING_LAYERS = ("tap.drawing", "li1.drawing", "met1.drawing", "licon1.drawing", "mcon.drawing",
+               "psdm.drawing", "nsdm.drawing")
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("order")
+    found = {}
+    for name, params in DEFAULTS.items():
+        path = folder / f"{name}.gds"
+        record = ccpair.write(path, params) if name == PAIR_CELL else mirror.write(path, params)
+        found[name] = path, record
+    return found
+
+
+def _copy(built, name, folder, edit):
+    """A copy of a built cell with one planted fault, and the generator's record."""
+    path, record = built[name]
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.top_cell()
+    edit(layout, cell, record)
+    target = folder / path.name
+    layout.write(str(target))
+    shutil.copy(path.with_suffix(".inputs.json"), target.with_suffix(".inputs.json"))
+    return target, record
+
+
+def _shapes(layout, cell, name):
+    return cell.shapes(layout.layer(*layer(name)))
+
+
+def _um(value):
+    return round(value * 1000)
+
+
+# faults on a copy
+
+def _unit(record, row, index):
+    return record["units"][row][index]
+
+
+def _window(unit, record, top=1.3):
+    """Box around one unit's island, gate head and straps, in dbu."""
+    half = unit["l"] / 2 + mos._sd(_um(record["params"]["l"])) / 1000 + 0.1
+    return db.Box(_um(unit["x"] - half), _um(unit["y"] - unit["w"] / 2 - 0.3),
+                  _um(unit["x"] + half), _um(unit["y"] + unit["w"] / 2 + top))
+
+
+def delete_unit(row, index):
+    def edit(layout, cell, record):
+        window = _window(_unit(record, row, index), record)
+        for name in UNIT_LAYERS:
+            shapes = _shapes(layout, cell, name)
+            for shape in [shape for shape in shapes.each() if shape.bbox().inside(window)]:
+                shapes.erase(shape)
+    return edit
+
+
+def move_unit(row, index, dx):
+    def edit(layout, cell, record):
+        window = _window(_unit(record, row, index), record, top=3.0)
+        for name in UNIT_LAYERS:
+            shapes = _shapes(layout, cell, name)
+            for shape in [shape for shape in shapes.each() if shape.bbox().inside(window)]:
+                shape.transform(db.Trans(_um(dx), 0))
+    return edit
+
+
+def _strap(layout, cell, point):
+    straps = [shape for shape in _shapes(layout, cell, "li1.drawing").each() if shape.polygon.inside(point)]
+    assert len(straps) == 1
+    return straps[0]
+
+
+def _column(record, unit, side):
+    """Centre of the source (-1) or drain (+1) contact column of a unit, dbu."""
+    sd = mos._sd(_um(record["params"]["l"])) / 1000
+    return db.Point(_um(unit["x"] + side * (unit["l"] / 2 + sd / 2)), _um(unit["y"]))
+
+
+def swap_straps(first, second):
+    """Swap the rails that two contact columns reach, each given as (row, index, side)."""
+    def edit(layout, cell, record):
+        straps = [_strap(layout, cell, _column(record, _unit(record, row, index), side))
+                  for row, index, side in (first, second)]
+        boxes = [strap.bbox() for strap in straps]
+        mcons = _shapes(layout, cell, "mcon.drawing")
+        cuts = [[cut for cut in mcons.each() if cut.bbox().inside(box)] for box in boxes]
+        for strap, box, other in zip(straps, boxes, reversed(boxes)):
+            strap.box = db.Box(box.left, box.bottom, box.right, other.top)
+        for own, box, other in zip(cuts, boxes, reversed(boxes)):
+            for cut in own:
+                cut.transform(db.Trans(0, other.top - box.top))
+    return edit
+
+
+def cut_ring(side, length=1.5):
+    def edit(layout, cell, record):
+        outer = db.Region(_shapes(layout, cell, "tap.drawing")).bbox()
+        middle, ring = outer.center().y, _um(mos.RING)
+        left, right = (outer.left - 100, outer.left + ring) if side == "left" else (outer.right - ring, outer.right + 100)
+        window = db.Region(db.Box(left, middle - _um(length / 2), right, middle + _um(length / 2)))
+        for name in RING_LAYERS:
+            shapes = _shapes(layout, cell, name)
+            kept = db.Region(shapes) - window
+            shapes.clear()
+            shapes.insert(kept)
+    return edit
+
+
+def _place(record, row, drain):
+    return [index for index, unit in enumerate(record["units"][row]) if unit["drain"] == drain]
+
+
+def _figures(path, record):
+    return order.figures(order.read(path, record["cell"]), record)
+
+
+# the default cells read back as drawn
+
+@pytest.mark.parametrize("name", list(DEFAULTS))
+def test_default_reads_as_recorded(built, name):
+    path, record = built[name]
+    reading = order.read(path, name)
+    assert order.differences(reading, record) == []
+    assert order.ring_differences(reading, record) == []
+    found = order.figures(reading, record)
+    assert found["order_errors"] == 0 and found["ring_closed"] == 1
+    assert found["units"] == sum(len(row) for row in record["units"])
+    assert found["dummies"] == 2 * len(record["units"]) * record["params"]["dummies"]
+
+
+@pytest.mark.parametrize("name", ["nespi_nmirror", "nespi_pmirror"])
+def test_mirror_legs_by_hand(built, name):
+    """OUT2 OUT2 IREF OUT1 OUT2 OUT2 on a pitch of 2 SD + L + gap = 0.72 + 4 + 0.4 um."""
+    path, record = built[name]
+    pitch = 2 * 0.36 + 4.0 + 0.4
+    found = _figures(path, record)
+    assert found["out1_centroid_um"] == pytest.approx(pitch)
+    assert found["out2_centroid_um"] == pytest.approx(pitch / 2)
+    assert found["leg_centroid_um"] == pytest.approx(MIRROR_LIMIT)
+
+
+# the review's planted faults
+
+def test_pair_lower_right_dummy_deleted(built, tmp_path):
+    path, record = _copy(built, PAIR_CELL, tmp_path, delete_unit(0, -1))
+    lines = order.differences(order.read(path, PAIR_CELL), record)
+    assert len(lines) == 1 and lines[0].startswith("no unit at")
+    assert _figures(path, record)["dummies"] == 3
+
+
+def test_pair_unit_source_and_drain_swapped(built, tmp_path):
+    index = [unit["gate"] for unit in built[PAIR_CELL][1]["units"][0]].index("GA")
+    path, record = _copy(built, PAIR_CELL, tmp_path, swap_straps((0, index, -1), (0, index, 1)))
+    lines = order.differences(order.read(path, PAIR_CELL), record)
+    assert lines == [f"source and drain reversed: DA|GA|S at ({record['units'][0][index]['x']:g}, "
+                     f"{record['units'][0][index]['y']:g}) um, recorded S|GA|DA"]
+
+
+def test_nmirror_right_dummy_deleted(built, tmp_path):
+    path, record = _copy(built, "nespi_nmirror", tmp_path, delete_unit(0, -1))
+    found = _figures(path, record)
+    assert (found["order_errors"], found["dummies"]) == (1, 1)
+
+
+def test_nmirror_reference_swapped_to_the_end(built, tmp_path):
+    record = built["nespi_nmirror"][1]
+    reference, end = _place(record, 0, "IREF")[0], _place(record, 0, "OUT2")[0]
+    assert end == 1
+    path, record = _copy(built, "nespi_nmirror", tmp_path, swap_straps((0, reference, 1), (0, end, 1)))
+    found = _figures(path, record)
+    assert found["order_errors"] == 2
+    assert found["leg_centroid_um"] == pytest.approx(3 * MIRROR_LIMIT)
+
+
+@pytest.mark.parametrize("name, side", [("nespi_nmirror", "right"), ("nespi_pmirror", "left")])
+def test_tap_ring_cut(built, tmp_path, name, side):
+    path, record = _copy(built, name, tmp_path, cut_ring(side))
+    reading = order.read(path, name)
+    assert order.ring_differences(reading, record) == ["tap ring: 1 piece(s), not one closed loop around every gate"]
+    assert _figures(path, record)["ring_closed"] == 0
+
+
+@pytest.mark.parametrize("dx", [0.1, -0.1])
+def test_pmirror_output_unit_moved(built, tmp_path, dx):
+    record = built["nespi_pmirror"][1]
+    index = _place(record, 0, "OUT1")[0]
+    path, record = _copy(built, "nespi_pmirror", tmp_path, move_unit(0, index, dx))
+    found = _figures(path, record)
+    assert found["order_errors"] == 2
+    assert found["leg_centroid_um"] == pytest.approx(MIRROR_LIMIT + dx)
+
+
+def test_ring_cut_shorter_than_its_width_stays_closed(built, tmp_path):
+    """A notch that leaves part of the ring's width is no break."""
+    def notch(layout, cell, record):
+        outer = db.Region(_shapes(layout, cell, "tap.drawing")).bbox()
+        shapes = _shapes(layout, cell, "tap.drawing")
+        kept = db.Region(shapes) - db.Region(db.Box(outer.right - 200, outer.center().y - 750,
+                                                    outer.right + 100, outer.center().y + 750))
+        shapes.clear()
+        shapes.insert(kept)
+    path, record = _copy(built, "nespi_nmirror", tmp_path, notch)
+    assert _figures(path, record)["ring_closed"] == 1
+
+
+# leg centroids pick the farthest leg on the worse axis
+
+@pytest.mark.parametrize("legs", [{"OUT1": (5.12, 0.0), "OUT2": (2.56, 0.0)}, {"OUT2": (2.56, 0.0), "OUT1": (5.12, 0.0)}])
+def test_farthest_leg_either_order(legs):
+    offsets = order.leg_offsets({"IREF": (0.0, 0.0), **legs}, "IREF")
+    assert order.farthest(offsets) == ("OUT1", 5.12)
+
+
+@pytest.mark.parametrize("point, distance", [((3.0, 1.0), 3.0), ((1.0, 3.0), 3.0), ((-3.0, -1.0), 3.0)])
+def test_worse_axis(point, distance):
+    assert order.leg_offsets({"IREF": (0.0, 0.0), "OUT1": point}, "IREF") == {"OUT1": distance}
+
+
+def test_no_reference_leg():
+    with pytest.raises(order.OrderError, match="no unit drains into the reference IREF"):
+        order.leg_offsets({"OUT1": (0.0, 0.0)}, "IREF")
+    with pytest.raises(order.OrderError, match="no output leg"):
+        order.farthest({})
+
+
+@pytest.mark.parametrize("limit, code", [(5.12, 0), (5.115, 1)])
+def test_leg_limit_just_past(built, limit, code):
+    path, _ = built["nespi_nmirror"]
+    assert order.main([str(path), "--leg-limit", str(limit)]) == code
+
+
+# bad input
+
+def test_missing_gds(tmp_path):
+    assert order.main([str(tmp_path / "none.gds"), "--record", str(tmp_path / "none.json")]) == 2
+    with pytest.raises(order.OrderError, match="no such GDS file"):
+        order.read(tmp_path / "none.gds")
+
+
+def test_garbled_gds(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02garbage")
+    with pytest.raises(order.OrderError, match="cannot read this GDS"):
+        order.read(path)
+
+
+def test_cell_without_gates(tmp_path):
+    layout = db.Layout()
+    cell = layout.create_cell("nespi_empty")
+    cell.shapes(layout.layer(*layer("met1.drawing"))).insert(db.Box(0, 0, 1000, 1000))
+    path = tmp_path / "empty.gds"
+    layout.write(str(path))
+    with pytest.raises(order.OrderError, match="no gate"):
+        order.read(path)
+
+
+@pytest.mark.parametrize("text, message", [("{", "cannot read the generator's record"),
+                                           ('{"units": [[{"x": 1}]], "ring": "VSS"}', "no readable units"),
+                                           ('{"units": [], "ring": "VSS"}', "no units"),
+                                           ('{"ring": "VSS"}', "no readable units")])
+def test_garbled_record(built, tmp_path, text, message):
+    path, _ = built["nespi_nmirror"]
+    record = tmp_path / "record.json"
+    record.write_text(text)
+    assert order.main([str(path), "--record", str(record)]) == 2
+    with pytest.raises(order.OrderError, match=message):
+        order.figures(order.read(path), order.load_record(record))
+
+
+def test_record_of_another_cell(built, tmp_path):
+    path, _ = built["nespi_nmirror"]
+    record = tmp_path / "record.json"
+    record.write_text(json.dumps(built[PAIR_CELL][1]))
+    assert order.main([str(path), "--record", str(record), "--measure-only"]) == 2
+
+
+def test_netlist_with_one_transistor_less(built, tmp_path):
+    path, record = built["nespi_nmirror"]
+    lines = [".subckt nespi_nmirror IREF OUT1 OUT2 VSS"]
+    for unit in (unit for row in record["units"] for unit in row):
+        lines.append(f"X{len(lines)} {unit['drain']} {unit['gate']} {unit['source']} VSS sky130_fd_pr__nfet_01v8 "
+                     f"w={unit['w']:g} l={unit['l']:g}")
+    whole, short = tmp_path / "whole.spice", tmp_path / "short.spice"
+    whole.write_text("\n".join(lines + [".ends"]) + "\n")
+    short.write_text("\n".join(lines[:-1] + [".ends"]) + "\n")
+    reading = order.read(path, "nespi_nmirror")
+    order.against_netlist(reading, whole)
+    with pytest.raises(order.OrderError, match="the GDS holds 8 units and the netlist .* 7 transistors"):
+        order.against_netlist(reading, short)
+    with pytest.raises(order.OrderError, match="cannot read the netlist"):
+        order.against_netlist(reading, tmp_path / "none.spice")
