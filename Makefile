@@ -65,7 +65,7 @@ cells: | .venv/installed .venv-hdl21/installed
 
 # the generators away from their defaults, through DRC and LVS
 VARIANTS = tests/cases/primitive_variants.toml
-variants:
+variants: | .venv/installed .venv-hdl21/installed
 	$(PYTHON) -m nespi.cells.variants $(VARIANTS) --gds build/variants/gds
 	$(HDL21_PYTHON) -m nespi.cells.variants $(VARIANTS) --netlists build/variants/netlists
 	$(PYTHON) -m nespi.original build/variants/gds/*.gds

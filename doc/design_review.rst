@@ -5,7 +5,8 @@ Every finding of the design reviews is held by a test or a run, or waits for
 the step of the order of work that builds the part it concerns. DR findings
 come from the review of the architecture, R2 cases from the second review of
 the plan, R3 from the review of the spiral cell as built and R4 from the
-review of the bias core and the offset loop. Test names are pytest node ids
+review of the bias core and the offset loop, and R5 from the review of the
+match and the detector after the coil change. Test names are pytest node ids
 under ``tests/``, and a signoff run means ``signoff run signoff/wakeup.toml``.
 
 .. list-table::
@@ -191,6 +192,36 @@ under ``tests/``, and a signoff run means ``signoff run signoff/wakeup.toml``.
      - An OTA gain near 20 dB
      - Not built yet (block issue). The baseband bench with the loop closed
        and opened, and a row on the in-band gain difference
+   * - R5-1. The detector gate at DET is about 105 fF, not the 40 fF the
+       match was centred on
+     - serious
+     - The gate of one side of the extracted pair measured at every corner,
+       and the match re-centred on it
+     - R5-1-RUN
+   * - R5-2. The match search reports no match for a coil that matches,
+       because the centring gives up where the exact match wants a
+       negative trim
+     - serious
+     - The centring starts from the trim-zero edge there
+     - R5-2-RUN
+   * - R5-3. The detector's 5 mV carrier overstates the block's signal
+     - serious
+     - The RF bench driven at -45 dBm times each corner's match gain, and
+       I·R_L near 0.45 V
+     - Not built yet (detector issue)
+   * - R5-4. The pair carries 1.10 to 1.23 times MN0's current
+     - serious
+     - The ratio row on the bias output leg, and the pair-to-MN0 ratio
+       printed and budgeted
+     - Not built yet (detector issue)
+   * - R5-5. Matching faults in the signed-off primitives pass every check
+     - serious
+     - Every matched cell's drawn order, tap ring and, for the mirrors, leg
+       centroids read from its GDS and held to the generator's record
+     - The rows ``*_order``, ``*_ring`` and ``*_leg_centroid`` of every
+       signoff run, the seven planted faults in ``test_order.py`` (each
+       caught), and the fault ``mirror_reference_at_end`` (caught by
+       ``nmirror_leg_centroid``)
 
 The minor finds of the spiral review are mended too. The silicon under the
 shield stays a capacitor only, with its estimated effect in

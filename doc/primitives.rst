@@ -212,6 +212,89 @@ ratio to 0.1 %, and the gate count to four a side. The default pair measures
 ``ccpair_unit_shifted`` moves one A unit by 0.1 um, and the x error becomes
 0.025 um.
 
+Drawn order
+~~~~~~~~~~~
+
+LVS compares topology and drops nothing that a matched cell could lose
+without a visible effect, and the ratio benches have no gradient, so neither
+sees a unit in the wrong place. ``nespi.cells.order`` reads the drawn order
+back from the GDS alone. For every gate (poly over diffusion) it records the
+place, W and L, and the nets of the gate, of the diffusion on its left and of
+the diffusion on its right, each traced to its met1 label. It also reads the
+tap ring, which must be one closed loop on the body net with every gate
+inside it. The reading is held to the pattern that the generator records in
+the GDS's ``.inputs.json``: every unit at its place, with its size, its leg
+and its source on the left, dummies included.
+
+For the mirrors it also gives each leg's gate centroid and the distance of
+every output leg's centroid from the reference's, on the worse axis. The
+default mirrors read 5.12 um for OUT1 (one unit pitch, 2 x 0.36 + 4 + 0.4 um)
+and 2.56 um for OUT2. A one-unit leg beside a one-unit reference cannot do
+better in one row, so the limit is one unit pitch.
+
+The signoff benches ``nmirror_order``, ``pmirror_order`` and
+``ccpair_order`` run the reader with the extracted netlist beside it, which
+must hold the same transistors by gate net and the pair of source and drain
+nets. The rows are
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - ``nmirror_order``, ``pmirror_order``, ``ccpair_order``
+     - units that differ from the record
+     - 0
+   * - ``nmirror_ring``, ``pmirror_ring``, ``ccpair_ring``
+     - tap ring closed and on the body net
+     - 1
+   * - ``nmirror_leg_centroid``, ``pmirror_leg_centroid``
+     - farthest output leg's centroid from IREF's
+     - 5.12 um
+
+``tests/test_order.py`` plants the review's faults in copies of the built
+GDS with klayout.db. Each is caught, as the table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Fault on the copy
+     - Caught by
+   * - nespi_ccpair
+     - right dummy of the lower row deleted
+     - order (1 unit missing, 3 dummies)
+   * - nespi_ccpair
+     - one A unit with source and drain straps swapped
+     - order (source and drain reversed)
+   * - nespi_nmirror
+     - right dummy deleted
+     - order (1 unit missing)
+   * - nespi_nmirror
+     - IREF and the OUT2 unit beside the left dummy swap drains
+     - order (2 units) and leg centroid (15.36 um)
+   * - nespi_nmirror
+     - p tap ring cut for 1.5 um on its right side
+     - ring
+   * - nespi_pmirror
+     - n tap ring cut for 1.5 um on its left side
+     - ring
+   * - nespi_pmirror
+     - OUT1 unit moved by 0.1 um, either way
+     - order (2 units), and leg centroid when moved away from IREF
+       (5.22 um). Moved towards IREF it reads 5.02 um, within the limit
+
+A generator that places the units wrongly also records them wrongly, and the
+order rows cannot see that. The planted fault ``mirror_reference_at_end``
+sorts the mirror's units by leg, so IREF sits beside the left dummy, and the
+leg centroid row catches it at 17.92 um.
+
+The reader is written for arrays in general. A unit is a device with named
+terminals at a place, and the comparison, the ring and the leg centroids do
+not depend on the device. The MiM, resistor and pnp arrays add a reader of
+their own units.
+
 No kit cell copied
 ------------------
 

@@ -23,11 +23,14 @@ make plots    # doc/spiral_lq.png and doc/match_corners.png
 | SKY130A under `PDK_ROOT` (default /opt/pdk) | layer stack, rules, device models |
 | ngspice | model tests and benches |
 | Magic, Netgen, KLayout | DRC, extraction and LVS inside signoff, and our Cox comparison |
-| Python 3.11 | `.venv` (klayout, numpy, scipy, scikit-rf, matplotlib, pytest) and `.venv-hdl21` (hdl21, sky130-hdl21) |
+| Python 3.11 | `.venv` (klayout, numpy, scipy, scikit-rf, matplotlib, pytest) |
+| Python 3.7 to 3.12 | `.venv-hdl21` (hdl21, sky130-hdl21), because hdl21 7 refuses 3.13 |
+
+`make` builds `.venv-hdl21` with the first of python3.12, python3.11, python3.10, python3.9, python3.8 and python3 on PATH that hdl21 accepts, and stops with a message when none does. `HDL21_BASE_PYTHON=/path/to/python3.11` picks one by hand. A failed build of that venv is removed, so the next `make` starts clean.
 
 `signoff` judges what the build made and builds nothing itself. The last line of its run decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in [signoff/pending](signoff/pending), which is the one list of what is still open, and no release is cut while it holds a row. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail the build.
 
-The spiral cannot be signed off while signoff stays as it is: a cell with an `inductor` device goes to the kit's KLayout LVS deck, which stops on sky130 (see the `tool:` row in signoff/pending). Our GDS check (`make check-spiral`) stands in for it. It reads n, w, s and r back from the GDS, holds the drawn met5, via4 and met4 against the outline rebuilt from the generator's recorded inputs, and counts the shield's strips (doc/spiral.rst).
+The spiral cannot be signed off while signoff stays as it is: a cell with an `inductor` device goes to the kit's KLayout LVS deck, which stops on sky130 (see the `tool:` row in signoff/pending). Our GDS check (`make check-spiral`) stands in for it, and `make` and `make test` run it on the built GDS before signoff, so a failure stops the build with its own message. It reads n, w, s and r back from the GDS, holds the drawn met5, via4 and met4 against the outline rebuilt from the generator's recorded inputs, and counts the shield's strips (doc/spiral.rst).
 
 ## Layout of the repository
 
@@ -36,7 +39,7 @@ The spiral cannot be signed off while signoff stays as it is: a cell with an `in
 | nespi/stack.py | layer stack read at run time from the kit's LEF, Magic technology file and resistor models |
 | nespi/corners.py | signoff's resistor and MiM corner names, read into the stack's |
 | nespi/spiral/ | geometry, layout, measurement and check, pi model and its ladder comparison, Greenhouse summation, sizer, match search, kit coil comparison, SPICE views, ngspice and Magic runners |
-| nespi/cells/ | transistor primitives (mirror, ccpair, their shared row builder mos.py), the centroid measurement and the variants |
+| nespi/cells/ | transistor primitives (mirror, ccpair, their shared row builder mos.py), the centroid and drawn-order readers and the variants |
 | nespi/netlists/ | Hdl21 generators of the primitives' schematics, run in `.venv-hdl21` |
 | nespi/original.py | our check that no GDS of ours holds a cell of the kit's sky130_fd_pr library |
 | nespi/views/ | plots for the docs |
@@ -68,6 +71,7 @@ The primitives have module entry points of their own:
 python -m nespi.cells nespi_ccpair -o build/gds/nespi_ccpair.gds              # layout, in .venv
 .venv-hdl21/bin/python -m nespi.netlists nespi_ccpair -o build/netlists/nespi_ccpair.spice
 python -m nespi.cells.centroid build/gds/nespi_ccpair.gds                     # gate centroids
+python -m nespi.cells.order build/gds/nespi_nmirror.gds                       # drawn order, ring, leg centroids
 python -m nespi.original build/gds/*.gds                                      # no kit cell copied
 ```
 
