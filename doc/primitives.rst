@@ -224,7 +224,9 @@ the diffusion on its right, each traced to its met1 label. It also reads the
 tap ring, which must be one closed loop on the body net with every gate
 inside it. The reading is held to the pattern that the generator records in
 the GDS's ``.inputs.json``: every unit at its place, with its size, its leg
-and its source on the left, dummies included.
+and its source on the left, dummies included. The licons on each unit's
+source, gate and drain are counted too, and every unit must have as many as
+the most common unit, because every unit is drawn alike.
 
 For the mirrors it also gives each leg's gate centroid and the distance of
 every output leg's centroid from the reference's, on the worse axis. The
@@ -284,11 +286,18 @@ GDS with klayout.db. Each is caught, as the table shows.
      - OUT1 unit moved by 0.1 um, either way
      - order (2 units), and leg centroid when moved away from IREF
        (5.22 um). Moved towards IREF it reads 5.02 um, within the limit
+   * - nespi_nmirror
+     - one licon missing from the OUT1 drain (not one of the review's)
+     - order (6|1|5 licons against 6|1|6)
 
 A generator that places the units wrongly also records them wrongly, and the
 order rows cannot see that. The planted fault ``mirror_reference_at_end``
 sorts the mirror's units by leg, so IREF sits beside the left dummy, and the
 leg centroid row catches it at 17.92 um.
+
+The reader does not see metal that runs over some units and not others,
+or an implant or well edge that differs from unit to unit. DRC and LVS see
+some of these, and nothing here gates the rest.
 
 The reader is written for arrays in general. A unit is a device with named
 terminals at a place, and the comparison, the ring and the leg centroids do

@@ -218,6 +218,35 @@ def test_ring_cut_shorter_than_its_width_stays_closed(built, tmp_path):
     assert _figures(path, record)["ring_closed"] == 1
 
 
+def test_one_drain_contact_missing(built, tmp_path):
+    record = built["nespi_nmirror"][1]
+    index = _place(record, 0, "OUT1")[0]
+
+    def drop_licon(layout, cell, record):
+        column = _column(record, _unit(record, 0, index), 1)
+        shapes = _shapes(layout, cell, "licon1.drawing")
+        cuts = sorted((shape for shape in shapes.each() if abs(shape.bbox().center().x - column.x) < 100),
+                      key=lambda shape: shape.bbox().bottom)
+        shapes.erase(cuts[0])
+
+    path, record = _copy(built, "nespi_nmirror", tmp_path, drop_licon)
+    lines = order.differences(order.read(path, "nespi_nmirror"), record)
+    assert len(lines) == 1 and lines[0].endswith("has 6|1|5 licons, the other units 6|1|6")
+
+
+@pytest.mark.parametrize("first", [(2, 1, 2), (3, 1, 3)])
+def test_contact_tie_flags_the_same_unit_either_order(first):
+    """With one unit of each kind, the unit with fewer contacts is the odd one, whichever comes first."""
+    second = (3, 1, 3) if first == (2, 1, 2) else (2, 1, 2)
+    units = [order.Unit(0.0, 0.0, 1.0, 1.0, ("S", "G", "D"), first),
+             order.Unit(5.0, 0.0, 1.0, 1.0, ("S", "G", "D"), second)]
+    record = {"units": [[{"x": unit.x, "y": unit.y, "w": 1.0, "l": 1.0, "source": "S", "gate": "G", "drain": "D"}
+                         for unit in units]], "ring": "VSS"}
+    lines = order.differences(order.Reading("cell", tuple(units), order.Ring(1, True, "VSS")), record)
+    assert lines == ["S|G|D at (0, 0) um has 2|1|2 licons, the other units 3|1|3"
+                     if first == (2, 1, 2) else "S|G|D at (5, 0) um has 2|1|2 licons, the other units 3|1|3"]
+
+
 # leg centroids pick the farthest leg on the worse axis
 
 @pytest.mark.parametrize("legs", [{"OUT1": (5.12, 0.0), "OUT2": (2.56, 0.0)}, {"OUT2": (2.56, 0.0), "OUT1": (5.12, 0.0)}])

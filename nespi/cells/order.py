@@ -46,6 +46,7 @@ class Unit:
     w: float        # um
     l: float
     nets: tuple     # source, gate, drain
+    contacts: tuple = ()    # licons on each terminal, in the same order
 
     @property
     def key(self):
@@ -116,16 +117,24 @@ def read(path, cell=None):
             return OPEN
         return "+".join(sorted(names.get(net.cluster_id, ()))) or UNLABELLED
 
-    gates = (_region(layout, top, "poly.drawing") & _region(layout, top, "diff.drawing")).merged()
+    poly, diff = _region(layout, top, "poly.drawing").merged(), _region(layout, top, "diff.drawing")
+    sd, licon = (diff - poly).merged(), _region(layout, top, "licon1.drawing").merged()
+    gates = (poly & diff).merged()
     if gates.is_empty():
         raise OrderError(f"{path}: no gate (poly over diff) in cell {top.name}")
+
+    def contacts(region, point):
+        piece = region.interacting(db.Region(db.Box(point, point + db.Vector(1, 1))))
+        return licon.interacting(piece).count()
+
     units = []
     for gate in gates.each():
         box = gate.bbox()
         middle = box.center().y
-        nets = (name("sd", db.Point(box.left - 1, middle)), name("poly", box.center()),
-                name("sd", db.Point(box.right + 1, middle)))
-        units.append(Unit(box.center().x * DBU, middle * DBU, box.height() * DBU, box.width() * DBU, nets))
+        ends = (db.Point(box.left - 2, middle), db.Point(box.right + 1, middle))
+        nets = (name("sd", ends[0]), name("poly", box.center()), name("sd", ends[1]))
+        cuts = (contacts(sd, ends[0]), contacts(poly, box.center()), contacts(sd, ends[1]))
+        units.append(Unit(box.center().x * DBU, middle * DBU, box.height() * DBU, box.width() * DBU, nets, cuts))
     units.sort(key=lambda unit: (unit.y, unit.x))
 
     tap = _region(layout, top, "tap.drawing").merged()
@@ -181,7 +190,21 @@ def differences(reading, record):
             lines.append(f"{have} is W {have.w:g} L {have.l:g} um, recorded W {want.w:g} L {want.l:g} um")
     for have in found.values():
         lines.append(f"unit {have} is not in the record")
+
+    # Every unit is drawn alike, so the contacts of the most common unit are the pattern.
+    counts = {}
+    for unit in reading.units:
+        counts[unit.contacts] = counts.get(unit.contacts, 0) + 1
+    if counts:
+        usual = max(counts, key=lambda contacts: (counts[contacts], contacts))
+        for unit in reading.units:
+            if unit.contacts != usual:
+                lines.append(f"{unit} has {_cuts(unit.contacts)} licons, the other units {_cuts(usual)}")
     return lines
+
+
+def _cuts(contacts):
+    return "|".join(str(count) for count in contacts)
 
 
 def ring_differences(reading, record):
