@@ -296,8 +296,8 @@ sorts the mirror's units by leg, so IREF sits beside the left dummy, and the
 leg centroid row catches it at 17.92 um.
 
 The reader does not see metal that runs over some units and not others,
-or an implant or well edge that differs from unit to unit. DRC and LVS see
-some of these, and nothing here gates the rest.
+or an implant or well edge that differs from unit to unit, and no row of
+ours gates these.
 
 The reader is written for arrays in general. A unit is a device with named
 terminals at a place, and the comparison, the ring and the leg centroids do
