@@ -87,7 +87,8 @@ class Centroid:
         }
 
 
-def _show(value):
+def show(value):
+    """A figure as printed: whole numbers bare, others to six places without trailing zeros."""
     if isinstance(value, int):
         return str(value)
     text = f"{value:.6f}".rstrip("0").rstrip(".")
@@ -226,12 +227,12 @@ def check(result, limit=LIMIT, area_tolerance=AREA_TOLERANCE):
 
     failures = []
     if result.worst_error > limit + SLACK:
-        failures.append(f"{result.worst_axis}: the {result.a.net} centroid is {_show(result.worst_error)} um "
+        failures.append(f"{result.worst_axis}: the {result.a.net} centroid is {show(result.worst_error)} um "
                         f"from the {result.b.net} centroid, past the {limit:g} um limit")
     ratio = result.area_ratio
     if abs(ratio - 1) > area_tolerance + SLACK:
-        failures.append(f"area: {result.a.net} gates cover {_show(result.a.area)} um2 and {result.b.net} gates "
-                        f"{_show(result.b.area)} um2, a ratio of {_show(ratio)}, past the "
+        failures.append(f"area: {result.a.net} gates cover {show(result.a.area)} um2 and {result.b.net} gates "
+                        f"{show(result.b.area)} um2, a ratio of {show(ratio)}, past the "
                         f"{100 * area_tolerance:g} % limit")
     if failures:
         raise CheckFailure(failures)
@@ -254,8 +255,8 @@ def against_netlist(result, path):
     for side in (result.a, result.b):
         count, area = sides[side.net]
         if count != side.gates or abs(area - side.area) > 1e-6 * max(area, 1.0):
-            raise MeasureError(f"{side.net}: the GDS holds {side.gates} gates of {_show(side.area)} um2, "
-                               f"the netlist {path} {count} of {_show(area)} um2")
+            raise MeasureError(f"{side.net}: the GDS holds {side.gates} gates of {show(side.area)} um2, "
+                               f"the netlist {path} {count} of {show(area)} um2")
     return sides
 
 
@@ -281,7 +282,7 @@ def main(argv=None):
         print(f"centroid: {error}", file=sys.stderr)
         return 2
     for name, value in result.figures().items():
-        print(f"{name} = {_show(value)}")
+        print(f"{name} = {show(value)}")
     if args.netlist:
         try:
             against_netlist(result, args.netlist)

@@ -20,6 +20,7 @@ from .. import gds
 from ..grid import DBU
 from ..stack import StackError
 from . import extracted
+from .centroid import show as _show
 
 CONDUCTORS = ("poly", "sd", "tap", "li1", "met1", "met2", "met3")
 CUTS = ("licon1", "mcon", "via", "via2")
@@ -288,13 +289,6 @@ def figures(reading, record):
             found[f"{leg.lower()}_centroid_um"] = offsets[leg]
         found["leg_centroid_um"] = farthest(offsets)[1]
     return found
-
-
-def _show(value):
-    if isinstance(value, int):
-        return str(value)
-    text = f"{value:.6f}".rstrip("0").rstrip(".")
-    return "0" if text == "-0" else text
 
 
 def main(argv=None):

@@ -26,7 +26,7 @@ make plots    # doc/spiral_lq.png and doc/match_corners.png
 | Python 3.11 | `.venv` (klayout, numpy, scipy, scikit-rf, matplotlib, pytest) |
 | Python 3.7 to 3.12 | `.venv-hdl21` (hdl21, sky130-hdl21), because hdl21 7 refuses 3.13 |
 
-`make` builds `.venv-hdl21` with the first of python3.12, python3.11, python3.10, python3.9, python3.8 and python3 on PATH that hdl21 accepts, and stops with a message when none does. `HDL21_BASE_PYTHON=/path/to/python3.11` picks one by hand. A failed build of that venv is removed, so the next `make` starts clean.
+`make` builds `.venv-hdl21` with the first of python3.12, python3.11, python3.10, python3.9, python3.8 and python3 on PATH that hdl21 accepts, and stops with a message when none does. Setting `HDL21_BASE_PYTHON=/path/to/python3.11` overrides the choice. A failed build of that venv is removed, so the next `make` starts clean.
 
 `signoff` judges what the build made and builds nothing itself. The last line of its run decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in [signoff/pending](signoff/pending), which is the one list of what is still open, and no release is cut while it holds a row. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail the build.
 
