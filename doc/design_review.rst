@@ -197,13 +197,20 @@ under ``tests/``, and a signoff run means ``signoff run signoff/wakeup.toml``.
      - serious
      - The gate of one side of the extracted pair measured at every corner,
        and the match re-centred on it
-     - R5-1-RUN
+     - The row ``ccpair_gate`` of every signoff run (104.79 to 112.61 fF over
+       the corners, 107.77 fF at tt, within 101.4 to 127.1 fF),
+       ``test_gate_cap.py::test_bench_holds_the_hand_figure_at_tt`` (hand sum
+       112.8 fF), and the match centred at 107.8 fF: trim 42.5 fF, series
+       1322.7 fF, -10.24 dB and 7.35 dB over the 27 points
+       (``nespi spiral match --coil 10,6,140 --trim 42.5 --series 1322.7``)
    * - R5-2. The match search reports no match for a coil that matches,
        because the centring gives up where the exact match wants a
        negative trim
      - serious
      - The centring starts from the trim-zero edge there
-     - R5-2-RUN
+     - ``test_match.py::test_centres_either_side_of_the_threshold`` (the
+       default coil's exact trim goes negative above 69.01 fF, not 82 fF)
+       and ``test_match.py::test_no_trim_start_takes_the_best_series``
    * - R5-3. The detector's 5 mV carrier overstates the block's signal
      - serious
      - The RF bench driven at -45 dBm times each corner's match gain, and

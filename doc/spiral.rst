@@ -12,7 +12,8 @@ Layout
 
 The generator (``nespi/spiral/layout.py``) takes n, w, s and r, where r is the
 outer radius across the flats, so the outer diameter is 2r. The default is the
-coil that the match search picks for the block (see Match search below). The
+coil that the match search picked for the block, and it stays within 0.005 dB
+of the search's pick at the measured detector gate (see Match search below). The
 architecture's first cut (n 8, w 10 um, r 190 um) stays in the tests, because
 the hand calculations and the planted layout faults are worked on it.
 
@@ -436,93 +437,229 @@ coil with the least worst |S11|, and when no coil meets the specification's
 -10 dB at every point the search reports no match rather than its best miss.
 
 Everything at DET counts: the coil's own Cox and Cp through the model's
-two-port, a 40 fF detector gate (``--gate``), the series MiM's met3 bottom
-plate to the substrate and the trim MiM. VB sits on a 10 pF bypass MiM, and
-RFIN carries a 60 um met5 probe pad (32 fF) until the GSG structures are drawn.
-The gain is |V(DET)| over half the source EMF.
+two-port, the detector gate, the series MiM's met3 bottom plate to the
+substrate and the trim MiM. VB sits on a 10 pF bypass MiM, and RFIN carries a
+60 um met5 probe pad (32 fF) until the GSG structures are drawn. The gain is
+|V(DET)| over half the source EMF. Each MiM is taken as one square plate with
+the kit's width bias, until the MiM array primitive sets the units.
 
-The search picked the default coil (n 10, w 6 um, s 2 um, r 140 um) with a
-trim MiM of 122 fF and a series MiM of 1316 fF. Its worst |S11| is -10.12 dB,
-reached at three points once the MiMs are centred (MiM low with metal low at
--40 C, which is ff_cold, MiM low with metal high at 85 C, and MiM high with
-metal low at -40 C), and its worst gain is 7.34 dB (MiM low, metal high,
-85 C), both from ``nespi spiral match``. Each MiM is taken as one square plate
-with the kit's width bias, until the MiM array primitive sets the units. ``tests/test_match.py`` holds the
-search's |S11| and gain against an ngspice ``.ac`` of the same L-match, with the
-kit's MiM device and the coil's own extraction, within 0.2 dB at tt and at MiM
-high with metal low at -40 C. The two agree within 0.01 dB.
+Detector gate
+~~~~~~~~~~~~~
+
+The gate at DET is one side of the extracted ``nespi_ccpair``, biased as the
+detector's MN1 (``benches/tb_ccpair_gate.sp``: an identical pair with side A
+diode-connected at 100 nA sets VB, and each drain has 4.5 Mohm to VDD). The
+bench reads it as Im(Y)/omega at 0.85 GHz, and
+``signoff sim signoff/wakeup.toml ccpair_gate --corner C`` gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - sf
+     - fs
+   * - Gate
+     - 107.77 fF
+     - 112.61 fF
+     - 106.04 fF
+     - 111.23 fF
+     - 104.79 fF
+     - 107.04 fF
+     - 108.38 fF
+
+The match is centred on the tt figure, 107.8 fF, which is the default of
+``--gate`` and of ``Circuit.c_gate``. The match was first centred on a 40 fF
+estimate of the gate.
+
+The kit's device models are quasi-static (``acnqsmod = 0``), so the bench
+assumes that the weak-inversion channel of an L 2.5 um gate follows 0.85 GHz.
+With the non-quasi-static AC model one unit reads about 10 fF instead of
+26.6 fF, and the bench 51.3 fF instead of 107.8 fF. That was a side run of
+the bench's deck at tt with ``acnqsmod = 1`` set by ngspice's ``alter`` on the
+four devices of side A, and it is not kept in the repository. Silicon from the GSG structures must decide between the two.
+Until then the sign-off simulations use the quasi-static figure, and the match
+follows it.
+
+Centring
+~~~~~~~~
+
+Each coil's centring starts from the exact match at tt (MiM, metal and
+temperature nominal), with the series MiM's own bottom plate counted at DET.
+Where that match would need a negative trim, because the coil and the gate
+already hold more capacitance than it wants, the start takes no trim and the
+series MiM that matches best at tt. For the default coil this applies above a
+gate of 69.01 fF (``tests/test_match.py`` holds a trim of 0.5 fF at
+68.51 fF and none at 69.51 fF). Review R5-2 put the threshold near 82 fF. The
+search used to drop every coil past it, which is why it reported no match at
+105.6 fF.
+
+From that start five grids of 33 by 33 trims and series MiMs are searched in
+turn, each a quarter of the span of the last and placed on the best point of
+the one before. The best worst |S11| lies along a narrow ridge in trim and
+series, and the slow shrink lets the pick walk along it. The corners usually
+pull a trim-zero start back to a positive trim. At 107.8 fF the default coil
+starts at no trim and a series MiM of 1366.0 fF (``match.start``), and ends
+at the figures below. Some coils stay at no trim, which shows as a 0.0 fF trim
+in the search's printout.
+
+Default coil
+~~~~~~~~~~~~
+
+The default coil (n 10, w 6 um, s 2 um, r 140 um) centres at 107.8 fF on a
+trim MiM of 42.5 fF and a series MiM of 1322.7 fF (``match.centre``, held by
+``tests/test_match.py::test_centres_the_default_gate_with_a_positive_trim``).
+Its worst |S11| over the 27 points is -10.24 dB, reached at three points (MiM
+high with metal low at -40 C, MiM low with metal low at -40 C, which is
+ff_cold, and MiM low with metal high at 85 C). Its worst gain is 7.35 dB, at
+MiM low with metal high at 85 C. Both come from
+``nespi spiral match --coil 10,6,140 --trim 42.5 --series 1322.7``, which also
+gives the corner table further down. ``tests/test_match.py`` holds the
+search's |S11| and gain against an ngspice ``.ac`` of the same L-match, with
+the kit's MiM device and the coil's own extraction, within 0.2 dB at tt and at
+MiM high with metal low at -40 C, on the default coil and on the first cut.
+The two agree within 0.01 dB.
+
+Review R5-1 centred the same coil on a 105.6 fF gate and found a trim of
+45 fF, a series MiM of 1.32 pF, -10.24 dB and 7.35 dB. At 107.8 fF only the
+trim moves, down by 2.6 fF for the 2.2 fF of extra gate. R5-1 also gave
+-10.48 dB at the seven sign-off corners. With one gate at every corner we read
+-10.24 dB at ff_cold, both with its MiMs at 105.6 fF and with ours at
+107.8 fF. With each corner's own measured gate ff_cold reads -10.37 dB at
+111.23 fF, which is still the worst of the seven (table below, same command
+with ``--gate`` set to the corner's figure). The corners are those of
+``signoff/wakeup.limits.toml``, where ff_cold is MiM low, metal low and
+-40 C.
+
+The whole search (``nespi spiral match``) picks n 7, w 6 um, r 170 um, with a
+trim of 52.7 fF and a series MiM of 1339.1 fF, at -10.24 dB and 7.25 dB of
+worst gain. The default coil comes second. Before rounding the two are
+-10.245 and -10.240 dB, 0.005 dB apart, and the default gives 0.1 dB more
+worst gain. The default stays, because it is the coil that the build draws
+and the sign-off run checks.
+
+Gate range
+~~~~~~~~~~
+
+With the trim and series MiM fixed, the default coil holds -10 dB and 7 dB at
+every point for gates from 101.37 to 127.17 fF
+(``nespi spiral match --coil 10,6,140 --trim 42.5 --series 1322.7 --gate-range``).
+The worst gain stays at 7.35 dB across the range, so |S11| sets both ends.
+The low end is lost at MiM low with metal low at -40 C and the high end at MiM
+high with metal low at -40 C. The seven measured gates lie inside it, and
+every point holds at every gate of the range, so pairing each corner with its
+own gate holds as well. At the corner extremes the worst |S11| is -10.13 dB at
+104.8 fF and -10.18 dB at 112.6 fF, with 7.35 dB of worst gain at both
+(``--gate 104.8`` and ``--gate 112.6`` on the same command).
+
+Gain floor
+~~~~~~~~~~
 
 The margin is thin because gain and |S11| pull against each other. A higher Q
 coil gives more gain and a narrower match, which the MiM corners then detune.
-The table gives the best worst |S11| for each gain floor, from
-``nespi spiral match --gain-margin M`` with M from 0 to 2 dB.
+The table gives the best worst |S11| for each gain floor at the 107.8 fF gate,
+from ``nespi spiral match --gain-margin M`` with M from 0 to 2 dB.
 
 .. list-table::
    :header-rows: 1
 
    * - Gain floor
      - Coil (n, w, r)
+     - Trim, series MiM
      - Worst |S11|
      - Worst gain
    * - 6.0 dB
      - 6, 5 um, 175 um
-     - -10.74 dB
+     - 46.1 fF, 1590.1 fF
+     - -10.79 dB
      - 6.22 dB
    * - 6.5 dB
-     - 7, 5 um, 155 um
-     - -10.33 dB
-     - 6.51 dB
+     - 7, 5 um, 160 um
+     - 0.0 fF, 1455.0 fF
+     - -10.57 dB
+     - 6.80 dB
    * - 7.0 dB (default)
-     - 10, 6 um, 140 um
-     - -10.12 dB
-     - 7.34 dB
+     - 7, 6 um, 170 um
+     - 52.7 fF, 1339.1 fF
+     - -10.24 dB
+     - 7.25 dB
    * - 7.5 dB
-     - 7, 7 um, 180 um
-     - -9.68 dB
-     - 7.69 dB
+     - 7, 6 um, 175 um
+     - 0.0 fF, 1285.2 fF
+     - -10.21 dB
+     - 7.57 dB
    * - 8.0 dB
-     - 9, 7 um, 160 um
-     - -9.65 dB
-     - 8.09 dB
+     - none meets -10 dB
+     - none
+     - -9.87 dB at best
+     - none
 
-Above about 7.3 dB of worst gain no coil of the grid meets -10 dB at every
-point.
+At 7.7 dB of worst gain the search still finds a coil (n 9, w 6 um, r 150 um,
+-10.15 dB, ``--gain-margin 1.7``), and at 7.75 dB it finds none
+(``--gain-margin 1.75``, the best reaching -9.92 dB).
 
-The one-turn fault (n - 1 turns drawn at the same r, with the default MiMs) is
-caught by the GDS check. Its S11 at the sign-off corners, from
-``nespi spiral match --coil 9,6,140 --trim 122.2 --series 1315.6`` (and
-``--coil 10,6,140`` for the default), shows that the s11 row would catch it as
-well at three of the seven corners.
+Sign-off corners
+~~~~~~~~~~~~~~~~
+
+The table gives the default match at the seven corners of
+``signoff/wakeup.limits.toml``, from
+``nespi spiral match --coil 10,6,140 --trim 42.5 --series 1322.7`` at the
+107.8 fF gate and again with ``--gate`` set to each corner's measured figure.
+The last column is the one-turn fault (n - 1 turns drawn at the same r, with
+the default MiMs), from ``--coil 9,6,140`` on the same command. The GDS check
+catches that fault, and the s11 row would catch it as well, at three of the
+seven corners.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner (MiM, metal, temperature)
-     - Default coil
-     - One turn removed
+     - Default coil |S11|
+     - Default coil gain
+     - Default |S11| at the corner's gate
+     - One turn removed |S11|
    * - tt (nom, nom, 27 C)
-     - -23.3 dB
-     - -14.4 dB
+     - -24.5 dB
+     - 9.13 dB
+     - -24.5 dB (107.77 fF)
+     - -14.3 dB
    * - ss_cold (high, high, -40 C)
-     - -13.9 dB
-     - -28.7 dB
+     - -14.5 dB
+     - 9.45 dB
+     - -14.3 dB (112.61 fF)
+     - -26.2 dB
    * - ss_hot (high, high, 85 C)
-     - -11.3 dB
-     - -14.6 dB
+     - -11.8 dB
+     - 7.76 dB
+     - -11.9 dB (106.04 fF)
+     - -15.2 dB
    * - ff_cold (low, low, -40 C)
-     - -10.1 dB
-     - -5.8 dB
+     - -10.2 dB
+     - 10.54 dB
+     - -10.4 dB (111.23 fF)
+     - -5.9 dB
    * - ff_hot (low, low, 85 C)
-     - -12.8 dB
-     - -7.8 dB
+     - -13.1 dB
+     - 9.01 dB
+     - -13.0 dB (104.79 fF)
+     - -7.9 dB
    * - sf (low, high, 27 C)
-     - -11.7 dB
-     - -8.3 dB
+     - -11.9 dB
+     - 8.07 dB
+     - -11.9 dB (107.04 fF)
+     - -8.4 dB
    * - fs (high, low, 27 C)
-     - -12.8 dB
-     - -18.9 dB
- The MiM corners move the trim and the series MiM together, so a trim
-that does not follow them is the next lever, and that study belongs to the
-block. ``doc/spiral_lq.png`` (L and Q against frequency) and
-``doc/match_corners.png`` (|S11| and gain over the MiM corners) are written by
-``make plots`` (``nespi/views/spiral_plots.py``).
+     - -13.2 dB
+     - 10.00 dB
+     - -13.2 dB (108.38 fF)
+     - -18.0 dB
+
+The MiM corners move the trim and the series MiM together, so a trim that does
+not follow them is the next lever, and that study belongs to the block.
+``doc/spiral_lq.png`` (L and Q against frequency) and ``doc/match_corners.png``
+(|S11| and gain over the MiM corners at the default gate and MiMs) are written
+by ``make plots`` (``nespi/views/spiral_plots.py``).

@@ -115,13 +115,14 @@ def _spiral_match(args):
     circuit = match.Circuit(c_gate=args.gate * 1e-15, c_bypass=args.bypass * 1e-12,
                             c_pad=None if args.pad is None else args.pad * 1e-15)
     kit = match.Kit()
-    if args.coil:
-        return _match_evaluate(args, kit, circuit)
     floor = gain_limit + args.gain_margin
+    if args.coil:
+        return _match_evaluate(args, kit, circuit, s11_limit, floor)
+    if args.gate_range:
+        raise ValueError("--gate-range needs --coil, --trim and --series")
     print(f"match search: worst |S11| over {len(match.POINTS)} points (MiM, metal and temperature corners), "
           f"worst gain at least {floor:g} dB, cell inside {args.area:g} um2")
-    print(f"gate {circuit.c_gate * 1e15:g} fF, bypass {circuit.c_bypass * 1e12:g} pF, "
-          f"pad {circuit.pad(kit.stack) * 1e15:.1f} fF at RFIN")
+    _print_circuit(circuit, kit)
     pick, found = match.best(kit, circuit, s11_limit, floor, args.area)
     if pick is None:
         miss = f", the best reaching {found[0].worst_s11:.2f} dB" if found else ""
@@ -135,7 +136,12 @@ def _spiral_match(args):
               f"worst gain {other.worst_gain:5.2f} dB")
 
 
-def _match_evaluate(args, kit, circuit):
+def _print_circuit(circuit, kit):
+    print(f"gate {circuit.c_gate * 1e15:g} fF, bypass {circuit.c_bypass * 1e12:g} pF, "
+          f"pad {circuit.pad(kit.stack) * 1e15:.1f} fF at RFIN")
+
+
+def _match_evaluate(args, kit, circuit, s11_limit, floor):
     from .spiral import layout, match
 
     try:
@@ -145,11 +151,21 @@ def _match_evaluate(args, kit, circuit):
         raise ValueError(f"--coil {args.coil!r} must be n,w,r (turns, um, um)") from None
     if args.trim is None or args.series is None:
         raise ValueError("--coil needs --trim and --series, in fF at the nominal MiM corner")
+    _print_circuit(circuit, kit)
     y_coil = match.coil_admittances(params, kit, circuit, exact=True)
     s11, gain = match.response(y_coil, args.trim * 1e-15, args.series * 1e-15, kit, circuit)
     for line in match.report(match.Match(params, args.trim * 1e-15, args.series * 1e-15,
                                          tuple(s11), tuple(gain))):
         print(line)
+    if not args.gate_range:
+        return
+
+    span = match.gate_span(y_coil, args.trim * 1e-15, args.series * 1e-15, kit, circuit, s11_limit, floor)
+    if span is None:
+        raise ValueError(f"no gate range: the match misses {s11_limit:g} dB or {floor:g} dB of gain "
+                         f"at {args.gate:g} fF")
+    print(f"gate range {span[0] * 1e15:.2f} to {span[1] * 1e15:.2f} fF: worst |S11| at most {s11_limit:g} dB "
+          f"and worst gain at least {floor:g} dB")
 
 
 def _match_limits(path):
@@ -218,13 +234,16 @@ def main(argv=None):
     match.add_argument("--limits", default="signoff/wakeup.limits.toml", help="specification with s11 and match_gain")
     match.add_argument("--gain-margin", type=float, default=1.0, help="dB over the gain limit")
     match.add_argument("--area", type=float, default=155000.0, help="largest spiral cell, um2")
-    match.add_argument("--gate", type=float, default=40.0, help="detector gate at DET, fF")
+    # tt figure of benches/tb_ccpair_gate.sp, as Circuit.c_gate
+    match.add_argument("--gate", type=float, default=107.8, help="detector gate at DET, fF")
     match.add_argument("--bypass", type=float, default=10.0, help="bypass MiM on VB, pF")
     match.add_argument("--pad", type=float, help="capacitance at RFIN, fF (a 60 um met5 pad if not given)")
     match.add_argument("--top", type=int, default=10, help="coils to print")
     match.add_argument("--coil", help="n,w,r: evaluate this coil with --trim and --series instead of searching")
     match.add_argument("--trim", type=float, help="trim MiM, fF at nom")
     match.add_argument("--series", type=float, help="series MiM, fF at nom")
+    match.add_argument("--gate-range", action="store_true",
+                       help="with --coil, the gates about --gate over which the match holds")
     match.set_defaults(run=_spiral_match)
 
     measure = verbs.add_parser("measure", help="measure a spiral GDS", add_help=False)

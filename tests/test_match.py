@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from nespi import cli
@@ -7,6 +9,16 @@ from nespi.spiral.ngspice import SimulationError, read_values
 # the first cut of the architecture's own search
 DESIGN = layout.Params(n=8, w=8.0, s=2.0, r=180.0)
 SPICE_LIMIT = 0.2   # dB
+
+# the default coil, and the gate above which its exact match at tt needs a negative trim
+COIL = layout.Params(n=10, w=6.0, s=2.0, r=140.0)
+NO_TRIM_GATE = 69.01    # fF
+GATE = 107.8            # fF, benches/tb_ccpair_gate.sp at tt
+
+# the default coil's MiMs centred on GATE, and the gates over which they hold -10 dB and 7 dB
+TRIM, SERIES = 42.5, 1322.7     # fF
+SPAN = (101.37, 127.17)         # fF
+TYPICAL = match.POINTS.index(match.Point("nom", 27.0, "nom"))
 
 
 @pytest.fixture(scope="module")
@@ -31,12 +43,14 @@ def test_mim_corners_come_from_the_kit(kit):
     assert len(match.POINTS) == 27
 
 
+@pytest.mark.parametrize("params", [DESIGN, COIL], ids=["first_cut", "default"])
 @pytest.mark.parametrize("point", [match.Point("nom", 27.0, "nom"), match.Point("high", -40.0, "low")],
                          ids=["tt", "mim_high_metal_low_cold"])
-def test_search_against_ngspice(tmp_path, kit, circuit, design, point):
+def test_search_against_ngspice(tmp_path, kit, circuit, params, point):
+    centred = match.centre(params, kit, circuit, 7.0, match.coil_admittances(params, kit, circuit, exact=True))
     index = match.POINTS.index(point)
-    s11, gain = match.simulate(design, point, kit, circuit, tmp_path)
-    compare.hold({"s11_db": abs(s11 - design.s11_db[index]), "gain_db": abs(gain - design.gain_db[index])},
+    s11, gain = match.simulate(centred, point, kit, circuit, tmp_path)
+    compare.hold({"s11_db": abs(s11 - centred.s11_db[index]), "gain_db": abs(gain - centred.gain_db[index])},
                  SPICE_LIMIT, unit="dB")
 
 
@@ -50,15 +64,19 @@ def test_spice_tolerance(difference, holds):
             compare.hold(found, SPICE_LIMIT, unit="dB")
 
 
-def test_centred_is_better_than_matched_at_tt(kit, circuit, design):
-    typical = match.POINTS.index(match.Point("nom", 27.0, "nom"))
+def test_centred_is_better_than_the_start_over_the_corners(kit, circuit, design):
     y_coil = match.coil_admittances(DESIGN, kit, circuit, exact=True)
-    c_fixed = circuit.c_gate + kit.bottom_plate(design.c_series)
-    c_trim, c_series = match.nominal(y_coil[typical], kit, circuit, c_fixed)
+    c_trim, c_series = match.start(y_coil, kit, circuit)
     s11, gain = match.response(y_coil, c_trim, c_series, kit, circuit)
-    assert s11[typical] < -30
+    assert s11[TYPICAL] < design.s11_db[TYPICAL]
     assert design.worst_s11 < s11.max()
     assert design.worst_gain >= 7.0
+
+
+def test_default_gate_is_the_bench_figure(capsys):
+    assert match.Circuit().c_gate == pytest.approx(GATE * 1e-15)
+    assert cli.main(["spiral", "match", "--coil", "10,6,140", "--trim", str(TRIM), "--series", str(SERIES)]) == 0
+    assert f"gate {GATE:g} fF" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -74,6 +92,112 @@ def test_search_orders_by_worst_s11(kit, circuit):
     assert len(found) > 2
     worst = [item.worst_s11 for item in found]
     assert worst == sorted(worst)
+
+
+def at_gate(kit, gate):
+    circuit = match.Circuit(c_gate=gate * 1e-15)
+    return circuit, match.coil_admittances(COIL, kit, circuit, exact=True)
+
+
+@pytest.mark.parametrize("gate, trim", [(NO_TRIM_GATE - 0.5, 0.5), (NO_TRIM_GATE + 0.5, 0.0)])
+def test_exact_trim_reaches_zero_at_the_threshold(kit, gate, trim):
+    circuit, y_coil = at_gate(kit, gate)
+    c_trim, c_series = match.start(y_coil, kit, circuit)
+    assert c_trim * 1e15 == pytest.approx(trim, abs=0.02)
+    assert match.response(y_coil, c_trim, c_series, kit, circuit)[0][TYPICAL] < -30
+
+
+@pytest.mark.parametrize("gate", [NO_TRIM_GATE - 0.5, NO_TRIM_GATE + 0.5, GATE])
+def test_centres_either_side_of_the_threshold(kit, gate):
+    circuit, y_coil = at_gate(kit, gate)
+    centred = match.centre(COIL, kit, circuit, 7.0, y_coil)
+    assert len(centred.s11_db) == len(match.POINTS)
+    assert centred.worst_s11 <= -10.0
+    assert centred.worst_gain >= 7.0
+
+
+def test_centres_the_default_gate_with_a_positive_trim(kit):
+    circuit, y_coil = at_gate(kit, GATE)
+    centred = match.centre(COIL, kit, circuit, 7.0, y_coil)
+    assert centred.c_trim * 1e15 == pytest.approx(TRIM, abs=0.5)
+    assert centred.c_series * 1e15 == pytest.approx(SERIES, abs=2.0)
+    assert centred.worst_s11 == pytest.approx(-10.24, abs=0.01)
+    assert centred.worst_gain == pytest.approx(7.35, abs=0.01)
+
+
+@pytest.mark.parametrize("scale", [0.99, 1.01])
+def test_no_trim_start_takes_the_best_series(kit, scale):
+    circuit, y_coil = at_gate(kit, GATE)
+    c_trim, c_series = match.start(y_coil, kit, circuit)
+    assert c_trim == 0.0
+    s11 = match.response(y_coil, 0.0, [c_series, scale * c_series], kit, circuit)[0][:, TYPICAL]
+    assert s11[0] < s11[1]
+
+
+def test_no_match_once_det_is_too_little_inductive(kit):
+    circuit, y_coil = at_gate(kit, GATE)
+    y = y_coil[TYPICAL]
+    w = 2 * math.pi * circuit.frequency
+
+    # c_fixed where x_det falls to the reactance the source and pad ask for
+    x_target = (1 / (1 / match.Z0 - 1j * w * circuit.pad(kit.stack))).imag
+    b = (-1 + math.sqrt(1 - 4 * (x_target * y.real) ** 2)) / (2 * x_target)
+    limit = (b - y.imag) / w
+    assert match.nominal(y, kit, circuit, 0.999 * limit)[1] > 100e-12
+    assert match.nominal(y, kit, circuit, 1.001 * limit) is None
+
+
+@pytest.fixture(scope="module")
+def span(kit):
+    circuit, y_coil = at_gate(kit, GATE)
+    return match.gate_span(y_coil, TRIM * 1e-15, SERIES * 1e-15, kit, circuit, -10.0, 7.0)
+
+
+def test_gate_span_of_the_default_match(span):
+    assert span[0] * 1e15 == pytest.approx(SPAN[0], abs=0.01)
+    assert span[1] * 1e15 == pytest.approx(SPAN[1], abs=0.01)
+
+
+@pytest.mark.parametrize("edge", [0, 1], ids=["low", "high"])
+def test_gate_span_holds_just_inside_each_edge(kit, span, edge):
+    inward = 1.0 if edge == 0 else -1.0
+    for offset, held in ((0.01e-15, True), (-0.01e-15, False)):
+        circuit, y_coil = at_gate(kit, (span[edge] + inward * offset) * 1e15)
+        assert match.holds(y_coil, TRIM * 1e-15, SERIES * 1e-15, kit, circuit, -10.0, 7.0) is held
+
+
+@pytest.mark.parametrize("s11_limit, gain_floor", [(-10.0, 7.4), (-10.3, 7.0)], ids=["gain", "s11"])
+def test_gate_span_none_when_the_given_gate_misses(kit, s11_limit, gain_floor):
+    circuit, y_coil = at_gate(kit, GATE)
+    assert match.gate_span(y_coil, TRIM * 1e-15, SERIES * 1e-15, kit, circuit, s11_limit, gain_floor) is None
+
+
+def test_gate_span_none_for_a_garbled_mim(kit):
+    circuit, y_coil = at_gate(kit, GATE)
+    assert match.gate_span(y_coil, math.nan, SERIES * 1e-15, kit, circuit, -10.0, 7.0) is None
+
+
+def test_gate_span_refuses_an_edge_past_its_reach(kit):
+    circuit, y_coil = at_gate(kit, GATE)
+    with pytest.raises(ValueError, match="still holds at a gate of"):
+        match.gate_span(y_coil, TRIM * 1e-15, SERIES * 1e-15, kit, circuit, 0.0, -100.0, step=5e-15)
+
+
+def test_gate_range_printed(capsys):
+    assert cli.main(["spiral", "match", "--coil", "10,6,140", "--trim", str(TRIM), "--series", str(SERIES),
+                     "--gate-range"]) == 0
+    last = capsys.readouterr().out.splitlines()[-1]
+    assert last.startswith(f"gate range {SPAN[0]:.2f} to {SPAN[1]:.2f} fF")
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["--gate-range"], "needs --coil"),
+    (["--coil", "10,6,140", "--trim", str(TRIM), "--series", str(SERIES), "--gate", "95", "--gate-range"],
+     "no gate range"),
+])
+def test_gate_range_refused(capsys, arguments, words):
+    assert cli.main(["spiral", "match"] + arguments) == 2
+    assert words in capsys.readouterr().err
 
 
 def test_too_small_a_coil_has_no_match(kit, circuit):

@@ -35,7 +35,8 @@ R_STEP = sizer.SHIELD_STEP
 @dataclasses.dataclass(frozen=True)
 class Circuit:
     """Everything around the coil that the match sees."""
-    c_gate: float = 40e-15      # F, detector gate at DET
+    # one side of the extracted nespi_ccpair at tt, Im(Y)/omega from benches/tb_ccpair_gate.sp
+    c_gate: float = 107.8e-15   # F, detector gate at DET
     c_bypass: float = 10e-12    # F, MiM from VB to VSS
     c_pad: float = None         # F at RFIN; None takes a PAD um met5 pad over substrate
     frequency: float = F_MODEL
@@ -134,38 +135,54 @@ def response(y_coil, c_trim, c_series, kit, circuit, points=POINTS):
 
 
 def nominal(y_coil, kit, circuit, c_fixed):
-    """Trim and series MiM that match exactly at one admittance, or None where the
-    coil has too little loss or too much capacitance of its own."""
+    """Trim and series MiM that match at one admittance, exactly unless that takes a
+    negative trim, or None where the coil's parallel resistance is below the
+    source's or DET is left too little inductive for a series MiM."""
     w = 2 * math.pi * circuit.frequency
     target = 1 / (1 / Z0 - 1j * w * circuit.pad(kit.stack))
     g = y_coil.real
     if g <= 0 or g / target.real - g * g <= 0:
         return None
+
+    # Where the coil and c_fixed already hold more than the exact match wants,
+    # we take no trim and the series MiM that best matches there. The corners
+    # often centre such a coil with a positive trim all the same.
     b = -math.sqrt(g / target.real - g * g)
-    c_trim = (b - y_coil.imag) / w - c_fixed
+    c_trim = max((b - y_coil.imag) / w - c_fixed, 0.0)
+    b = y_coil.imag + w * (c_fixed + c_trim)
     x_det = -b / (g * g + b * b)
-    if c_trim < 0 or x_det <= target.imag:
+    if x_det <= target.imag:
         return None
     return c_trim, 1 / (w * (x_det - target.imag))
 
 
-def centre(params, kit, circuit, gain_floor, y_coil=None):
-    """Trim and series MiM with the least worst |S11| whose worst gain holds the
-    floor, searched on two grids about the exact match at the nominal point."""
-    y_coil = coil_admittances(params, kit, circuit) if y_coil is None else y_coil
+def start(y_coil, kit, circuit):
+    """nominal() at the typical point, with the series MiM's own bottom plate at DET."""
     typical = POINTS.index(Point("nom", 27.0, "nom"))
     c_fixed = circuit.c_gate
-    start = None
     for _ in range(3):
-        start = nominal(y_coil[typical], kit, circuit, c_fixed)
-        if start is None:
+        found = nominal(y_coil[typical], kit, circuit, c_fixed)
+        if found is None:
             return None
-        c_fixed = circuit.c_gate + kit.bottom_plate(start[1])
+        c_fixed = circuit.c_gate + kit.bottom_plate(found[1])
+    return found
 
-    c_trim, c_series = start
+
+def centre(params, kit, circuit, gain_floor, y_coil=None):
+    """Trim and series MiM with the least worst |S11| whose worst gain holds the
+    floor, searched on grids about the match at the nominal point."""
+    y_coil = coil_admittances(params, kit, circuit) if y_coil is None else y_coil
+    first = start(y_coil, kit, circuit)
+    if first is None:
+        return None
+
+    c_trim, c_series = first
     span_trim, span_series = max(0.4 * c_trim, 0.1e-12), 0.4 * c_series
     best = None
-    for _ in range(3):
+
+    # The best worst |S11| lies on a narrow ridge in trim and series, so the
+    # spans shrink by only four a round to let the pick walk along it.
+    for _ in range(5):
         trims = np.linspace(max(0.0, c_trim - span_trim), c_trim + span_trim, 33)
         serieses = np.linspace(c_series - span_series, c_series + span_series, 33)
         grid_trim, grid_series = np.meshgrid(trims, serieses, indexing="ij")
@@ -177,8 +194,46 @@ def centre(params, kit, circuit, gain_floor, y_coil=None):
             return best
         c_trim, c_series = float(grid_trim[index]), float(grid_series[index])
         best = Match(params, c_trim, c_series, tuple(s11[index]), tuple(gain[index]))
-        span_trim, span_series = span_trim / 8, span_series / 8
+        span_trim, span_series = span_trim / 4, span_series / 4
     return best
+
+
+def holds(y_coil, c_trim, c_series, kit, circuit, s11_limit, gain_floor):
+    """True when fixed MiMs keep the |S11| limit and the gain floor at every point."""
+    s11, gain = response(y_coil, c_trim, c_series, kit, circuit)
+    return bool(s11.max() <= s11_limit and gain.min() >= gain_floor)
+
+
+def gate_span(y_coil, c_trim, c_series, kit, circuit, s11_limit, gain_floor, step=0.1e-15, resolution=0.001e-15):
+    """Least and greatest gate about circuit.c_gate over which fixed MiMs hold the
+    |S11| limit and the gain floor, or None when circuit.c_gate itself misses them.
+    Each side is walked in steps of step to its first miss, then bisected."""
+    def good(gate):
+        return holds(y_coil, c_trim, c_series, kit, dataclasses.replace(circuit, c_gate=gate), s11_limit, gain_floor)
+
+    centre_gate = circuit.c_gate
+    if not good(centre_gate):
+        return None
+
+    # The walk stops at no gate and at twice the given one, and an edge that
+    # lies past either is refused rather than reported as that bound.
+    edges = []
+    for bound in (0.0, 2 * centre_gate):
+        direction = 1.0 if bound > centre_gate else -1.0
+        inside = centre_gate
+        while True:
+            outside = inside + direction * step
+            if direction * (outside - bound) > 0:
+                raise ValueError(f"the match still holds at a gate of {inside * 1e15:.2f} fF, "
+                                 f"past which the span is not searched")
+            if not good(outside):
+                break
+            inside = outside
+        while abs(outside - inside) > resolution:
+            middle = (inside + outside) / 2
+            inside, outside = (middle, outside) if good(middle) else (inside, middle)
+        edges.append(inside)
+    return edges[0], edges[1]
 
 
 def search(kit, circuit, gain_floor, area_bound, s=2.0, turns=TURNS, widths=WIDTHS):

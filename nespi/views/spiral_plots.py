@@ -76,8 +76,8 @@ def match_plot(params, kit, circuit, gain_floor, path):
         axes.axvline(0.85, color="grey", lw=0.8, ls=":")
         axes.grid(True, lw=0.3)
         axes.legend(fontsize=8)
-    _footer(figure, f"L-match, trim {pick.c_trim * 1e15:.0f} fF, series {pick.c_series * 1e15:.0f} fF, "
-                    f"metal nom, 27 C")
+    _footer(figure, f"L-match, gate {circuit.c_gate * 1e15:g} fF, trim {pick.c_trim * 1e15:.1f} fF, "
+                    f"series {pick.c_series * 1e15:.1f} fF, metal nom, 27 C")
     _save(figure, path)
 
 
