@@ -66,6 +66,8 @@ def connectivity(layout, cell, conductors, cuts, stack, derived=None):
         number = index(layout, f"{name}.drawing")
         regions[name] = l2n.make_layer(number, name) if number is not None else l2n.make_layer(name)
     for name, (operator, first, second) in derived.items():
+        if operator not in ("-", "&"):
+            raise ValueError(f"derived layer {name}: operator {operator!r} is neither '-' nor '&'")
         regions[name] = regions[first] - regions[second] if operator == "-" else regions[first] & regions[second]
         l2n.register(regions[name], name)
     for name in conductors:

@@ -4,6 +4,7 @@ import shutil
 import klayout.db as db
 import pytest
 
+from nespi import gds
 from nespi.cells import ccpair, mirror, mos, order
 from nespi.cells.params import DEFAULTS, PAIR_CELL
 from nespi.layers import layer
@@ -333,3 +334,11 @@ def test_netlist_with_one_transistor_less(built, tmp_path):
         order.against_netlist(reading, short)
     with pytest.raises(order.OrderError, match="cannot read the netlist"):
         order.against_netlist(reading, tmp_path / "none.spice")
+
+
+def test_derived_layer_with_an_unknown_operator(built):
+    path, _ = built["nespi_nmirror"]
+    layout = db.Layout()
+    layout.read(str(path))
+    with pytest.raises(ValueError, match="operator '\\+' is neither"):
+        gds.connectivity(layout, layout.top_cell(), ("poly",), (), (), {"sd": ("+", "diff", "poly")})

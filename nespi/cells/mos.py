@@ -122,6 +122,7 @@ def draw_rows(pen, device, w, l, rows, rails, body):
     ports = {}
     islands = []
     placed = []
+    sd = _sd(l)
     y0 = 0
     rail_boxes = {net: [] for net in nets}
     for index, row in enumerate(rows):
@@ -132,7 +133,6 @@ def draw_rows(pen, device, w, l, rows, rails, body):
             island, unit_terminals = _draw_unit(column * pitch, y0, w, l, unit, regions)
             islands.append(island)
             terminals.extend(unit_terminals)
-            sd = _sd(l)
             placed[-1].append((unit, box(island.left + sd, island.bottom, island.right - sd, island.top)))
 
         # contact strip over the gate heads
