@@ -1,5 +1,5 @@
-Transistor primitives
-=====================
+Primitives
+==========
 
 The detector and the PTAT bias are built from three transistor cells: the
 current mirrors ``nespi_nmirror`` (nfet_01v8) and ``nespi_pmirror``
@@ -303,6 +303,260 @@ The reader is written for arrays in general. A unit is a device with named
 terminals at a place, and the comparison, the ring and the leg centroids do
 not depend on the device. The MiM, resistor and pnp arrays add a reader of
 their own units.
+
+Passive primitives
+------------------
+
+The match, the low-pass and the bias take their capacitors, resistors and
+bipolars from three array cells. Each has a generator in ``nespi/cells`` with
+its parameters in a module that imports no klayout, an Hdl21 netlist in
+``nespi/netlists`` from the same parameters, and a value bench on the
+extracted cell. ``make cells`` builds them with the configurations that
+``PASSIVES`` in the Makefile lists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+     - Area
+     - DRC, LVS, PEX
+   * - nespi_mim_array
+     - TOP BOT
+     - 3140.48 um2
+     - pass, 16 devices and 2 ports match
+   * - nespi_mim_bypass
+     - TOP BOT
+     - 5514.55 um2
+     - pass, 9 devices and 2 ports match
+   * - nespi_xres_array
+     - P N VSS
+     - 196.05 um2
+     - pass, 6 devices and 3 ports match
+   * - nespi_pnp_array
+     - E1 E8 B VSS
+     - 481.96 um2
+     - pass, 9 devices and 4 ports match
+
+These come from ``signoff run signoff/wakeup.toml`` in the work tree before
+the commit that added the cells. No cell of the three holds a kit cell
+(``make check-original``).
+
+MiM array
+~~~~~~~~~
+
+``nespi_mim_array`` is the match's series capacitor and ``nespi_mim_bypass``
+the 10 pF bypass on VB. Both are square cap_mim_m3_1 units wired in parallel.
+Every unit's capm sits on one met3 plate, which is BOT, and a met4 strap
+across the middle of each unit lands on its capm through one row of via3. The
+straps of a row run on from unit to unit, and the rows meet in the first used
+column, so the straps are TOP. The ports are TOP on met4 and BOT on met3, and
+every unit in the netlist names its top plate first, as the kit's LVS wants.
+
+A strap is used instead of a met4 sheet over the whole unit because Magic
+counts met4 over capm as met4 over met3, although the top plate shields it.
+A sheet added 68.7 fF of wiring between TOP and BOT to the default array
+(5 %), and the strap leaves 11.8 fF.
+
+With ``ring`` set, a ring of dummy units surrounds the array, and any place
+that ``units`` leaves empty is a dummy too. A dummy's strap runs down to a
+via3 on the plate just below the unit, so both of its plates are on BOT.
+Units fill the rows from the lower left.
+
+The default is two rows of two 12.71 um units in a ring. At the nominal MiM
+corner the kit's model gives 4 x 2 fF/um2 x (12.71 + 0.15)^2 = 1323.0 fF
+against the 1322.7 fF that the match search asks for. The bypass is three rows
+of three 23.42 um units without a ring, 9999.8 fF at the nominal corner.
+
+==========  ==========================  ==========================================
+Parameter   Default                     Refused when
+==========  ==========================  ==========================================
+unit        12.71 um (square side)      under 2 um or over 30 um (the kit's Magic
+                                        device limits), or off the 5 nm grid
+rows,       2, 2                        under 1, or not a whole number
+columns
+units       4                           under 1, or more than rows x columns
+ring        true                        not true or false
+device      cap_mim_m3_1                anything else
+==========  ==========================  ==========================================
+
+The ring costs area and bottom plate. The default covers 3140.5 um2, and its
+BOT has 55.3 fF to the substrate. Without the ring the same four units cover
+796.4 um2 with 14.5 fF. The bottom plate should go on the driven, low
+impedance node, which for the series MiM is RFIN. The match search still
+counts one square plate's bottom plate at DET (about 11 fF), so the block must
+choose the orientation and ring of its series MiM and re-centre the match on
+what it draws.
+
+The bench ``tb_mim`` drives TOP of the extracted cell at 1 MHz with BOT on
+ground and prints C = Im(Y)/omega. It reads 1336.8 fF at tt, 1510.8 fF at the
+MiM high corners and 1173.9 fF at the MiM low corners (``signoff sim
+signoff/wakeup.toml mim``). The kit's model adds a width bias dw to each side,
+so a unit of side s gives ca (s + dw)^2, which is ca s^2 plus a fringe of
+ca dw / 2 per um of edge plus ca dw^2. That sum gives 1323.0, 1497.1 and
+1160.2 fF. The bench is 1.0, 0.9 and 1.2 % above it, which is exactly the
+13.8 fF of wiring in the extracted netlist, 11.8 fF between TOP and BOT and
+2.0 fF from TOP to the substrate. The kit also states camimc and cpmimc (2.00
+fF/um2 and 0.19 fF/um at nominal), which no model in its combined library
+uses. Area times camimc plus perimeter times cpmimc gives 1331.0, 1512.8 and
+1155.0 fF, within 1.7 % of the bench.
+
+Resistor array
+~~~~~~~~~~~~~~
+
+``nespi_xres_array`` is a row of identical res_xhigh_po bars, 2 kohm/sq
+poly, for the PTAT resistor and the detector's loads. Every bar is straight
+and drawn alike: poly of one of the kit's fixed widths, the body marked with
+poly.res, and a contact head of 2.08 um at each end holding 0.19 x 2 um licon
+slots, li1 and a column of mcons to met1. The bars stand 0.5 um apart under
+one urpm, psdm and npc. A p tap ring 1 um from the poly ties the substrate to
+VSS.
+
+In series the links alternate between the bottom and the top heads on met1,
+so P is the top of the first unit and N the free head of the last. In
+parallel one met1 bus joins all top heads (P) and another all bottom heads
+(N). Each end of the row has ``dummies`` bars whose heads are joined on met1
+to the ring, so they sit at VSS at both ends.
+
+The widths are read from the kit's model file (``rescap/
+sky130_fd_pr__model__res.model.spice``), 0.35, 0.69, 1.41, 2.85 and 5.73 um,
+and any other width is refused with that list. The shortest unit is 0.51 um.
+The kit's own default of 0.5 um fails Magic's full DRC, because Magic takes
+the body as the bar less 0.08 um of contact at each end and holds it to the
+0.35 um uhrpoly width rule.
+
+The default is the PTAT resistor, four units of 0.35 x 18.33 um in series
+with one dummy at each end. The first-cut 0.35 x 94.5 um was Rs * L / W on
+drawn sizes, while the kit's model, with its narrower effective width, gives
+697 kohm for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - area
+     - 196.05 um2 (7.67 x 25.56 um)
+     - LVS figure of ``signoff run signoff/wakeup.toml``
+   * - R at tt
+     - 539.95 kohm
+     - row ``xres_r`` of ``signoff run signoff/wakeup.toml``
+   * - hand value at tt, 27 C
+     - 537.30 kohm, 4 x (2000 x 18.2708 / 0.271152 + 2 x 111.95 ohm) with the
+       body's tc1 about its tnom of 25 C
+     - ``python -m nespi.cells.xres_model``
+   * - R at ss (res high), ff (res low)
+     - 620.9, 458.9 kohm
+     - ``signoff sim signoff/wakeup.toml xres --corner ss_cold`` and ``ff_hot``
+
+The bench reads 0.49 % above the hand value, which is exactly the body's
+temperature term from 25 C to 27 C. ngspice drops it, because the kit writes
+the body as a resistor whose value depends on v() and ngspice applies no
+model tc1 or tc2 to such a resistor. The kit's model falls by 13.4 % from
+27 C to 85 C and rises by 17.7 % at -40 C, but in simulation the array stays
+within 0.02 %. A bias that depends on this resistor's temperature
+coefficient must therefore not rely on ngspice to show it. The sign check
+that the issue asks for is ``tests/test_xres_array.py``'s listed miss, an
+expected failure that turns into a failure once ngspice applies the
+coefficients, and the ``xres`` bench prints ``cold_rise_pct`` and
+``hot_fall_pct`` without a row. The resistor corners move the array by about
+15 %, not the 8.3 % that the architecture quotes.
+
+PNP array
+~~~~~~~~~
+
+``nespi_pnp_array`` holds the PTAT core's bipolar pair. Its units are vertical
+pnp_05v5 devices, each with a p+ emitter, an n-well base and the substrate as
+collector, placed in a square array. The middle units form the single device
+E1 and the rest form E8, so the two devices share a centroid. The default is
+3 x 3 units with a 3.40 um emitter and one unit in the middle, which gives 1:8.
+The ``small`` configuration takes the 0.68 um emitter.
+
+Magic finds a pnp where n-well lies under the PNP marker (82/44). It names the
+device by the emitter's area: 0.45 to 0.47 um2 gives
+``sky130_fd_pr__pnp_05v5_W0p68L0p68`` and 11.55 to 11.57 um2 gives
+``_W3p40L3p40``. The generator reads these windows from the kit's technology
+file. Magic also extracts a single device for each well, however many emitters
+the well holds. For that reason every unit has an n-well of its own, with an
+n tap ring as its base contact, and the wells sit 1.27 um apart (nwell.2a). A
+p tap mesh runs between the wells and joins the guard ring, so every unit sees
+the same collector on all four sides.
+
+Each row of units carries three met2 tracks, for B, E8 and E1, which end on
+met3 buses to the right of the ring. An E8 emitter lands on its track above
+the unit's middle and an E1 emitter lands below it. That via is the only way
+in which the units differ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - Connects
+   * - E1
+     - met3
+     - the centre emitters
+   * - E8
+     - met3
+     - the other emitters
+   * - B
+     - met3
+     - every base (the n-wells are joined in metal)
+   * - VSS
+     - met1
+     - the guard ring, which is the collector and the substrate
+
+Because the collector is the substrate, we call its port VSS. The cell that
+places the array must tie no other ground to the substrate. B is kept as a
+port. The PTAT core joins it to VSS with one strap, and a bench can still read
+the base current or bias the bases on their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Refused when
+   * - emitter
+     - 3.40 um (the ``small`` configuration takes 0.68 um)
+     - not one of the sides that the kit names (the message lists them)
+   * - rows, columns
+     - 3, 3
+     - under 1
+   * - centre
+     - 1
+     - under 1, more than all the units but one, or odd in an array that
+       has no middle unit
+
+``tb_pnp`` drives 100 nA into E1 and 100 nA into E8 of the extracted cell,
+with the base and the collector at ground. It prints dVbe, U_T ln 8 at the
+run's temperature and their ratio ``n_eff``. With the 0.68 um emitter, dVbe is
+3.7 to 4.1 % over U_T ln 8 at every corner. The reason is the kit's model. Its
+nf of 1.028 accounts for about 3 points on its own. The rest comes from var = 4.3 V
+in the base charge and the recombination current (ise, ne = 1.64). The
+3.40 um model has nf = 1.0009 and reads 1.4 to 1.9 % over.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Emitter
+     - Area
+     - dVbe over U_T ln 8, -40 / 27 / 85 C (ss_cold, tt, ss_hot)
+   * - 0.68 um
+     - 189.55 um2
+     - 3.85 / 4.05 / 3.82 %
+   * - 3.40 um
+     - 481.96 um2
+     - 1.85 / 1.53 / 1.53 %
+
+The 3.40 um figures come from ``signoff run signoff/wakeup.toml`` (LVS area
+and the row ``pnp_dvbe``, 1.40 to 1.85 % over the seven corners). The 0.68 um
+figures come from ``signoff sim CONFIG pnp --corner CORNER`` on a configuration
+that held only this cell, built with ``--config small``. The larger emitter
+also runs about U_T ln 25 lower in Vbe at the same current, which the bias
+core's headroom at ss and -40 C welcomes. The row ``pnp_dvbe`` holds 2 % at
+every corner, and ``tests/test_pnp_array.py`` lists the 0.68 um array's miss.
 
 No kit cell copied
 ------------------

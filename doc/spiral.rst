@@ -429,7 +429,7 @@ The spiral is sized with the match it serves. ``nespi spiral match`` searches
 n from 3 to 12, w from 4 to 16 um and r in 5 um steps inside a 155000 um2
 cell. For each coil it centres a trim MiM at DET and the series MiM from RFIN
 on the worst |S11| over 27 points, which are every combination of the MiM
-corner (the kit's camimc at -11 %, nominal and +11.5 %, with its width bias),
+corner (the kit's sw_cap_mim_ca at -11 %, nominal and +11.5 %, with its width bias),
 the metal corner and the temperature (-40, 27 and 85 C). A coil is kept only if
 its worst gain over the same points holds a floor, the specification's 6 dB
 plus a 1 dB margin for the wiring and pad that the block adds. The pick is the

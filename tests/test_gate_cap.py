@@ -1,33 +1,12 @@
 import math
-import shutil
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
 
+import benchroot
 from nespi.cells import gate_cap
 from nespi.spiral.ngspice import read_values
 
-ROOT = Path(__file__).resolve().parents[1]
-HDL21_PYTHON = ROOT / ".venv-hdl21/bin/python"
 VB_TT = 0.4635      # V, the bench's VB at tt
-
-CONFIG = """include = "signoff/wakeup.limits.toml"
-
-[library]
-cells = ["nespi_ccpair"]
-layout = "build/gds/{cell}.gds"
-schematic = "build/netlists/{cell}.spice"
-
-[[cell]]
-name = "nespi_ccpair"
-ports = "DA DB GA GB S VSS"
-
-[[bench]]
-name = "ccpair_gate"
-deck = "benches/tb_ccpair_gate.sp"
-"""
 
 
 def _binned(p0, pl, pw, pp, leff, weff):
@@ -81,24 +60,9 @@ def test_printed_terms_add_up(capsys):
 
 @pytest.fixture(scope="module")
 def bench_tt(tmp_path_factory):
-    root = tmp_path_factory.mktemp("gate_root")
-    assert shutil.which("signoff"), "signoff is not on PATH, so the bench cannot run"
-    assert HDL21_PYTHON.is_file(), f"{HDL21_PYTHON} is missing, so the pair's schematic cannot be written"
-    (root / "signoff").mkdir()
-    (root / "benches").mkdir()
-    shutil.copy(ROOT / "signoff/wakeup.limits.toml", root / "signoff")
-    shutil.copy(ROOT / "benches/tb_ccpair_gate.sp", root / "benches")
-    (root / "signoff/gate.toml").write_text(CONFIG)
-    steps = [[sys.executable, "-m", "nespi.cells", "nespi_ccpair", "-o", root / "build/gds/nespi_ccpair.gds"],
-             [HDL21_PYTHON, "-m", "nespi.netlists", "nespi_ccpair", "-o", root / "build/netlists/nespi_ccpair.spice"]]
-    for step in steps:
-        done = subprocess.run(list(map(str, step)), cwd=ROOT, capture_output=True, text=True, timeout=300)
-        assert done.returncode == 0, done.stderr
-    done = subprocess.run(["signoff", "sim", "signoff/gate.toml", "ccpair_gate", "--corner", "tt"],
-                          cwd=root, capture_output=True, text=True, timeout=600)
-    assert done.returncode == 0, done.stdout + done.stderr
-    log = root / "build/signoff/gate.sim.ccpair_gate/spec/ccpair_gate/tt/run.log"
-    return read_values(log.read_text(), ["vb_v", "c_gate_ff", "da_ratio"])
+    root = benchroot.build(tmp_path_factory.mktemp("gate_root"), "nespi_ccpair", "DA DB GA GB S VSS", "ccpair_gate",
+                           "tb_ccpair_gate.sp", ["nespi.cells", "nespi_ccpair"], ["nespi.netlists", "nespi_ccpair"])
+    return benchroot.sim(root, "ccpair_gate", "tt", ["vb_v", "c_gate_ff", "da_ratio"])[0]
 
 
 def test_bench_holds_the_hand_figure_at_tt(bench_tt):

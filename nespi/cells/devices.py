@@ -27,13 +27,38 @@ POLARITY = {"nfet_01v8": "n", "pfet_01v8": "p"}
 
 
 @functools.lru_cache(maxsize=None)
-def _magic_tcl(pdk_root=None, pdk=None):
+def _magic_file(suffix, what, pdk_root=None, pdk=None):
     kit = kit_dir(pdk_root, pdk)
-    path = kit / "libs.tech/magic" / f"{kit.name}.tcl"
+    path = kit / "libs.tech/magic" / f"{kit.name}.{suffix}"
     try:
         return path, path.read_text()
     except OSError as error:
-        raise StackError(f"{path}: cannot read the kit's Magic device generators ({error.strerror})") from None
+        raise StackError(f"{path}: cannot read the kit's {what} ({error.strerror})") from None
+
+
+def magic_tech(pdk_root=None, pdk=None):
+    """Path and text of the kit's Magic technology file, which holds the extraction rules."""
+    return _magic_file("tech", "Magic technology file", pdk_root, pdk)
+
+
+def _magic_tcl(pdk_root=None, pdk=None):
+    return _magic_file("tcl", "Magic device generators", pdk_root, pdk)
+
+
+def kit_defaults(name, keys, pdk_root=None, pdk=None):
+    """Numbers of the kit's Magic device defaults for sky130_fd_pr__NAME (wmin, lmin, ...)."""
+    path, text = _magic_tcl(pdk_root, pdk)
+    match = re.search(r"proc sky130::sky130_fd_pr__" + re.escape(name) + r"_defaults \{\} \{\s*return \{(.*?)\}\s*\}",
+                      text, re.S)
+    if not match:
+        raise StackError(f"{path}: no defaults for sky130_fd_pr__{name}")
+    values = {}
+    for key in keys:
+        found = re.search(rf"\b{key}\s+([0-9.]+)", match.group(1))
+        if not found:
+            raise StackError(f"{path}: sky130_fd_pr__{name} defaults give no {key}")
+        values[key] = float(found.group(1))
+    return values
 
 
 def mos(name, pdk_root=None, pdk=None):
@@ -41,18 +66,16 @@ def mos(name, pdk_root=None, pdk=None):
     if name not in POLARITY:
         raise ValueError(f"device = {name!r} is not a transistor the primitives draw; "
                          f"use one of {', '.join(sorted(POLARITY))}")
-    path, text = _magic_tcl(pdk_root, pdk)
-    match = re.search(r"proc sky130::sky130_fd_pr__" + re.escape(name) + r"_defaults \{\} \{\s*return \{(.*?)\}\s*\}",
-                      text, re.S)
-    if not match:
-        raise StackError(f"{path}: no defaults for sky130_fd_pr__{name}")
-    values = {}
-    for key in ("wmin", "lmin"):
-        found = re.search(rf"\b{key}\s+([0-9.]+)", match.group(1))
-        if not found:
-            raise StackError(f"{path}: sky130_fd_pr__{name} defaults give no {key}")
-        values[key] = float(found.group(1))
+    values = kit_defaults(name, ("wmin", "lmin"), pdk_root, pdk)
     return Mos(name, POLARITY[name], values["wmin"], values["lmin"])
+
+
+def whole(name, value, least):
+    """Refuse a count that is not a whole number or is under its minimum."""
+    if not isinstance(value, int) or isinstance(value, bool):
+        raise ValueError(f"{name} = {value!r} must be a whole number")
+    if value < least:
+        raise ValueError(f"{name} = {value} is under its minimum of {least}")
 
 
 def check_size(device, w, l, long_channel=True):

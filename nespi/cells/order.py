@@ -10,7 +10,6 @@ units and share the rest: the comparison, the ring and the leg centroids.
 import argparse
 import dataclasses
 import json
-import math
 import sys
 from pathlib import Path
 

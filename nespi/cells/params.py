@@ -4,7 +4,7 @@ import dataclasses
 import math
 
 from ..grid import to_dbu
-from .devices import check_size, mos
+from .devices import check_size, mos, whole
 
 MIRROR_CELLS = {"n": "nespi_nmirror", "p": "nespi_pmirror"}
 PAIR_CELL = "nespi_ccpair"
@@ -48,13 +48,6 @@ DEFAULTS = {"nespi_nmirror": MirrorParams(), "nespi_pmirror": MirrorParams(devic
             PAIR_CELL: PairParams()}
 
 
-def _whole(name, value, least):
-    if not isinstance(value, int) or isinstance(value, bool):
-        raise ValueError(f"{name} = {value!r} must be a whole number")
-    if value < least:
-        raise ValueError(f"{name} = {value} is under its minimum of {least}")
-
-
 def _device(p):
     device = mos(p.device)
     check_size(device, p.w, p.l, p.long_channel)
@@ -67,8 +60,8 @@ def check_mirror(p):
     device = _device(p)
     if p.fingers == 0:
         raise ValueError("fingers = 0: the reference needs at least 1 unit finger")
-    _whole("fingers", p.fingers, 1)
-    _whole("dummies", p.dummies, 1)
+    whole("fingers", p.fingers, 1)
+    whole("dummies", p.dummies, 1)
     if not isinstance(p.ratio, tuple) or not p.ratio:
         raise ValueError(f"ratio = {p.ratio!r} must be a tuple of at least one output leg")
     for leg, ratio in enumerate(p.ratio, 1):
@@ -83,10 +76,10 @@ def check_mirror(p):
 
 def check_pair(p):
     device = _device(p)
-    _whole("units", p.units, 2)
+    whole("units", p.units, 2)
     if p.units % 2:
         raise ValueError(f"units = {p.units} per side must be even for a common centroid")
-    _whole("dummies", p.dummies, 1)
+    whole("dummies", p.dummies, 1)
     if p.pattern not in PATTERNS:
         raise ValueError(f"pattern = {p.pattern!r} must be one of {', '.join(PATTERNS)}")
     return device

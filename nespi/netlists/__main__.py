@@ -2,12 +2,9 @@
 
 import argparse
 import sys
-from pathlib import Path
-
-import hdl21 as h
 
 from ..cells.params import DEFAULTS, PairParams
-from . import mos
+from . import mos, write
 
 
 def main(argv=None):
@@ -17,11 +14,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     params = DEFAULTS[args.cell]
     module = (mos.ccpair if isinstance(params, PairParams) else mos.mirror)(params)
-    path = Path(args.output)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w") as out:
-        out.write(f"* {args.cell}: written by nespi.netlists (Hdl21, sky130-hdl21) from the cell's default parameters\n")
-        h.netlist(module, out, fmt="spice")
+    write(module, args.output, args.cell, "nespi.netlists", "default")
     return 0
 
 

@@ -1,0 +1,54 @@
+"""One cell and its bench in a project root of their own, run through signoff sim."""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from nespi.spiral.ngspice import read_values
+
+ROOT = Path(__file__).resolve().parents[1]
+HDL21_PYTHON = ROOT / ".venv-hdl21/bin/python"
+
+CONFIG = """include = "signoff/wakeup.limits.toml"
+
+[library]
+cells = ["{cell}"]
+layout = "build/gds/{{cell}}.gds"
+schematic = "build/netlists/{{cell}}.spice"
+
+[[cell]]
+name = "{cell}"
+ports = "{ports}"
+
+[[bench]]
+name = "{bench}"
+deck = "benches/{deck}"
+"""
+
+
+def _run(command, folder):
+    done = subprocess.run(list(map(str, command)), cwd=folder, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done
+
+
+def build(root, cell, ports, bench, deck, layout, schematic):
+    """Write the configuration, and the cell's GDS and schematic from the module argument lists given."""
+    assert shutil.which("signoff"), "signoff is not on PATH, so the bench cannot run"
+    assert HDL21_PYTHON.is_file(), f"{HDL21_PYTHON} is missing, so the schematic cannot be written"
+    (root / "signoff").mkdir()
+    (root / "benches").mkdir()
+    shutil.copy(ROOT / "signoff/wakeup.limits.toml", root / "signoff")
+    shutil.copy(ROOT / "benches" / deck, root / "benches")
+    (root / f"signoff/{bench}.toml").write_text(CONFIG.format(cell=cell, ports=ports, bench=bench, deck=deck))
+    _run([sys.executable, "-m", *layout, "-o", root / f"build/gds/{cell}.gds"], ROOT)
+    _run([HDL21_PYTHON, "-m", *schematic, "-o", root / f"build/netlists/{cell}.spice"], ROOT)
+    return root
+
+
+def sim(root, bench, corner, names):
+    """The named figures of one bench at one corner, and its run folder."""
+    _run(["signoff", "sim", f"signoff/{bench}.toml", bench, "--corner", corner], root)
+    folder = root / f"build/signoff/{bench}.sim.{bench}/spec/{bench}/{corner}"
+    return read_values((folder / "run.log").read_text(), names), folder

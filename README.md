@@ -4,7 +4,7 @@ nespi is an open layout library for SKY130 and its first block, a microwatt wake
 
 The first cell is the spiral `nespi_spiral`: an octagon on met5 with a met4 underpass and a patterned poly shield on VSS. Its model is written as the SPICE subcircuit `inductor`, whose DC resistance is the kit's met5 and met4 resistor devices, so temperature and the metal corner come from the kit.
 
-The transistor primitives are the current mirrors `nespi_nmirror` and `nespi_pmirror` and the common-centroid pair `nespi_ccpair` (doc/primitives.rst). Each is drawn from identical single-finger units with dummies at both ends, and each is signed off as a cell of its own.
+The transistor primitives are the current mirrors `nespi_nmirror` and `nespi_pmirror` and the common-centroid pair `nespi_ccpair`. Each is drawn from identical single-finger units with dummies at both ends. The passive primitives are the MiM arrays `nespi_mim_array` (the match's series capacitor) and `nespi_mim_bypass` (10 pF on VB), the res_xhigh_po array `nespi_xres_array` (the PTAT resistor) and the pnp array `nespi_pnp_array` (1:8 in a guard ring). Every primitive is signed off as a cell of its own (doc/primitives.rst).
 
 ## Building
 
@@ -39,7 +39,7 @@ The spiral cannot be signed off while signoff stays as it is: a cell with an `in
 | nespi/stack.py | layer stack read at run time from the kit's LEF, Magic technology file and resistor models |
 | nespi/corners.py | signoff's resistor and MiM corner names, read into the stack's |
 | nespi/spiral/ | geometry, layout, measurement and check, pi model and its ladder comparison, Greenhouse summation, sizer, match search, kit coil comparison, SPICE views, ngspice and Magic runners |
-| nespi/cells/ | transistor primitives (mirror, ccpair, their shared row builder mos.py), the centroid and drawn-order readers and the variants |
+| nespi/cells/ | transistor primitives (mirror, ccpair, their shared row builder mos.py), the MiM, resistor and pnp arrays, the centroid and drawn-order readers, the gate capacitance and resistor hand calculations, and the variants |
 | nespi/netlists/ | Hdl21 generators of the primitives' schematics, run in `.venv-hdl21` |
 | nespi/original.py | our check that no GDS of ours holds a cell of the kit's sky130_fd_pr library |
 | nespi/views/ | plots for the docs |
@@ -72,6 +72,8 @@ python -m nespi.cells nespi_ccpair -o build/gds/nespi_ccpair.gds              # 
 .venv-hdl21/bin/python -m nespi.netlists nespi_ccpair -o build/netlists/nespi_ccpair.spice
 python -m nespi.cells.centroid build/gds/nespi_ccpair.gds                     # gate centroids
 python -m nespi.cells.order build/gds/nespi_nmirror.gds                       # drawn order, ring, leg centroids
+python -m nespi.cells.mim_array --config bypass -o build/gds/nespi_mim_bypass.gds   # a passive array
+.venv-hdl21/bin/python -m nespi.netlists.mim_array --config bypass -o build/netlists/nespi_mim_bypass.spice
 python -m nespi.original build/gds/*.gds                                      # no kit cell copied
 ```
 
