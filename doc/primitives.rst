@@ -126,11 +126,16 @@ The figures below come from the signoff run of ``.ci/run`` on commit 17cb7fe.
      - 456.60 um2
      - pass, 12 devices and 6 ports match
 
-Ten more configurations away from the defaults are listed in
-``tests/cases/primitive_variants.toml``. They cover a pfet pair, six units a
-side, short and narrow devices, half-unit ratios with two reference fingers,
-four pfet legs and wide long devices. ``make variants`` builds them and runs
-them through DRC and LVS with ``signoff/primitives.toml``, and all ten pass.
+Twenty-six configurations away from the defaults are listed in
+``tests/cases/primitive_variants.toml``. Ten of them are transistor cells: a
+pfet pair, six units a side, short and narrow devices, half-unit ratios with
+two reference fingers, four pfet legs and wide long devices. The other sixteen
+are passive arrays: MiM arrays from a single 2 um unit to 30 um units, sparse
+and without the ring, res_xhigh_po arrays of the four other widths, in parallel,
+at the shortest unit and as the 4.5 Mohm detector load, and pnp arrays with
+the 0.68 um emitter from 1 x 3 to 5 x 5 with one to nine centre units.
+``make variants`` builds them and runs them through DRC and LVS with
+``signoff/primitives.toml``, and all twenty-six pass.
 
 Mirror ratio
 ~~~~~~~~~~~~

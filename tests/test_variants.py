@@ -3,14 +3,15 @@ from pathlib import Path
 
 import pytest
 
-from nespi.cells import variants
+from nespi.cells import mim_array_params, pnp_array_params, variants, xres_params
 from nespi.cells.params import check_mirror, check_pair
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/primitive_variants.toml"
 SIGNOFF = ROOT / "signoff/primitives.toml"
 
-CHECKS = {"mirror": check_mirror, "ccpair": check_pair}
+CHECKS = {"mirror": check_mirror, "ccpair": check_pair, "mim_array": mim_array_params.check,
+          "xres_array": xres_params.check, "pnp_array": pnp_array_params.check}
 VARIANTS = variants.read(CASES)
 
 

@@ -1,13 +1,21 @@
 """Primitive variants from a cases file: GDS in .venv, or netlists in .venv-hdl21."""
 
 import argparse
+import importlib
 import sys
 import tomllib
 from pathlib import Path
 
+from .mim_array_params import MimParams
 from .params import MirrorParams, PairParams
+from .pnp_array_params import Params as PnpParams
+from .xres_params import Params as XresParams
 
-PARAMS = {"mirror": MirrorParams, "ccpair": PairParams}
+PARAMS = {"mirror": MirrorParams, "ccpair": PairParams, "mim_array": MimParams, "xres_array": XresParams,
+          "pnp_array": PnpParams}
+# Hdl21 module and function of each generator
+NETLISTS = {"mirror": ("mos", "mirror"), "ccpair": ("mos", "ccpair"), "mim_array": ("mim_array", "mim_array"),
+            "xres_array": ("xres_array", "xres_array"), "pnp_array": ("pnp_array", "pnp_array")}
 
 
 def read(path):
@@ -31,11 +39,8 @@ def read(path):
 
 
 def write_gds(variants, folder):
-    from . import ccpair, mirror
-
-    draw = {"mirror": mirror.draw, "ccpair": ccpair.draw}
     for name, (generator, params) in variants.items():
-        layout, cell, _ = draw[generator](params)
+        layout, cell, _ = importlib.import_module(f"nespi.cells.{generator}").draw(params)
         cell.name = name
         layout.write(str(folder / f"{name}.gds"))
 
@@ -43,11 +48,9 @@ def write_gds(variants, folder):
 def write_netlists(variants, folder):
     import hdl21 as h
 
-    from ..netlists import mos
-
-    build = {"mirror": mos.mirror, "ccpair": mos.ccpair}
     for name, (generator, params) in variants.items():
-        module = build[generator](params)
+        module_name, function = NETLISTS[generator]
+        module = getattr(importlib.import_module(f"nespi.netlists.{module_name}"), function)(params)
         module.name = name
         with (folder / f"{name}.spice").open("w") as out:
             out.write(f"* {name}: written by nespi.cells.variants from {generator} parameters\n")
