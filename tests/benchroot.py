@@ -47,6 +47,13 @@ def build(root, cell, ports, bench, deck, layout, schematic):
     return root
 
 
+def schematic(module, path, *options):
+    """Text of a schematic written by an Hdl21 netlist module in .venv-hdl21."""
+    assert HDL21_PYTHON.is_file(), f"{HDL21_PYTHON} is missing, so the schematic cannot be written"
+    _run([HDL21_PYTHON, "-m", module, *options, "-o", path], ROOT)
+    return Path(path).read_text()
+
+
 def sim(root, bench, corner, names):
     """The named figures of one bench at one corner, and its run folder."""
     _run(["signoff", "sim", f"signoff/{bench}.toml", bench, "--corner", corner], root)

@@ -1,5 +1,4 @@
 import dataclasses
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -12,8 +11,6 @@ from nespi.layers import layer
 from nespi.spiral.ngspice import SimulationError, read_values
 from nespi.stack import StackError
 
-ROOT = benchroot.ROOT
-HDL21_PYTHON = benchroot.HDL21_PYTHON
 TARGET_FF = 1322.7      # the match's series MiM at nom, doc/spiral.rst
 
 # refusals
@@ -101,12 +98,7 @@ def test_a_unit_short_draws_one_capm_less():
 
 
 def test_netlist_puts_the_top_plate_first(tmp_path):
-    assert HDL21_PYTHON.is_file(), f"{HDL21_PYTHON} is missing, so the schematic cannot be written"
-    path = tmp_path / "mim.spice"
-    done = subprocess.run([str(HDL21_PYTHON), "-m", "nespi.netlists.mim_array", "-o", str(path)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stderr
-    text = path.read_text()
+    text = benchroot.schematic("nespi.netlists.mim_array", tmp_path / "mim.spice")
     assert text.count("+ TOP BOT \n+ sky130_fd_pr__cap_mim_m3_1") == DEFAULT.units
     assert text.count("+ BOT BOT \n+ sky130_fd_pr__cap_mim_m3_1") == 16 - DEFAULT.units
     assert text.count("w='12.71' l='12.71'") == 16

@@ -1,5 +1,4 @@
 import math
-import subprocess
 import tomllib
 
 import klayout.db as db
@@ -13,7 +12,6 @@ from nespi.spiral.ngspice import SimulationError, read_values
 from nespi.stack import StackError
 
 ROOT = benchroot.ROOT
-HDL21_PYTHON = benchroot.HDL21_PYTHON
 BOLTZMANN = 1.380649e-23    # J/K
 CHARGE = 1.602176634e-19    # C
 CORNERS = ("tt", "ss_cold", "ss_hot")
@@ -172,12 +170,7 @@ def test_on_grid(drawn):
 # netlist
 
 def test_netlist_has_one_instance_per_unit(tmp_path):
-    assert HDL21_PYTHON.is_file(), f"{HDL21_PYTHON} is missing, so the netlist cannot be written"
-    out = tmp_path / "pnp.spice"
-    done = subprocess.run([str(HDL21_PYTHON), "-m", "nespi.netlists.pnp_array", "-o", str(out)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stderr
-    text = out.read_text()
+    text = benchroot.schematic("nespi.netlists.pnp_array", tmp_path / "pnp.spice")
     assert text.count("sky130_fd_pr__pnp_05v5_W3p40L3p40") == 9
     assert "+ VSS B E1 " in text and text.count("+ VSS B E8 ") == 8
     assert "+ E1 E8 B VSS " in text

@@ -1,5 +1,4 @@
 import dataclasses
-import subprocess
 
 import klayout.db as db
 import pytest
@@ -12,8 +11,6 @@ from nespi.original import copies
 from nespi.spiral.ngspice import SimulationError, read_values
 from nespi.stack import StackError
 
-ROOT = benchroot.ROOT
-HDL21_PYTHON = benchroot.HDL21_PYTHON
 FIGURES = ["r_kohm", "cold_rise_pct", "hot_fall_pct"]
 
 # refusals
@@ -128,12 +125,7 @@ def test_no_kit_cell_is_copied(tmp_path):
 
 
 def test_the_schematic_has_one_instance_per_drawn_unit(tmp_path):
-    assert HDL21_PYTHON.is_file(), f"{HDL21_PYTHON} is missing"
-    path = tmp_path / "nespi_xres_array.spice"
-    done = subprocess.run([str(HDL21_PYTHON), "-m", "nespi.netlists.xres_array", "-o", str(path)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stderr
-    text = path.read_text()
+    text = benchroot.schematic("nespi.netlists.xres_array", tmp_path / "nespi_xres_array.spice")
     assert text.count("sky130_fd_pr__res_xhigh_po_0p35") == DEFAULT.units + 2 * DEFAULT.dummies
     assert text.count("l='18.33'") == DEFAULT.units + 2 * DEFAULT.dummies
 
