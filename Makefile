@@ -14,9 +14,10 @@ SPIRAL_MEASURED = build/spiral/nespi_spiral.measured.json
 SPIRAL_MODEL = build/models/inductor.spice
 SPIRAL_EXTRACTED = build/extracted/nespi_spiral.spice
 PRIMITIVES = nespi_nmirror nespi_pmirror nespi_ccpair
-# passive arrays as module:configuration:cell
+# passive arrays and the bias as module:configuration:cell
 PASSIVES = mim_array:default:nespi_mim_array mim_array:bypass:nespi_mim_bypass \
 	xres_array:ptat:nespi_xres_array pnp_array:default:nespi_pnp_array
+CORE = bias:default:nespi_bias
 HDL21_PYTHON ?= .venv-hdl21/bin/python
 # hdl21 7 installs only on Python 3.7 to 3.12, so its venv takes the first of
 # these that is one, whatever python3 is
@@ -65,7 +66,7 @@ cells: | .venv/installed .venv-hdl21/installed
 		$(PYTHON) -m nespi.cells $$cell -o build/gds/$$cell.gds && \
 		$(HDL21_PYTHON) -m nespi.netlists $$cell -o build/netlists/$$cell.spice || exit 1; \
 	done
-	for item in $(PASSIVES); do \
+	for item in $(PASSIVES) $(CORE); do \
 		module=$${item%%:*}; cell=$${item##*:}; config=$${item#*:}; config=$${config%%:*}; \
 		$(PYTHON) -m nespi.cells.$$module --config $$config -o build/gds/$$cell.gds && \
 		$(HDL21_PYTHON) -m nespi.netlists.$$module --config $$config -o build/netlists/$$cell.spice || exit 1; \

@@ -23,8 +23,10 @@ under ``tests/``, and a signoff run means ``signoff run signoff/wakeup.toml``.
      - The supply bench prints the branch-to-core current ratio, and a
        project ``[[spec]]`` row holds it between 0.8 and 1.25 (signoff 1.6c
        hands a goal only ``spec.ROW`` figures)
-     - Not built yet (bias issue). The ``mirror_ratio_4x`` fault entry must
-       fail that row. Listed as ``nespi:fault:mirror_ratio_4x``
+     - The row ``bias_ratio`` of every signoff run (1.0008 to 1.0031 on
+       the extracted bias over the corners) and the fault ``mirror_ratio_4x``,
+       which it catches at 4.0003 to 4.0096. The ratio row reads the bias
+       output leg into MN0's diode over the core current, as R5-4 asks
    * - DR-2. The match formula gives -6.3 dB of S11 at the plan's own design
        point, because the capacitance at DET was left out
      - serious
@@ -183,9 +185,13 @@ under ``tests/``, and a signoff run means ``signoff run signoff/wakeup.toml``.
      - ``doc/spiral.rst`` and the comment in ``signoff/wakeup.toml``
    * - R4-1. The bias loop oscillates at every corner without compensation
      - serious
-     - A compensation MiM from the PMOS gate line to VDD
-     - Not built yet (bias issue). A loop-gain bench with a phase-margin
-       row of at least 45 degrees and a kick transient at every corner
+     - A 1 pF MiM (``nespi_mim_comp``, one 22.2 um unit) from the PMOS gate
+       line PG to VDD
+     - The rows ``bias_phase_margin`` (double injection at PG, 63.8 to
+       69.3 deg on the extracted bias) and ``bias_kick`` (2 nA, 200 ns into
+       PG, settled within 4e-5 %) of every signoff run. With a 16 fF MiM the
+       loop bench read -5.8 deg at tt on the schematic and the kick grew into
+       an oscillation between 57 and 135 nA (doc/bias.rst)
    * - R4-2. The pseudo-resistor's own capacitance closes the offset loop in
        band when the OTA's gain is high
      - serious

@@ -62,3 +62,9 @@ def write(path, layout, record):
     layout.write(str(path))
     path.with_suffix(".inputs.json").write_text(json.dumps(record, indent=2) + "\n")
     return record
+
+
+def write_drawn(draw, path, params):
+    """Draw a cell from its parameters and write it with its record."""
+    layout, _, record = draw(params)
+    return write(path, layout, record)

@@ -25,6 +25,5 @@ def draw(p=PairParams(), layout=None):
 
 
 def write(path, p=PairParams()):
-    layout, _, record = draw(p)
-    return drawing.write(path, layout, record)
+    return drawing.write_drawn(draw, path, p)
 

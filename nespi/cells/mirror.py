@@ -26,6 +26,5 @@ def draw(p=MirrorParams(), layout=None):
 
 
 def write(path, p=MirrorParams()):
-    layout, _, record = draw(p)
-    return drawing.write(path, layout, record)
+    return drawing.write_drawn(draw, path, p)
 

@@ -122,8 +122,7 @@ def draw(p=DEFAULT, layout=None):
 
 
 def write(path, p=DEFAULT):
-    layout, _, record = draw(p)
-    return drawing.write(path, layout, record)
+    return drawing.write_drawn(draw, path, p)
 
 
 def main(argv=None):

@@ -13,3 +13,16 @@ def write(module, path, cell, generator, config):
         out.write(f"* {cell}: written by {generator} (Hdl21, sky130-hdl21), configuration {config}\n")
         h.netlist(module, out, fmt="spice")
     return f"wrote {path} ({cell}, configuration {config})"
+
+
+def nets(module, ports):
+    """A getter of the module's nets by name: its ports, and signals added on first use."""
+    import hdl21 as h
+
+    found = {port: module.add(h.Port(name=port)) for port in ports}
+
+    def net(name):
+        if name not in found:
+            found[name] = module.add(h.Signal(name=name))
+        return found[name]
+    return net

@@ -5,18 +5,14 @@ import sky130_hdl21 as sky
 
 from ..cells.params import (BODY, MIRROR_CELLS, PAIR_CELL, MirrorParams, PairParams, check_mirror, check_pair,
                             mirror_ports, mirror_rows, pair_ports, pair_rows)
+from . import nets
 
 DEVICES = {"nfet_01v8": sky.primitives.NMOS_1p8V_STD, "pfet_01v8": sky.primitives.PMOS_1p8V_STD}
 
 
 def _module(name, device, w, l, ports, rows, body):
     module = h.Module(name=name)
-    signals = {port: module.add(h.Port(name=port)) for port in ports}
-
-    def net(name):
-        if name not in signals:
-            signals[name] = module.add(h.Signal(name=name))
-        return signals[name]
+    net = nets(module, ports)
 
     params = sky.Sky130MosParams(w=w, l=l)
     count = 0

@@ -7,19 +7,14 @@ import sky130_hdl21 as sky
 
 from .. import configs
 from ..cells.xres_params import BODY, CELL, CONFIGS, DEFAULT, PORTS, check, unit_nets
-from . import write
+from . import nets, write
 
 
 def xres_array(p=DEFAULT):
     model = check(p)
     device = getattr(sky.primitives, "PM_PREC_" + model.rsplit("_", 1)[1])
     module = h.Module(name=CELL)
-    signals = {port: module.add(h.Port(name=port)) for port in PORTS}
-
-    def net(name):
-        if name not in signals:
-            signals[name] = module.add(h.Signal(name=name))
-        return signals[name]
+    net = nets(module, PORTS)
 
     params = sky.Sky130PrecResParams(l=p.l)
     for index, (top, bottom) in enumerate(unit_nets(p)):
