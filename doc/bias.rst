@@ -270,6 +270,10 @@ OTA offset (mV)             -0.79   1.61    -3.43   4.72
 supply current (uA)         0.445   0.025   0.396   0.488
 ==========================  ======  ======  ======  ======
 
+The stretch row ``bias_ratio_sigma`` of ``signoff/wakeup.toml`` runs the same
+30 seeds on the extracted cell in every signoff run and reads a sigma of
+0.054 (``signoff run signoff/wakeup.toml`` on commit e1439d8).
+
 The ratio's spread comes from the single W 2 L 4 um units of the output leg
 and leg B. Its three-sigma range, 0.86 to 1.15, stays inside the 0.8 to 1.25
 of the ratio row, which is held at the corners without mismatch. The OTA's
