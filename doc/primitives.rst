@@ -370,7 +370,7 @@ Units fill the rows from the lower left.
 
 The default is two rows of two 12.71 um units in a ring. At the nominal MiM
 corner the kit's model gives 4 x 2 fF/um2 x (12.71 + 0.15)^2 = 1323.0 fF
-against the 1322.7 fF that the match search asks for. The bypass is three rows
+against the 1323.8 fF that the match search asks for. The bypass is three rows
 of three 23.42 um units without a ring, 9999.8 fF at the nominal corner.
 
 ==========  ==========================  ==========================================

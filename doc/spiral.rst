@@ -12,10 +12,11 @@ Layout
 
 The generator (``nespi/spiral/layout.py``) takes n, w, s and r, where r is the
 outer radius across the flats, so the outer diameter is 2r. The default is the
-coil that the match search picked for the block, and it stays within 0.005 dB
-of the search's pick at the measured detector gate (see Match search below). The
-architecture's first cut (n 8, w 10 um, r 190 um) stays in the tests, because
-the hand calculations and the planted layout faults are worked on it.
+coil that the match search picked for the block, and it stays within 0.004 dB
+of the search's pick at the detector's measured capacitance at DET (see Match
+search below). The architecture's first cut (n 8, w 10 um, r 190 um) stays in
+the tests, because the hand calculations and the planted layout faults are
+worked on it.
 
 .. list-table::
    :header-rows: 1
@@ -437,20 +438,22 @@ coil with the least worst |S11|, and when no coil meets the specification's
 -10 dB at every point the search reports no match rather than its best miss.
 
 Everything at DET counts: the coil's own Cox and Cp through the model's
-two-port, the detector gate, the series MiM's met3 bottom plate to the
-substrate and the trim MiM. VB sits on a 10 pF bypass MiM, and RFIN carries a
-60 um met5 probe pad (32 fF) until the GSG structures are drawn. The gain is
-|V(DET)| over half the source EMF. Each MiM is taken as one square plate with
-the kit's width bias, until the MiM array primitive sets the units.
+two-port, the detector's capacitance at DET, the series MiM's met3 bottom
+plate to the substrate and the trim MiM. VB sits on a 10 pF bypass MiM, and
+RFIN carries a 60 um met5 probe pad (32 fF) until the GSG structures are
+drawn. The gain is |V(DET)| over half the source EMF. Each MiM is taken as one
+square plate with the kit's width bias, until the MiM array primitive sets the
+units.
 
 Detector gate
 ~~~~~~~~~~~~~
 
-The gate at DET is one side of the extracted ``nespi_ccpair``, biased as the
-detector's MN1 (``benches/tb_ccpair_gate.sp``: an identical pair with side A
-diode-connected at 100 nA sets VB, and each drain has 4.5 Mohm to VDD). The
-bench reads it as Im(Y)/omega at 0.85 GHz, and
-``signoff sim signoff/wakeup.toml ccpair_gate --corner C`` gave these figures.
+The match is centred on the capacitance at DET of the extracted
+``nespi_detector`` (``benches/tb_det_cap.sp``). The bench feeds 100 nA into
+IBIAS, holds DET at VB through 10 Mohm in place of the coil's DC path, and
+reads Im(Y)/omega at DET at 0.85 GHz. The figure takes in the pair, its wiring
+at DET and MN1's drain side as built. These figures came from
+``signoff sim signoff/wakeup.toml det_cap --corner C``.
 
 .. list-table::
    :header-rows: 1
@@ -463,7 +466,38 @@ bench reads it as Im(Y)/omega at 0.85 GHz, and
      - ff_hot
      - sf
      - fs
-   * - Gate
+   * - C_DET
+     - 119.3 fF
+     - 124.3 fF
+     - 116.5 fF
+     - 124.2 fF
+     - 116.5 fF
+     - 119.2 fF
+     - 119.3 fF
+
+The tt figure, 119.3 fF, is the default of ``--gate`` and of
+``Circuit.c_gate``. Before the detector was drawn the match was centred on one
+side of the extracted ``nespi_ccpair`` alone, biased as the detector's MN1
+(``benches/tb_ccpair_gate.sp``: an identical pair with side A diode-connected
+at 100 nA sets VB, and each drain has 4.5 Mohm to VDD). That bench read
+107.8 fF at tt, so the detector's wiring at DET and MN1's drain side add about
+11.5 fF (doc/detector.rst breaks the wiring down). The pair's own figures came
+from ``signoff sim signoff/wakeup.toml ccpair_gate --corner C`` and are kept
+below, because the row ``ccpair_gate`` still guards them. The very first
+centring used a 40 fF estimate of the gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - sf
+     - fs
+   * - Pair alone
      - 107.77 fF
      - 112.61 fF
      - 106.04 fF
@@ -472,18 +506,15 @@ bench reads it as Im(Y)/omega at 0.85 GHz, and
      - 107.04 fF
      - 108.38 fF
 
-The match is centred on the tt figure, 107.8 fF, which is the default of
-``--gate`` and of ``Circuit.c_gate``. The match was first centred on a 40 fF
-estimate of the gate.
-
-The kit's device models are quasi-static (``acnqsmod = 0``), so the bench
-assumes that the weak-inversion channel of an L 2.5 um gate follows 0.85 GHz.
+The kit's device models are quasi-static (``acnqsmod = 0``), so both benches
+assume that the weak-inversion channel of an L 2.5 um gate follows 0.85 GHz.
 With the non-quasi-static AC model one unit reads about 10 fF instead of
-26.6 fF, and the bench 51.3 fF instead of 107.8 fF. That was a side run of
-the bench's deck at tt with ``acnqsmod = 1`` set by ngspice's ``alter`` on the
-four devices of side A, and it is not kept in the repository. Silicon from the GSG structures must decide between the two.
-Until then the sign-off simulations use the quasi-static figure, and the match
-follows it.
+26.6 fF, and the pair's bench 51.3 fF instead of 107.8 fF. That was a side run
+of the pair bench's deck at tt with ``acnqsmod = 1`` set by ngspice's
+``alter`` on the four devices of side A, and it is not kept in the repository.
+The detector's bench has not been run that way. Silicon from the GSG
+structures must decide between the two. Until then the sign-off simulations
+use the quasi-static figure, and the match follows it.
 
 Centring
 ~~~~~~~~
@@ -502,43 +533,43 @@ From that start five grids of 33 by 33 trims and series MiMs are searched in
 turn, each a quarter of the span of the last and placed on the best point of
 the one before. The best worst |S11| lies along a narrow ridge in trim and
 series, and the slow shrink lets the pick walk along it. The corners usually
-pull a trim-zero start back to a positive trim. At 107.8 fF the default coil
-starts at no trim and a series MiM of 1366.0 fF (``match.start``), and ends
+pull a trim-zero start back to a positive trim. At 119.3 fF the default coil
+starts at no trim and a series MiM of 1356.3 fF (``match.start``), and ends
 at the figures below. Some coils stay at no trim, which shows as a 0.0 fF trim
 in the search's printout.
 
 Default coil
 ~~~~~~~~~~~~
 
-The default coil (n 10, w 6 um, s 2 um, r 140 um) centres at 107.8 fF on a
-trim MiM of 42.5 fF and a series MiM of 1322.7 fF (``match.centre``, held by
+The default coil (n 10, w 6 um, s 2 um, r 140 um) centres at 119.3 fF on a
+trim MiM of 28.9 fF and a series MiM of 1323.8 fF (``match.centre``, held by
 ``tests/test_match.py::test_centres_the_default_gate_with_a_positive_trim``).
-Its worst |S11| over the 27 points is -10.24 dB, reached at three points (MiM
+Its worst |S11| over the 27 points is -10.26 dB, reached at three points (MiM
 high with metal low at -40 C, MiM low with metal low at -40 C, which is
 ff_cold, and MiM low with metal high at 85 C). Its worst gain is 7.35 dB, at
 MiM low with metal high at 85 C. Both come from
-``nespi spiral match --coil 10,6,140 --trim 42.5 --series 1322.7``, which also
+``nespi spiral match --coil 10,6,140 --trim 28.9 --series 1323.8``, which also
 gives the corner table further down. ``tests/test_match.py`` holds the
 search's |S11| and gain against an ngspice ``.ac`` of the same L-match, with
 the kit's MiM device and the coil's own extraction, within 0.2 dB at tt and at
 MiM high with metal low at -40 C, on the default coil and on the first cut.
 The two agree within 0.01 dB.
 
-Review R5-1 centred the same coil on a 105.6 fF gate and found a trim of
-45 fF, a series MiM of 1.32 pF, -10.24 dB and 7.35 dB. At 107.8 fF only the
-trim moves, down by 2.6 fF for the 2.2 fF of extra gate. R5-1 also gave
--10.48 dB at the seven sign-off corners. With one gate at every corner we read
--10.24 dB at ff_cold, both with its MiMs at 105.6 fF and with ours at
-107.8 fF. With each corner's own measured gate ff_cold reads -10.37 dB at
-111.23 fF, which is still the worst of the seven (table below, same command
-with ``--gate`` set to the corner's figure). The corners are those of
-``signoff/wakeup.limits.toml``, where ff_cold is MiM low, metal low and
--40 C.
+Against the 107.8 fF centring on the pair alone (trim 42.5 fF, series
+1322.7 fF, -10.24 dB, 7.35 dB) the trim falls by 13.6 fF for the 11.5 fF
+added at DET and the series MiM grows by 1.1 fF. Review R5-1 centred the same
+coil on a 105.6 fF gate and found a trim of 45 fF, a series MiM of 1.32 pF,
+-10.24 dB and 7.35 dB. It also gave -10.48 dB at the seven sign-off corners.
+With 119.3 fF at every corner we read -10.26 dB at ff_cold, and with each
+corner's own C_DET ff_cold reads -10.45 dB at 124.2 fF, which is still the
+worst of the seven (table below, same command with ``--gate`` set to the
+corner's figure). The corners are those of ``signoff/wakeup.limits.toml``,
+where ff_cold is MiM low, metal low and -40 C.
 
 The whole search (``nespi spiral match``) picks n 7, w 6 um, r 170 um, with a
-trim of 52.7 fF and a series MiM of 1339.1 fF, at -10.24 dB and 7.25 dB of
+trim of 39.2 fF and a series MiM of 1340.2 fF, at -10.26 dB and 7.26 dB of
 worst gain. The default coil comes second. Before rounding the two are
--10.245 and -10.240 dB, 0.005 dB apart, and the default gives 0.1 dB more
+-10.264 and -10.260 dB, 0.004 dB apart, and the default gives 0.1 dB more
 worst gain. The default stays, because it is the coil that the build draws
 and the sign-off run checks.
 
@@ -546,22 +577,24 @@ Gate range
 ~~~~~~~~~~
 
 With the trim and series MiM fixed, the default coil holds -10 dB and 7 dB at
-every point for gates from 101.37 to 127.17 fF
-(``nespi spiral match --coil 10,6,140 --trim 42.5 --series 1322.7 --gate-range``).
+every point for capacitances at DET from 112.38 to 140.76 fF
+(``nespi spiral match --coil 10,6,140 --trim 28.9 --series 1323.8 --gate-range``).
 The worst gain stays at 7.35 dB across the range, so |S11| sets both ends.
 The low end is lost at MiM low with metal low at -40 C and the high end at MiM
-high with metal low at -40 C. The seven measured gates lie inside it, and
-every point holds at every gate of the range, so pairing each corner with its
-own gate holds as well. At the corner extremes the worst |S11| is -10.13 dB at
-104.8 fF and -10.18 dB at 112.6 fF, with 7.35 dB of worst gain at both
-(``--gate 104.8`` and ``--gate 112.6`` on the same command).
+high with metal low at -40 C. The seven C_DET figures (116.5 to 124.3 fF) lie
+inside it, and every point holds at every gate of the range, so pairing each
+corner with its own C_DET holds as well. At the corner extremes the worst
+|S11| is -10.15 dB at 116.5 fF and -10.20 dB at 124.3 fF, with 7.35 dB of
+worst gain at both (``--gate 116.5`` and ``--gate 124.3`` on the same
+command). The row ``det_gate`` of ``signoff/wakeup.toml`` holds the detector's
+capacitance inside this range, rounded inward to 112.4 and 140.7 fF.
 
 Gain floor
 ~~~~~~~~~~
 
 The margin is thin because gain and |S11| pull against each other. A higher Q
 coil gives more gain and a narrower match, which the MiM corners then detune.
-The table gives the best worst |S11| for each gain floor at the 107.8 fF gate,
+The table gives the best worst |S11| for each gain floor at the 119.3 fF gate,
 from ``nespi spiral match --gain-margin M`` with M from 0 to 2 dB.
 
 .. list-table::
@@ -574,45 +607,46 @@ from ``nespi spiral match --gain-margin M`` with M from 0 to 2 dB.
      - Worst gain
    * - 6.0 dB
      - 6, 5 um, 175 um
-     - 46.1 fF, 1590.1 fF
+     - 32.9 fF, 1590.5 fF
      - -10.79 dB
      - 6.22 dB
    * - 6.5 dB
-     - 7, 5 um, 160 um
-     - 0.0 fF, 1455.0 fF
-     - -10.57 dB
-     - 6.80 dB
+     - 9, 5 um, 135 um
+     - 0.0 fF, 1443.9 fF
+     - -10.58 dB
+     - 6.84 dB
    * - 7.0 dB (default)
      - 7, 6 um, 170 um
-     - 52.7 fF, 1339.1 fF
-     - -10.24 dB
-     - 7.25 dB
+     - 39.2 fF, 1340.2 fF
+     - -10.26 dB
+     - 7.26 dB
    * - 7.5 dB
      - 7, 6 um, 175 um
-     - 0.0 fF, 1285.2 fF
-     - -10.21 dB
-     - 7.57 dB
+     - 0.0 fF, 1282.1 fF
+     - -10.14 dB
+     - 7.56 dB
    * - 8.0 dB
      - none meets -10 dB
      - none
-     - -9.87 dB at best
+     - -9.90 dB at best
      - none
 
-At 7.7 dB of worst gain the search still finds a coil (n 9, w 6 um, r 150 um,
--10.15 dB, ``--gain-margin 1.7``), and at 7.75 dB it finds none
-(``--gain-margin 1.75``, the best reaching -9.92 dB).
+At 7.6 dB of worst gain the search still finds a coil (n 8, w 6 um, r 160 um,
+-10.10 dB, ``--gain-margin 1.6``), and at 7.7 dB it finds none
+(``--gain-margin 1.7``). Its best there, n 9, w 6 um, r 150 um, misses by
+0.003 dB and prints as -10.00 dB.
 
 Sign-off corners
 ~~~~~~~~~~~~~~~~
 
 The table gives the default match at the seven corners of
 ``signoff/wakeup.limits.toml``, from
-``nespi spiral match --coil 10,6,140 --trim 42.5 --series 1322.7`` at the
-107.8 fF gate and again with ``--gate`` set to each corner's measured figure.
+``nespi spiral match --coil 10,6,140 --trim 28.9 --series 1323.8`` at the
+119.3 fF gate and again with ``--gate`` set to each corner's C_DET.
 The last column is the one-turn fault (n - 1 turns drawn at the same r, with
-the default MiMs), from ``--coil 9,6,140`` on the same command. The GDS check
-catches that fault, and the s11 row would catch it as well, at three of the
-seven corners.
+the default MiMs, at 119.3 fF), from ``--coil 9,6,140`` on the same command.
+The GDS check catches that fault, and the s11 row would catch it as well, at
+three of the seven corners.
 
 .. list-table::
    :header-rows: 1
@@ -620,43 +654,43 @@ seven corners.
    * - Corner (MiM, metal, temperature)
      - Default coil |S11|
      - Default coil gain
-     - Default |S11| at the corner's gate
+     - Default |S11| at the corner's C_DET
      - One turn removed |S11|
    * - tt (nom, nom, 27 C)
-     - -24.5 dB
+     - -24.69 dB
      - 9.13 dB
-     - -24.5 dB (107.77 fF)
-     - -14.3 dB
+     - -24.69 dB (119.3 fF)
+     - -14.29 dB
    * - ss_cold (high, high, -40 C)
-     - -14.5 dB
-     - 9.45 dB
-     - -14.3 dB (112.61 fF)
-     - -26.2 dB
+     - -14.62 dB
+     - 9.46 dB
+     - -14.42 dB (124.3 fF)
+     - -25.75 dB
    * - ss_hot (high, high, 85 C)
-     - -11.8 dB
+     - -11.91 dB
      - 7.76 dB
-     - -11.9 dB (106.04 fF)
-     - -15.2 dB
+     - -11.99 dB (116.5 fF)
+     - -15.33 dB
    * - ff_cold (low, low, -40 C)
-     - -10.2 dB
+     - -10.26 dB
      - 10.54 dB
-     - -10.4 dB (111.23 fF)
-     - -5.9 dB
+     - -10.45 dB (124.2 fF)
+     - -5.89 dB
    * - ff_hot (low, low, 85 C)
-     - -13.1 dB
+     - -13.11 dB
      - 9.01 dB
-     - -13.0 dB (104.79 fF)
-     - -7.9 dB
+     - -13.01 dB (116.5 fF)
+     - -7.90 dB
    * - sf (low, high, 27 C)
-     - -11.9 dB
+     - -11.89 dB
      - 8.07 dB
-     - -11.9 dB (107.04 fF)
-     - -8.4 dB
+     - -11.89 dB (119.2 fF)
+     - -8.38 dB
    * - fs (high, low, 27 C)
-     - -13.2 dB
+     - -13.26 dB
      - 10.00 dB
-     - -13.2 dB (108.38 fF)
-     - -18.0 dB
+     - -13.26 dB (119.3 fF)
+     - -17.81 dB
 
 The MiM corners move the trim and the series MiM together, so a trim that does
 not follow them is the next lever, and that study belongs to the block.

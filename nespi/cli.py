@@ -234,8 +234,8 @@ def main(argv=None):
     match.add_argument("--limits", default="signoff/wakeup.limits.toml", help="specification with s11 and match_gain")
     match.add_argument("--gain-margin", type=float, default=1.0, help="dB over the gain limit")
     match.add_argument("--area", type=float, default=155000.0, help="largest spiral cell, um2")
-    # tt figure of benches/tb_ccpair_gate.sp, as Circuit.c_gate
-    match.add_argument("--gate", type=float, default=107.8, help="detector gate at DET, fF")
+    # tt figure of benches/tb_det_cap.sp on the extracted nespi_detector, as Circuit.c_gate
+    match.add_argument("--gate", type=float, default=119.3, help="detector capacitance at DET, fF")
     match.add_argument("--bypass", type=float, default=10.0, help="bypass MiM on VB, pF")
     match.add_argument("--pad", type=float, help="capacitance at RFIN, fF (a 60 um met5 pad if not given)")
     match.add_argument("--top", type=int, default=10, help="coils to print")

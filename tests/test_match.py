@@ -13,11 +13,11 @@ SPICE_LIMIT = 0.2   # dB
 # the default coil, and the gate above which its exact match at tt needs a negative trim
 COIL = layout.Params(n=10, w=6.0, s=2.0, r=140.0)
 NO_TRIM_GATE = 69.01    # fF
-GATE = 107.8            # fF, benches/tb_ccpair_gate.sp at tt
+GATE = 119.3            # fF, benches/tb_det_cap.sp on the extracted nespi_detector at tt
 
 # the default coil's MiMs centred on GATE, and the gates over which they hold -10 dB and 7 dB
-TRIM, SERIES = 42.5, 1322.7     # fF
-SPAN = (101.37, 127.17)         # fF
+TRIM, SERIES = 28.9, 1323.8     # fF
+SPAN = (112.38, 140.76)         # fF
 TYPICAL = match.POINTS.index(match.Point("nom", 27.0, "nom"))
 
 
@@ -121,7 +121,7 @@ def test_centres_the_default_gate_with_a_positive_trim(kit):
     centred = match.centre(COIL, kit, circuit, 7.0, y_coil)
     assert centred.c_trim * 1e15 == pytest.approx(TRIM, abs=0.5)
     assert centred.c_series * 1e15 == pytest.approx(SERIES, abs=2.0)
-    assert centred.worst_s11 == pytest.approx(-10.24, abs=0.01)
+    assert centred.worst_s11 == pytest.approx(-10.26, abs=0.01)
     assert centred.worst_gain == pytest.approx(7.35, abs=0.01)
 
 

@@ -11,7 +11,7 @@ from nespi.layers import layer
 from nespi.spiral.ngspice import SimulationError, read_values
 from nespi.stack import StackError
 
-TARGET_FF = 1322.7      # the match's series MiM at nom, doc/spiral.rst
+TARGET_FF = 1323.8      # the match's series MiM at nom, doc/spiral.rst
 
 # refusals
 

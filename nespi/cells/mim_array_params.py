@@ -24,7 +24,7 @@ class MimParams:
     ring: bool = True           # a ring of dummy units, both plates on BOT
 
 
-# The series MiM of the match (1322.7 fF at nom) and the 10 pF bypass on VB,
+# The series MiM of the match (1323.8 fF at nom) and the 10 pF bypass on VB,
 # which matches nothing and so has no ring.
 DEFAULT = MimParams()
 CONFIGS = {"default": DEFAULT,

@@ -3,8 +3,8 @@
 RFIN drives DET through the series MiM, the coil runs from DET to VB, and VB
 sits on a bypass MiM to VSS. The tank at DET is the coil's loss in parallel
 with its net susceptance, so the input matches when Rp = Z0 (1 + (Rp B)^2),
-and every capacitance at DET moves B: the coil's own Cox and Cp, the detector
-gate, the series MiM's bottom plate and the trim MiM. The search centres the
+and every capacitance at DET moves B: the coil's own Cox and Cp, the detector,
+the series MiM's bottom plate and the trim MiM. The search centres the
 trim and series MiM on the worst |S11| over the MiM, metal and temperature
 corners rather than matching one of them exactly.
 """
@@ -35,8 +35,8 @@ R_STEP = sizer.SHIELD_STEP
 @dataclasses.dataclass(frozen=True)
 class Circuit:
     """Everything around the coil that the match sees."""
-    # one side of the extracted nespi_ccpair at tt, Im(Y)/omega from benches/tb_ccpair_gate.sp
-    c_gate: float = 107.8e-15   # F, detector gate at DET
+    # extracted nespi_detector at tt, Im(Y)/omega at DET from benches/tb_det_cap.sp
+    c_gate: float = 119.3e-15   # F, detector at DET
     c_bypass: float = 10e-12    # F, MiM from VB to VSS
     c_pad: float = None         # F at RFIN; None takes a PAD um met5 pad over substrate
     frequency: float = F_MODEL
