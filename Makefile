@@ -17,7 +17,7 @@ PRIMITIVES = nespi_nmirror nespi_pmirror nespi_ccpair
 # passive arrays and the bias as module:configuration:cell
 PASSIVES = mim_array:default:nespi_mim_array mim_array:bypass:nespi_mim_bypass \
 	xres_array:ptat:nespi_xres_array pnp_array:default:nespi_pnp_array
-CORE = bias:default:nespi_bias
+CORE = bias:default:nespi_bias detector:default:nespi_detector
 HDL21_PYTHON ?= .venv-hdl21/bin/python
 # hdl21 7 installs only on Python 3.7 to 3.12, so its venv takes the first of
 # these that is one, whatever python3 is

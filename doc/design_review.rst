@@ -78,9 +78,15 @@ under ``tests/``, and a signoff run means ``signoff run signoff/wakeup.toml``.
    * - DR-8. A source-follower detector can never reach the output stretch
        row
      - serious
-     - A subthreshold NMOS common-source pair with res_xhigh_po loads
-     - Not built yet (detector issue). The output row at every corner, and
-       the hand calculation held against a transient at tt
+     - A subthreshold NMOS common-source pair with res_xhigh_po loads,
+       ``nespi_detector`` (doc/detector.rst)
+     - The stretch row ``det_output`` at every corner (0.70 to 1.81 mV on
+       the extracted cell, unmet at ss_hot, fs and ff_hot with 100 nA fixed), the
+       row ``det_sign``, and
+       ``test_detector_circuit.py::test_rf_output_against_the_hand_calculation``
+       (-11.8 % against I R_L (v / (n U_T))^2 / 4) and
+       ``test_detector_circuit.py::test_transient_against_the_quasi_static_figure``
+       (gear, reltol 1e-5, -3.8 %)
    * - DR-9. signoff makes no ``original`` check for analog
      - minor
      - Our own KLayout check, ``nespi/original.py``, against the kit's
@@ -111,8 +117,10 @@ under ``tests/``, and a signoff run means ``signoff run signoff/wakeup.toml``.
    * - DR-12. The detector pair was too small for the offset row
      - minor
      - An offset loop with a small OTA driving MN2's gate
-     - Not built yet (block issue). The 30-sample offset row with the loop
-       closed, and one run with it opened
+     - Open loop measured: the stretch row ``det_offset_input`` (30 samples
+       on the extracted cell, 1.34 mV input-referred, 15.3 mV at the output,
+       doc/detector.rst). The
+       loop itself is not built yet (block issue)
    * - R2-1. No row measures the offset loop's lower corner, and a fast
        pseudo-resistor at ff_hot can cancel a wake-up burst
      - serious
@@ -136,9 +144,13 @@ under ``tests/``, and a signoff run means ``signoff run signoff/wakeup.toml``.
        (2.7 to 6.3 %), and ``test_model.py::test_shield_resistance_counts``
    * - R2-4. Bandwidth is signed off with no load on the 3 Mohm outputs
      - serious
-     - The port table states the largest load on OUTP and OUTN, and every
-       baseband bench carries it
-     - Not built yet. The rule stands in the pending row of
+     - The port table of doc/detector.rst states 0.5 pF on each output, and
+       every detector bench carries it plus 0.25 pF for the offset OTA's
+       input
+     - The row ``det_bandwidth`` at every corner (12.71 to 20.02 kHz on the
+       extracted cell) and
+       ``test_detector_circuit.py::test_bandwidth_against_the_stepped_carrier``
+       (-1.0 %). The block's own bandwidth row comes with
        ``nespi_wakeup_core``
    * - R3-1. A met5 bar across the right flat shorts all turns and passes
        the GDS check
@@ -202,13 +214,16 @@ under ``tests/``, and a signoff run means ``signoff run signoff/wakeup.toml``.
        match was centred on
      - serious
      - The gate of one side of the extracted pair measured at every corner,
-       and the match re-centred on it
-     - The row ``ccpair_gate`` of every signoff run (104.79 to 112.61 fF over
-       the corners, 107.77 fF at tt, within 101.4 to 127.1 fF),
+       then the capacitance at DET of the extracted detector, and the match
+       re-centred on the latter
+     - The row ``det_gate`` of every signoff run (116.45 to 124.26 fF over
+       the corners, 119.26 fF at tt, within the 112.4 to 140.7 fF over which
+       the match centred at 119.3 fF holds), the row ``ccpair_gate`` on the
+       pair alone (104.79 to 112.61 fF),
        ``test_gate_cap.py::test_bench_holds_the_hand_figure_at_tt`` (hand sum
-       112.8 fF), and the match centred at 107.8 fF: trim 42.5 fF, series
-       1322.7 fF, -10.24 dB and 7.35 dB over the 27 points
-       (``nespi spiral match --coil 10,6,140 --trim 42.5 --series 1322.7``)
+       112.8 fF), and the match at 119.3 fF: trim 28.9 fF, series
+       1323.8 fF, -10.26 dB and 7.35 dB over the 27 points
+       (``nespi spiral match --coil 10,6,140 --trim 28.9 --series 1323.8``)
    * - R5-2. The match search reports no match for a coil that matches,
        because the centring gives up where the exact match wants a
        negative trim
@@ -219,14 +234,18 @@ under ``tests/``, and a signoff run means ``signoff run signoff/wakeup.toml``.
        and ``test_match.py::test_no_trim_start_takes_the_best_series``
    * - R5-3. The detector's 5 mV carrier overstates the block's signal
      - serious
-     - The RF bench driven at -45 dBm times each corner's match gain, and
-       I·R_L near 0.45 V
-     - Not built yet (detector issue)
+     - The RF bench computes 1.78 mV times 7.35 dB (4.145 mV) and prints it,
+       and R_L is the 4.50 Mohm ``load`` array (I R_L 434 to 581 mV over the
+       corners)
+     - The stretch row ``det_output`` and
+       ``test_detector_circuit.py::test_rf_bench_drives_the_worst_match_amplitude``
    * - R5-4. The pair carries 1.10 to 1.23 times MN0's current
      - serious
      - The ratio row on the bias output leg, and the pair-to-MN0 ratio
        printed and budgeted
-     - Not built yet (detector issue)
+     - The bias's ``bias_ratio`` row, and the printed stretch row
+       ``det_pair_ratio`` (1.088 to 1.194 on the extracted cell) of every
+       signoff run; det_supply and det_bandwidth include it
    * - R5-5. Matching faults in the signed-off primitives pass every check
      - serious
      - Every matched cell's drawn order, tap ring and, for the mirrors, leg

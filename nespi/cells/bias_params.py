@@ -1,31 +1,17 @@
 """Parameters of nespi_bias, shared by its layout and netlist generators; no klayout here."""
 
 import dataclasses
-import typing
 
 from . import pnp_array_params, xres_params
 from .devices import check_size, mos, whole
 from .mim_array_params import MimParams
 from .mim_array_params import check as check_mim
-from .params import BODY, interdigitate
+from .params import BODY, RowUnit, interdigitate
 
 CELL = "nespi_bias"
 PORTS = ["VDD", "VSS", "IOUT"]
 NETS = ["PG", "EA", "RB", "EB", "NG", "LD", "TAIL", "SU"]
 
-
-class Mos(typing.NamedTuple):
-    row: str
-    device: str
-    w: float            # um
-    l: float            # um
-    drain: str
-    gate: str
-    source: str
-    body: str
-
-    def dummy(self):
-        return self.drain == self.gate == self.source == self.body
 
 
 @dataclasses.dataclass(frozen=True)
@@ -73,8 +59,8 @@ def check(p):
 
 def _row(name, device, w, l, units, dummies):
     body = BODY[mos(device).polarity]
-    dummy = Mos(name, device, w, l, body, body, body, body)
-    return [dummy] * dummies + [Mos(name, device, w, l, *unit, body) for unit in units] + [dummy] * dummies
+    dummy = RowUnit(name, device, w, l, body, body, body, body)
+    return [dummy] * dummies + [RowUnit(name, device, w, l, *unit, body) for unit in units] + [dummy] * dummies
 
 
 def devices(p=DEFAULT):

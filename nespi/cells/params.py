@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import typing
 
 from ..grid import to_dbu
 from .devices import check_size, mos, whole
@@ -20,6 +21,21 @@ class Unit:
 
     def dummy(self, body):
         return self.gate == self.drain == self.source == body
+
+
+class RowUnit(typing.NamedTuple):
+    """One MOS unit of an assembled cell's named row, with its size and nets."""
+    row: str
+    device: str
+    w: float            # um
+    l: float            # um
+    drain: str
+    gate: str
+    source: str
+    body: str
+
+    def dummy(self):
+        return self.drain == self.gate == self.source == self.body
 
 
 @dataclasses.dataclass(frozen=True)

@@ -73,7 +73,7 @@ class Channel:
         def add(layer, net, shape):
             drawn[layer].setdefault(net, db.Region()).insert(shape)
 
-        spans = {}
+        spans, pads = {}, {}
         ends = []
         for pin in pins:
             if pin.net not in self.columns:
@@ -107,11 +107,18 @@ class Channel:
             pad_low = min(low, pin.y - um(PAD) // 2)
             pad = box(left, pad_low, right, max(high, pad_low + um(PAD)))
             add(stub_layer, pin.net, pad)
+            pads.setdefault((stub_layer, pin.net), []).append(pad)
+            spans.setdefault(pin.net, []).append(pad)
+
+        # Pads of one net that overlap get one array of cuts, because two
+        # arrays offset from each other would merge into oversized cuts.
+        for (stub_layer, net), boxes in pads.items():
             via, size, space, margin = (("via2", VIA2, VIA2_SPACE, VIA2_MET) if stub_layer == "met2"
                                         else ("via3", VIA3, VIA3_SPACE, VIA3_MET))
-            for cut in cut_array(pad.left, pad.bottom, pad.right, pad.top, um(size), um(space), um(margin)):
-                add(via, pin.net, cut)
-            spans.setdefault(pin.net, []).append(pad)
+            for pad in db.Region(boxes).merged().each():
+                pad = pad.bbox()
+                for cut in cut_array(pad.left, pad.bottom, pad.right, pad.top, um(size), um(space), um(margin)):
+                    add(via, net, cut)
 
         tracks = {}
         for net, pads in spans.items():

@@ -3,13 +3,12 @@
 import sys
 
 import hdl21 as h
-import sky130_hdl21 as sky
 
 from .. import configs
 from ..cells.bias_params import CELL, CONFIGS, DEFAULT, PORTS, check, devices, passives
 from . import nets, write
 from .mim_array import mim_array
-from .mos import DEVICES
+from .mos import add_rows
 from .pnp_array import pnp_array
 from .xres_array import xres_array
 
@@ -21,16 +20,7 @@ def bias(p=DEFAULT):
     module = h.Module(name=CELL)
     net = nets(module, PORTS)
 
-    # transistors, row by row
-    count = 0
-    for name, rows in devices(p).items():
-        for row in rows:
-            for unit in row:
-                params = sky.Sky130MosParams(w=unit.w, l=unit.l)
-                instance = DEVICES[unit.device](params)(d=net(unit.drain), g=net(unit.gate), s=net(unit.source),
-                                                        b=net(unit.body))
-                module.add(instance, name=f"{name}_{'dummy' if unit.dummy() else unit.drain.lower()}{count}")
-                count += 1
+    add_rows(module, net, devices(p))
 
     # pnp array, PTAT resistor and compensation MiM
     for name, (_, params, wiring) in passives(p).items():

@@ -34,3 +34,16 @@ def mirror(p=MirrorParams()):
 def ccpair(p=PairParams()):
     device = check_pair(p)
     return _module(PAIR_CELL, device, p.w, p.l, pair_ports(p), pair_rows(p), BODY[device.polarity])
+
+
+def add_rows(module, net, rows):
+    """Add every MOS unit of rows ({name: [[unit, ...], ...]}) to module, one instance each."""
+    count = 0
+    for name, drawn in rows.items():
+        for row in drawn:
+            for unit in row:
+                params = sky.Sky130MosParams(w=unit.w, l=unit.l)
+                instance = DEVICES[unit.device](params)(d=net(unit.drain), g=net(unit.gate), s=net(unit.source),
+                                                        b=net(unit.body))
+                module.add(instance, name=f"{name}_{'dummy' if unit.dummy() else unit.drain.lower()}{count}")
+                count += 1

@@ -6,7 +6,7 @@ The first cell is the spiral `nespi_spiral`: an octagon on met5 with a met4 unde
 
 The transistor primitives are the current mirrors `nespi_nmirror` and `nespi_pmirror` and the common-centroid pair `nespi_ccpair`. Each is drawn from identical single-finger units with dummies at both ends. The passive primitives are the MiM arrays `nespi_mim_array` (the match's series capacitor) and `nespi_mim_bypass` (10 pF on VB), the res_xhigh_po array `nespi_xres_array` (the PTAT resistor) and the pnp array `nespi_pnp_array` (1:8 in a guard ring). Every primitive is signed off as a cell of its own (doc/primitives.rst).
 
-The first cell of the block's core is the PTAT bias `nespi_bias` (doc/bias.rst): a pnp ΔVbe/R core whose two emitter branches an OTA holds at the same voltage, a start-up branch, a 1 pF compensation MiM and an output mirror leg into the detector's MN0. It is drawn from the primitives and has its own rows at every corner.
+The first cell of the block's core is the PTAT bias `nespi_bias` (doc/bias.rst): a pnp ΔVbe/R core whose two emitter branches an OTA holds at the same voltage, a start-up branch, a 1 pF compensation MiM and an output mirror leg into the detector's MN0. It is drawn from the primitives and has its own rows at every corner. The envelope detector `nespi_detector` (doc/detector.rst) is the common-source pair with MN0, the 4.5 Mohm loads, the low-pass sections and the 10 pF bypass on VB, built the same way.
 
 ## Building
 
@@ -41,10 +41,10 @@ The spiral cannot be signed off while signoff stays as it is: a cell with an `in
 | nespi/stack.py | layer stack read at run time from the kit's LEF, Magic technology file and resistor models |
 | nespi/corners.py | signoff's resistor and MiM corner names, read into the stack's |
 | nespi/spiral/ | geometry, layout, measurement and check, pi model and its ladder comparison, Greenhouse summation, sizer, match search, kit coil comparison, SPICE views, ngspice and Magic runners |
-| nespi/cells/ | transistor primitives (mirror, ccpair, their shared row builder mos.py), the MiM, resistor and pnp arrays, the centroid and drawn-order readers, the gate capacitance and resistor hand calculations, the bias cell and its channel router, and the variants |
+| nespi/cells/ | transistor primitives (mirror, ccpair, their shared row builder mos.py), the MiM, resistor and pnp arrays, the centroid and drawn-order readers, the gate capacitance and resistor hand calculations, the bias and detector cells with their shared placement and channel router, and the variants |
 | nespi/netlists/ | Hdl21 generators of the primitives' schematics, run in `.venv-hdl21` |
 | nespi/original.py | our check that no GDS of ours holds a cell of the kit's sky130_fd_pr library |
-| nespi/bias_measure.py | the bias's margin and loop-gain benches |
+| nespi/bias_measure.py, nespi/detector_measure.py | the command benches of the bias and the detector |
 | nespi/views/ | plots for the docs |
 | netlists/ | the spiral's schematic, plain SPICE |
 | benches/ | ngspice decks that signoff runs at every corner |
@@ -77,6 +77,7 @@ python -m nespi.cells.centroid build/gds/nespi_ccpair.gds                     # 
 python -m nespi.cells.order build/gds/nespi_nmirror.gds                       # drawn order, ring, leg centroids
 python -m nespi.cells.mim_array --config bypass -o build/gds/nespi_mim_bypass.gds   # a passive array
 python -m nespi.cells.bias -o build/gds/nespi_bias.gds                        # the bias, from bias_params
+python -m nespi.cells.detector -o build/gds/nespi_detector.gds                # the detector, from detector_params
 .venv-hdl21/bin/python -m nespi.netlists.mim_array --config bypass -o build/netlists/nespi_mim_bypass.spice
 python -m nespi.original build/gds/*.gds                                      # no kit cell copied
 ```
