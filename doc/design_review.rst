@@ -71,10 +71,13 @@ under ``tests/``, and a signoff run means ``signoff run signoff/wakeup.toml``.
        about 1 dB
      - serious
      - The fault points at the GDS check, which sees it exactly
-     - signoff run, faults check. The faulted S11 of the default coil at
-       the seven corners is in ``doc/spiral.rst`` (-5.8 dB at ff_cold, under
-       -10 dB at three corners), from ``nespi spiral match --coil``. The
-       block's match bench repeats it on the extracted block
+     - signoff run, faults check. The faulted S11 at the seven corners is in
+       ``doc/spiral.rst``. With the match as now centred, ``nespi spiral
+       match --coil 9,6,140 --trim 28.9 --series 1323.8`` gives -5.89 dB at
+       ff_cold, -7.90 dB at ff_hot and -8.38 dB at sf, the three MiM-low
+       corners, and stays under -10 dB at the other four (-14.29 dB at tt).
+       No bench repeats it on an extraction yet, because the match bench
+       comes with the block
    * - DR-8. A source-follower detector can never reach the output stretch
        row
      - serious
@@ -94,7 +97,9 @@ under ``tests/``, and a signoff run means ``signoff run signoff/wakeup.toml``.
        eight orientations. ``make check-original`` runs it on every GDS in
        ``build/gds`` before signoff, and ``make variants`` on the variants
      - ``test_original.py`` (a kit cell pasted at run time fails by name, by
-       shapes renamed, and by shapes rotated and mirrored; one poly box moved
+       shapes renamed, and by shapes in each of the eight orientations; every
+       kit cell flattened into a cell of ours under each orientation is found
+       but the three test coils, a listed miss; one poly box moved
        by one dbu passes; a kit device flattened into a primitive beside our
        own wiring fails, and passes once one of its poly boxes moves by one
        dbu; a metal-only kit cell fails beside ours and passes under a wider

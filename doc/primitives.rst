@@ -126,6 +126,12 @@ The figures below come from the signoff run of ``.ci/run`` on commit 17cb7fe.
      - 456.60 um2
      - pass, 12 devices and 6 ports match
 
+The area is the cell's box. ``tests/test_cells.py`` pins the three figures as
+the generator draws them today, and works each box out again from the row
+builder's pitch, rail band and ring constants: 43.53 x 7.63 um for the nfet
+mirror, 43.64 x 7.74 um for the pfet mirror, whose nwell reaches 0.18 um past
+the ring, and 27.74 x 16.46 um for the pair.
+
 Twenty-six configurations away from the defaults are listed in
 ``tests/cases/primitive_variants.toml``. Ten of them are transistor cells: a
 pfet pair, six units a side, short and narrow devices, half-unit ratios with
@@ -216,6 +222,12 @@ ratio to 0.1 %, and the gate count to four a side. The default pair measures
 0 um on both axes, with equal areas of 25 um2. The planted fault
 ``ccpair_unit_shifted`` moves one A unit by 0.1 um, and the x error becomes
 0.025 um.
+
+``tests/test_centroid.py`` holds the area check at its edge on a drawn pair
+whose units are 5 um wide, so that one dbu on one unit moves the ratio by
+1e-4. A ratio of 1.0009 passes and 1.0011 fails, with either side the larger.
+A gate with an off-centre hole is measured against its area and centroid
+worked out by hand, so a hole that is added instead of subtracted fails.
 
 Drawn order
 ~~~~~~~~~~~
@@ -589,3 +601,17 @@ ours, for example a gate poly that our wiring extends, and a metal-only kit
 cell that our wiring overlaps. Only the sky130_fd_pr library is read.
 Nothing from the kit is committed, and the tests paste kit cells into
 temporary GDS files at run time.
+
+``tests/test_original.py`` pastes one kit transistor under each of the eight
+orientations and requires exactly that orientation to be reported. For the
+third case it flattens each of the 290 kit cells into a cell of ours that
+holds a met1 box, under each orientation, and counts the cells that are not
+found. The anchor's key is its hull and its holes, sorted, because a turned
+kit polygon keeps the order of its holes while our merged copy lists them
+afresh. Before the holes were sorted, 20 transistors were missed at R180,
+R270, MY and MYR90 and 7 metal-only vpp capacitors at R90, R270, MXR90 and
+MYR90. Now every cell is found in all eight orientations except the three
+test coils. They have none of the compared layers, so they are compared on
+their own drawn layers only in a cell of ours that has none of those layers
+either, and inside a cell with met1 they are never found. That is an expected
+failure of the test, and a passing test holds the count of each orientation.

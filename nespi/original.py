@@ -64,7 +64,11 @@ def read_gds(path):
 
 
 def copies(gds_path, kit_gds=None):
-    return _compare(read_gds(gds_path), _kit(kit_gds))
+    return copies_in(read_gds(gds_path), kit_gds)
+
+
+def copies_in(layout, kit_gds=None):
+    return _compare(layout, _kit(kit_gds))
 
 
 def _kit(kit_gds=None):
@@ -131,8 +135,12 @@ def _anchor(regions):
 
 
 def _key(pair, polygon):
+    # A turned polygon keeps its holes in the order they had before the turn, while a
+    # merged one lists them afresh, so the holes are sorted to make the key.
     origin = polygon.bbox().p1
-    return pair, str(polygon.moved(-origin.x, -origin.y))
+    moved = polygon.moved(-origin.x, -origin.y)
+    holes = sorted(str(db.SimplePolygon(list(moved.each_point_hole(n)), True)) for n in range(moved.holes()))
+    return pair, str(db.SimplePolygon(list(moved.each_point_hull()), True)), tuple(holes)
 
 
 def _embedded(regions, kit):

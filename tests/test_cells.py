@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from nespi.cells import ccpair, centroid, devices, mirror
+from nespi.cells import ccpair, centroid, devices, mirror, mos
 from nespi.cells.params import (MirrorParams, PairParams, check_mirror, check_pair, interdigitate,
                                 mirror_ports, pair_ports)
 from nespi.layers import layer
@@ -199,14 +199,51 @@ def test_on_grid(drawn, name):
     assert not off
 
 
+# Regression pins: these areas were read from the generator's own output, so they
+# only hold it still. test_bbox_from_the_row_constants works the same boxes out
+# from the row builder's constants.
 @pytest.mark.parametrize("name, area", [
     ("nespi_nmirror", 332.1339),
     ("nespi_pmirror", 337.7736),
     ("nespi_ccpair", 456.6004),
 ])
-def test_bbox_area(drawn, name, area):
+def test_bbox_area_regression_pin(drawn, name, area):
     _, cell, _ = drawn[name]
     assert cell.dbbox().area() == pytest.approx(area, abs=0.01)
+
+
+def _outline(w, l, columns, rows, rails, polarity):
+    """Width and height of a cell's box, worked out by hand from the row builder's constants."""
+    pitch = 2 * max(mos.SD, 2 * (mos.STRAP + mos.LI) - l) + l + mos.ISLAND_GAP
+    right = columns * pitch - mos.ISLAND_GAP
+    if rows > 1:
+        # a met2 jumper for every rail but the body's, right of the rows
+        right += 0.6 + (rails - 2) * mos.JUMPER_PITCH + mos.JUMPER
+    band = (rails - 1) * mos.RAIL_PITCH + mos.RAIL
+    top = rows * (w + mos.BAND_GAP + band) + (rows - 1) * mos.ROW_GAP
+
+    # Rails start 0.3 um left of the first island. Then the ring gap, the ring, and
+    # the tap implant (nfet) or the nwell (pfet) outside the ring.
+    outside = mos.RING + (mos.NWELL_DIFF if polarity == "p" else mos.IMPLANT_DIFF)
+    width = right + 0.3 + 2 * mos.RING_GAP + 2 * outside
+    height = top + mos.ENDCAP + 2 * mos.RING_GAP + 2 * outside
+    return width, height
+
+
+@pytest.mark.parametrize("name, outline, area", [
+    # eight units of 2 / 4 um, rails VSS IREF OUT1 OUT2: 43.53 x 7.63 um
+    ("nespi_nmirror", (2.0, 4.0, 8, 1, 4, "n"), 332.1339),
+    # the same in an nwell 0.18 um outside the ring: 43.64 x 7.74 um
+    ("nespi_pmirror", (2.0, 4.0, 8, 1, 4, "p"), 337.7736),
+    # two rows of six units of 2.5 / 2.5 um, rails VSS S GA DA GB DB: 27.74 x 16.46 um
+    ("nespi_ccpair", (2.5, 2.5, 6, 2, 6, "n"), 456.6004),
+])
+def test_bbox_from_the_row_constants(drawn, name, outline, area):
+    _, cell, _ = drawn[name]
+    width, height = _outline(*outline)
+    assert cell.dbbox().width() == pytest.approx(width, abs=1e-9)
+    assert cell.dbbox().height() == pytest.approx(height, abs=1e-9)
+    assert width * height == pytest.approx(area, abs=1e-6)
 
 
 # centroids of the drawn pair

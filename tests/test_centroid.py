@@ -24,14 +24,15 @@ def _box(cell, layout, name, x1, y1, x2, y2):
     cell.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
-def draw(path, rows, shift=None, length=None, labels=("GA", "GB", "VSS")):
+def draw(path, rows, shift=None, length=None, width=None, labels=("GA", "GB", "VSS")):
     """Units on the pattern's pitch, row 0 routed down to its rails and row 1 up to its own.
 
-    shift and length map (row, column) to an (dx, dy) offset in um and a poly length.
-    Each net's two rails are joined by an li1 strap left or right of the array, and
-    only row 0's rails carry labels, so row 1 is found through the strap alone.
+    shift, length and width map (row, column) to an (dx, dy) offset in um, a poly
+    length and a diff width. Each net's two rails are joined by an li1 strap left or
+    right of the array, and only row 0's rails carry labels, so row 1 is found through
+    the strap alone.
     """
-    shift, length = shift or {}, length or {}
+    shift, length, width = shift or {}, length or {}, width or {}
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("nespi_ccpair")
@@ -49,11 +50,12 @@ def draw(path, rows, shift=None, length=None, labels=("GA", "GB", "VSS")):
             x = c * PITCH + dx
             bottom = r * ROW_PITCH + dy
             half = length.get((r, c), LENGTH) / 2
-            _box(cell, layout, "diff.drawing", x - DIFF_HALF, bottom, x + DIFF_HALF, bottom + WIDTH)
+            top = bottom + width.get((r, c), WIDTH)
+            _box(cell, layout, "diff.drawing", x - DIFF_HALF, bottom, x + DIFF_HALF, top)
 
             # gate poly out to its rail
             y = rail_y(r, kind)
-            low, high = min(bottom - 0.2, y - 0.15), max(bottom + WIDTH + 0.2, y + 0.15)
+            low, high = min(bottom - 0.2, y - 0.15), max(top + 0.2, y + 0.15)
             _box(cell, layout, "poly.drawing", x - half, low, x + half, high)
             _box(cell, layout, "poly.drawing", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
@@ -201,6 +203,70 @@ def test_wider_side_fails_on_area_alone(tmp_path):
     with pytest.raises(centroid.CheckFailure, match="^area: .* ratio of 1.2,") as failure:
         centroid.check(result)
     assert len(failure.value.failures) == 1
+
+
+# area ratio at its tolerance
+
+TALL = 5.0   # um of diff, so that one dbu more on one unit moves the ratio by 1e-4
+
+
+@pytest.mark.parametrize("side, extra, ratio, passes", [
+    ("A", 0.009, 1.0009, True),
+    ("A", 0.010, 1.0010, True),
+    ("A", 0.011, 1.0011, False),
+    ("B", 0.009, 1 / 1.0009, True),
+    ("B", 0.011, 1 / 1.0011, False),
+], ids=["a_1.0009", "a_at_limit", "a_1.0011", "b_1.0009", "b_1.0011"])
+def test_area_ratio_edge(tmp_path, side, extra, ratio, passes):
+    width = {(0, column): TALL for column in range(len(ROW[0]))}
+    width[(0, ROW[0].index(side))] += extra
+    result = centroid.measure(draw(tmp_path / "pair.gds", ROW, width=width))
+
+    # two units of 0.15 x 5 um a side, one of them taller by extra
+    assert result.area_ratio == pytest.approx(ratio, abs=1e-9)
+    assert result.worst_error < centroid.LIMIT
+    if passes:
+        assert centroid.check(result) is result
+    else:
+        with pytest.raises(centroid.CheckFailure, match=r"^area: .* past the 0\.1 % limit") as failure:
+            centroid.check(result)
+        assert len(failure.value.failures) == 1
+
+
+# gate with a hole
+
+def _cut_poly(path, x1, y1, x2, y2):
+    """Cut a hole in the cell's poly. The GDS writer splits the holed polygon, and measure merges it back."""
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell("nespi_ccpair")
+    index = layout.layer(*layer("poly.drawing"))
+    poly = db.Region(cell.shapes(index)) - db.Region(db.DBox(x1, y1, x2, y2).to_itype(layout.dbu))
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(poly)
+    layout.write(str(path))
+    return path
+
+
+def test_gate_with_a_hole(tmp_path):
+    # The A unit at x = 1 is 0.6 um long with a 0.2 x 0.3 um hole right of and above its centre.
+    path = _cut_poly(draw(tmp_path / "pair.gds", ROW, length={(0, 1): 0.6}), 1.0, 0.5, 1.2, 0.8)
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell("nespi_ccpair")
+    gates = (db.Region(cell.begin_shapes_rec(layout.layer(*layer("poly.drawing"))))
+             & db.Region(cell.begin_shapes_rec(layout.layer(*layer("diff.drawing"))))).merged()
+    assert sorted(polygon.holes() for polygon in gates.each()) == [0, 0, 0, 0, 0, 1]
+    result = centroid.measure(path)
+
+    # Moments by hand: the 0.6 x 1 um gate at (1, 0.5), less the hole at (1.1, 0.65),
+    # plus the plain unit at (4, 0.5), give 0.69 um2 at (1.643478, 0.486957).
+    area = 0.6 * 1.0 - 0.2 * 0.3 + LENGTH * WIDTH
+    x = (0.6 * 1.0 - 0.06 * 1.1 + LENGTH * WIDTH * 4.0) / area
+    y = (0.6 * 0.5 - 0.06 * 0.65 + LENGTH * WIDTH * 0.5) / area
+    assert result.a.gates == 2
+    assert result.a.area == pytest.approx(0.69, abs=1e-9)
+    assert (result.a.x, result.a.y) == (pytest.approx(x, abs=1e-6), pytest.approx(y, abs=1e-6))
 
 
 # cannot measure

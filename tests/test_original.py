@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from nespi.layers import layer
-from nespi.original import KIT_GDS, OriginalError, copies
+from nespi.original import KIT_GDS, OriginalError, copies, copies_in
 from nespi.spiral import layout
 from nespi.stack import kit_dir, read_stack
 
@@ -64,9 +64,31 @@ def test_renamed_copy_fails_by_shapes(kit, tmp_path):
     assert (KIT_CELL, "R0") in _shape_findings(findings)
 
 
-def test_rotated_mirrored_copy_fails_by_shapes(kit, tmp_path):
-    findings = copies(_paste(kit, tmp_path / "turned.gds", RENAMED, db.Trans(1, True, 0, 0)))
-    assert (KIT_CELL, "MXR90") in _shape_findings(findings)
+# Cadence orientations by where each takes the point (1, 2): MX mirrors y, MY mirrors x,
+# and MXR90 and MYR90 mirror first, then turn by 90 degrees.
+ORIENTATIONS = {
+    "R0": ((1, 2), db.Trans.R0),
+    "R90": ((-2, 1), db.Trans.R90),
+    "R180": ((-1, -2), db.Trans.R180),
+    "R270": ((2, -1), db.Trans.R270),
+    "MX": ((1, -2), db.Trans.M0),
+    "MY": ((-1, 2), db.Trans.M90),
+    "MXR90": ((2, 1), db.Trans.M45),
+    "MYR90": ((-2, -1), db.Trans.M135),
+}
+
+
+def _turn(name):
+    point, code = ORIENTATIONS[name]
+    trans = db.Trans(code)
+    assert trans.trans(db.Point(1, 2)) == db.Point(*point)
+    return trans
+
+
+@pytest.mark.parametrize("name", ORIENTATIONS)
+def test_turned_copy_fails_by_shapes(kit, tmp_path, name):
+    findings = copies(_paste(kit, tmp_path / "turned.gds", RENAMED, _turn(name)))
+    assert _shape_findings(findings) == {(KIT_CELL, name)}
 
 
 def test_nudged_poly_passes(kit, tmp_path):
@@ -129,7 +151,7 @@ def test_primitives_pass(tmp_path, name):
 
 # a kit cell flattened into a larger cell of ours
 
-def _embed(kit, path, nudge=False):
+def _embed(kit, path, nudge=False, turn=db.Trans(db.Trans.M45)):
     from nespi.cells import mirror
 
     ours, cell, _ = mirror.draw(mirror.DEFAULTS["nespi_nmirror"])
@@ -138,8 +160,12 @@ def _embed(kit, path, nudge=False):
     if nudge:
         poly = ours.find_layer(*layer("poly.drawing"))
         next(iter(copy.shapes(poly).each())).transform(db.Trans(1, 0))
+
+    # the copy's lower left 2 um right of the mirror, on the mirror's baseline
     offset = cell.bbox().right + 2000
-    cell.insert(db.CellInstArray(copy.cell_index(), db.Trans(1, True, offset, 0)))
+    turned = copy.bbox().transformed(turn)
+    place = db.Trans(db.Vector(offset - turned.left, -turned.bottom)) * turn
+    cell.insert(db.CellInstArray(copy.cell_index(), place))
     cell.flatten(True)
 
     # a met1 wire of ours running into the copy's box from outside
@@ -151,11 +177,14 @@ def _embed(kit, path, nudge=False):
     return path
 
 
-def test_embedded_copy_fails(kit, tmp_path):
-    findings = copies(_embed(kit, tmp_path / "embedded.gds"))
+# This kit cell's largest poly has holes, which a turned polygon lists in another
+# order than our merged copy, so the anchor's key sorts them.
+@pytest.mark.parametrize("name", ORIENTATIONS)
+def test_embedded_copy_fails(kit, tmp_path, name):
+    findings = copies(_embed(kit, tmp_path / "embedded.gds", turn=_turn(name)))
     embedded = {(finding.cell, finding.kit_cell, finding.orientation) for finding in findings
                 if finding.reason == "embedded"}
-    assert ("nespi_nmirror", KIT_CELL, "MXR90") in embedded
+    assert ("nespi_nmirror", KIT_CELL, name) in embedded
 
 
 def test_embedded_nudged_copy_passes(kit, tmp_path):
@@ -191,3 +220,55 @@ def test_metal_kit_cell_beside_ours_fails(kit, tmp_path):
 
 def test_metal_inside_a_plate_of_ours_passes(kit, tmp_path):
     assert copies(_metal_beside(kit, tmp_path / "plate.gds", plate=True)) == []
+
+
+# every kit cell, embedded in every orientation
+
+# The test coils have none of the compared layers, so they are compared on their
+# drawn layers only where ours has none of them either, never inside a cell with met1.
+COILS = {f"sky130_fd_pr__rf_test_coil{number}" for number in (1, 2, 3)}
+
+# Kit cells missed besides the three coils, none in any orientation
+HOLE_ORDER_MISSES = {"R0": 0, "R90": 0, "R180": 0, "R270": 0, "MX": 0, "MY": 0, "MXR90": 0, "MYR90": 0}
+
+
+@pytest.fixture(scope="module")
+def embedded_misses(kit):
+    """Every kit cell flattened into a cell of ours beside a met1 box, and the cells missed by orientation."""
+    cells = [cell for cell in kit.each_cell() if not cell.bbox().empty()]
+    misses = {name: set() for name in ORIENTATIONS}
+    for kit_cell in cells:
+        for name in ORIENTATIONS:
+            ours = db.Layout()
+            ours.dbu = kit.dbu
+            top = ours.create_cell("nespi_top")
+            copy = ours.create_cell("pasted")
+            copy.copy_tree(kit_cell)
+            top.insert(db.CellInstArray(copy.cell_index(), db.Trans(db.Vector(100000, 0)) * _turn(name)))
+            top.shapes(ours.layer(*layer("met1.drawing"))).insert(db.Box(0, 0, 1000, 1000))
+            top.flatten(True)
+            found = {(finding.cell, finding.kit_cell) for finding in copies_in(ours)
+                     if finding.reason == "embedded"}
+            if ("nespi_top", kit_cell.name) not in found:
+                misses[name].add(kit_cell.name)
+    return len(cells), misses
+
+
+def test_embedded_misses_are_the_listed_ones(embedded_misses):
+    cells, misses = embedded_misses
+    assert cells == 290
+    assert all(COILS <= missed for missed in misses.values())
+    assert {name: len(missed - COILS) for name, missed in misses.items()} == HOLE_ORDER_MISSES
+
+
+def test_every_kit_cell_is_found_embedded_in_every_orientation(embedded_misses):
+    _, misses = embedded_misses
+    assert not any(missed - COILS for missed in misses.values())
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="a kit cell without diff, tap, poly or met1 is compared on its own drawn layers "
+                          "only in a cell of ours that has none of those four")
+def test_kit_coils_are_found_inside_a_cell_with_met1(embedded_misses):
+    _, misses = embedded_misses
+    assert not any(missed & COILS for missed in misses.values())
