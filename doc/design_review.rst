@@ -146,7 +146,10 @@ under ``tests/``, and a signoff run means ``signoff run signoff/wakeup.toml``.
      - The ``inductor`` device has the shield nodes S1 and S2 as pins, and
        the extraction ends Cox on them
      - The ``spiral_model`` row at every corner, the ``cox_to_vss`` fault
-       (2.7 to 6.3 %), and ``test_model.py::test_shield_resistance_counts``
+       (0.66 to 1.58 % against the row's 1 %, over the limit at three
+       corners, in the signoff run on 44af2c4), and
+       ``test_model.py::test_shield_resistance_counts`` (Cox tied to VSS reads
+       the first cut's Q 3.7 % high single-ended and 2.0 % high differential)
    * - R2-4. Bandwidth is signed off with no load on the 3 Mohm outputs
      - serious
      - The port table of doc/detector.rst states 0.5 pF on each output, and

@@ -108,13 +108,14 @@ against the generator's recorded inputs (``build/gds/nespi_spiral.inputs.json``)
 - The poly strips are counted in all and in each quadrant, and the covered
   extent (the poly with slots no wider than the drawn slot closed) must agree
   with the record to one dbu along its outline (3.4 um2 on the default
-  shield of 568 strips, 4.6 um2 on the first cut's 768).
+  shield of 568 strips, 4.6 um2 on the first cut's 768). Every poly shape
+  must be a rectangular strip, so a notch that moves none of these figures
+  still fails.
 - The frame must not close a loop, and P1, P2 and VSS must land on the nets
   of the spiral and the shield.
 
-A random draw of 26 layout faults on the first-cut coil had left eight that the
-rays alone passed. Each of their five kinds is a test on a copy of the built GDS
-in ``tests/test_outline.py``, and the check now fails all of them.
+The faults below pass the rays alone. Each is a test on a copy of the built
+GDS in ``tests/test_outline.py``, and the check fails all of them.
 
 .. list-table::
    :header-rows: 1
@@ -134,6 +135,8 @@ in ``tests/test_outline.py``, and the check now fails all of them.
      - a met5 difference at (41, -167) um
    * - one quadrant of the shield removed, 8 strips of 768, one strip fewer
      - the strip counts
+   * - a 0.5 x 0.5 um notch in the edge of one strip
+     - ``shield: measured 1 poly shapes that are not rectangular strips``
 
 Model
 -----
@@ -185,8 +188,9 @@ The model is written as two SPICE views. ``build/models/inductor.spice`` holds
 the subcircuit ``inductor P1 P2 VSS S1 S2`` with the series branch, Rsub and
 Csub from S1 and S2 to VSS, and the bare-substrate branches. The DC resistance
 is the kit's own devices, so temperature and the metal corner come from the
-kit. The skin-effect excess is a fixed resistor, evaluated at 0.85 GHz and 27 C
-(0.2 % of Rs). Our extraction ``build/extracted/nespi_spiral.spice`` places
+kit. The skin-effect excess is a fixed resistor, evaluated at 0.85 GHz and 27 C.
+On the default coil it is 0.0322 ohm, 0.10 % of Rs (the ``Rskin`` line that
+``nespi spiral model --spice inductor.spice`` writes, against its ``Rs_ohm``). Our extraction ``build/extracted/nespi_spiral.spice`` places
 that device and writes Cox from each port to its shield node, and Cp between
 the ports, as wiring capacitance, which is what signoff's pex check counts.
 
@@ -285,8 +289,9 @@ Differential Q at the other corners is 3.94 (ss_cold), 6.03 (ff_cold), 3.84
 (ff_hot), 3.00 (sf) and 4.61 (fs). The narrow turns that the match wants cost
 Q, so the stretch row's 4 is missed at five corners and listed in
 ``signoff/pending``. The first cut reached 4.86 at tt and 3.43 at ss_hot. The
-sizer finds Q 4.29 for the same 26.4 nH (n 9, w 8 um, r 162.49 um), but that
-coil matches less well over the corners.
+sizer finds Q 4.29 for the same 26.4 nH (n 9, w 8 um, r 162.475 um, from
+``nespi spiral size --l 26.4e-9 --freq 0.85e9 --area 155000``), but that coil
+matches less well over the corners.
 
 The project's own spec row ``spiral_model`` holds the extracted netlist in
 ngspice against the pi model it was written from, at each corner's temperature
@@ -300,8 +305,21 @@ first cut). Magic takes no fringe shielding across 45 degree gaps (two 45
 degree met5 lines 2 um apart extract like two lone lines), and the default
 coil's narrow turns have more facing edge for their area. Given back the
 fringe of the diagonal half of the facing edges, the model reads 660 fF
-(978 fF on the first cut), within 1.5 % of Magic on both coils, shielded and
-bare. ``tests/test_magic_cox.py`` holds that figure to Magic within 5 %.
+(978 fF on the first cut). Magic reads below that by 1.08 % on the default
+coil, 1.54 % on the default coil without its shield, and 0.61 % and 1.28 % on
+the first cut shielded and bare, as printed by
+``.venv/bin/python -m pytest -s tests/test_magic_cox.py``.
+``tests/test_magic_cox.py`` holds that figure to Magic within 5 %.
+
+Magic sees the coil as one net, so the split between the ports is held on a
+copy with the inner via4 array removed. Magic then reads the coil with the P1
+lead as one net and the underpass with the P2 lead as another. The model puts
+half the coil and the P1 lead at P1, and half the coil, the P2 lead and the
+underpass at P2, so the coil's net must agree with twice P1 less the P1 lead
+(within 5 %, 1.3 % on the default coil) and the underpass net with P2 less P1
+plus the P1 lead (within 20 %, where Magic reads 6 to 17 % high on the four
+coils). The capacitance between the two nets is the n - 1 crossings, which
+must agree with the crossing's area and fringe terms within 10 %.
 
 Independent checks of the model
 -------------------------------
@@ -324,7 +342,9 @@ The model's Ls must agree with the sum within 5 % on 21 coils in
 4 um and r 60 to 205 um. Fifteen do, the default coil by -0.09 % and the first
 cut by +1.03 % (``nespi spiral greenhouse --cases tests/cases/greenhouse.toml``).
 Six miss and are listed, in the cases file, as strict expected failures and in
-``nespi:check:greenhouse``.
+``nespi:check:greenhouse``. Each listed miss must also stay within one point of
+the error it is listed with, so that a miss that drifts fails as an ordinary
+test failure.
 
 .. list-table::
    :header-rows: 1
@@ -360,15 +380,9 @@ Six miss and are listed, in the cases file, as strict expected failures and in
 
 The misses are coils of two or three turns and coils with a fill ratio between
 0.15 and 0.3, where the Wheeler term reads high. At n 8 and above the two
-agree within 2.6 %. Four other closed forms were tried on the set as it stood
-before the default coil was added (20 coils, 14 within 5 % for the model), each
-with the model's lead term: the current-sheet expression with the octagon's
-coefficients (15 within 5 %, but high on every coil, worst +10.1 %), the
-data-fitted monomial (9, worst +12.5 %), and the Wheeler formula with the
-diameters across the corners (none) or at the mean of flats and corners (4).
-These figures come from a one-off script that is not kept in the repository.
-None does clearly better, so the model keeps the Wheeler formula and the
-misses stay listed. The coils that the block uses have eight or more turns.
+agree within 2.6 %. No other closed form has been compared in a run kept in
+the repository, so the model keeps the Wheeler formula and the misses stay
+listed. The coils that the block uses have eight or more turns.
 
 **scikit-rf against ngspice.** The model's two-port is built with scikit-rf and
 reduced to one port as the de-embedding lab does, and L and Q, differential and
@@ -414,8 +428,9 @@ compared case. Formula 1 alone gives 202.58 um with the diameters across the
 flats, as the model reads them, and 209.41 um across the corners, which
 suggests that the article's tool takes the octagon's diameter across its
 corners. The model's leads and underpass add inductance and shrink the coil
-further. ``tests/test_sizer.py::test_article_case_gates`` is a listed miss with
-both figures.
+further. ``tests/test_sizer.py::test_article_case_is_recomputed`` pins the
+200.13 um, and ``tests/test_sizer.py::test_article_case_gates`` is a listed
+miss with both figures, held within one point of its -4.47 %.
 
 ``make bench`` times a cold search and compares one model evaluation with one
 Greenhouse summation of the default coil. On this machine a search for the
@@ -551,9 +566,12 @@ MiM low with metal high at 85 C. Both come from
 ``nespi spiral match --coil 10,6,140 --trim 28.9 --series 1323.8``, which also
 gives the corner table further down. ``tests/test_match.py`` holds the
 search's |S11| and gain against an ngspice ``.ac`` of the same L-match, with
-the kit's MiM device and the coil's own extraction, within 0.2 dB at tt and at
-MiM high with metal low at -40 C, on the default coil and on the first cut.
-The two agree within 0.01 dB.
+the kit's MiM device and the coil's own extraction, within 0.02 dB at each of
+the seven sign-off corners of ``signoff/wakeup.limits.toml``, on the default
+coil and on the first cut. The design's margin on |S11| is a few tenths of a
+dB, so the limit is a tenth of that. The two agree within 0.007 dB, the worst
+being |S11| at ff_cold (0.0069 dB on the first cut, 0.0059 dB on the default
+coil), from ``tests/test_match.py::test_search_against_ngspice``.
 
 Against the 107.8 fF centring on the pair alone (trim 42.5 fF, series
 1322.7 fF, -10.24 dB, 7.35 dB) the trim falls by 13.6 fF for the 11.5 fF

@@ -193,10 +193,19 @@ def compared(tmp_path_factory, stack):
     return found
 
 
+class ListedMiss(AssertionError):
+    """A listed miss that still misses, which its strict xfail expects."""
+
+
+# A listed miss must stay within a point of the error it was listed with, so a
+# miss that drifts fails as an ordinary AssertionError rather than as the miss.
+DRIFT = 1.0     # percentage points
+
+
 def _case(name):
     if name in MISSES:
         return pytest.param(name, marks=pytest.mark.xfail(
-            strict=True, reason=f"listed miss, {MISSES[name]:+.2f} % when listed"))
+            strict=True, raises=ListedMiss, reason=f"listed miss, {MISSES[name]:+.2f} % when listed"))
     return name
 
 
@@ -204,8 +213,17 @@ def _case(name):
 def test_model_tracks_greenhouse(compared, name):
     _, ls, reference = compared[name]
     error = error_pct(ls, reference)
-    assert meets(error, TOLERANCE), (f"{name}: model Ls {ls * 1e9:.3f} nH is {error:+.2f} % off the "
-                                     f"Greenhouse sum {reference * 1e9:.3f} nH")
+    if name in MISSES:
+        assert error == pytest.approx(MISSES[name], abs=DRIFT), \
+            f"{name}: listed at {MISSES[name]:+.2f} %, now {error:+.2f} %"
+    if not meets(error, TOLERANCE):
+        raise ListedMiss(f"{name}: model Ls {ls * 1e9:.3f} nH is {error:+.2f} % off the "
+                         f"Greenhouse sum {reference * 1e9:.3f} nH")
+
+
+@pytest.mark.parametrize("error, drifted", [(-12.24, False), (-11.25, False), (-11.23, True), (31.6, True)])
+def test_drift_bound(error, drifted):
+    assert (abs(error - MISSES["n2-w2-s4-r200"]) > DRIFT) is drifted
 
 
 def test_table(compared, capsys):

@@ -35,7 +35,7 @@ def test_kit_l_is_the_sum_of_its_inductors(tmp_path):
     # L0 and L1 of sky130_fd_pr__ind_03_90 in series through ct
     hand_sum = 760.5e-12 + 760.5e-12
     coil = kit_coils.read_coil(kit_coils.coil_folder() / "sky130_fd_pr__ind_03_90.model.spice")
-    assert coil.series_sum == pytest.approx(hand_sum, rel=1e-9)
+    assert coil.series_sum == pytest.approx(hand_sum, rel=1e-9, abs=0)
     assert kit_coils.kit_inductance(coil, tmp_path) == pytest.approx(hand_sum, rel=0.01)
 
 

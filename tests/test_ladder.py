@@ -17,7 +17,7 @@ def test_figures_from_y_match_the_pi_model(model):
     figures = model.figures(F_MODEL)
     ours = ladder.figures_from_y(model.y_matrix(F_MODEL), F_MODEL)
     for name in ladder.FIGURES:
-        assert ours[name] == pytest.approx(figures[name], rel=1e-9)
+        assert ours[name] == pytest.approx(figures[name], rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("f", [F_MODEL, 5e9])
@@ -69,12 +69,24 @@ def test_no_resonance_is_refused():
         ladder.self_resonance(coil)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss nespi:stretch:ladder: at 0.85 GHz the pi model is "
-                   "9.7 % high on L and 10.7 % low on Q differentially (9.5 % and 9.9 % single-ended) "
+class ListedMiss(AssertionError):
+    """The listed miss still missing, which the strict xfail expects."""
+
+
+# first cut, pi model against the ladder in percent, when listed
+LISTED = {"l_diff": 9.7, "q_diff": -10.7, "l_se": 9.5, "q_se": -9.9}
+
+
+@pytest.mark.xfail(strict=True, raises=ListedMiss, reason="listed miss nespi:stretch:ladder: at 0.85 GHz the pi "
+                   "model is 9.7 % high on L and 10.7 % low on Q differentially (9.5 % and 9.9 % single-ended) "
                    "against the 64-section ladder")
 def test_pi_model_matches_the_ladder(found):
-    for name in ladder.FIGURES:
-        assert found["pi"][name] == pytest.approx(found["ladder"][name], rel=0.03)
+    errors = {name: 100 * (found["pi"][name] / found["ladder"][name] - 1) for name in ladder.FIGURES}
+    for name, listed in LISTED.items():
+        assert errors[name] == pytest.approx(listed, abs=1.0), \
+            f"{name}: listed at {listed:+.1f} %, now {errors[name]:+.2f} %"
+    if max(abs(error) for error in errors.values()) > 3.0:
+        raise ListedMiss(", ".join(f"{name} {error:+.2f} %" for name, error in errors.items()))
 
 
 @pytest.mark.parametrize("arguments, name", [

@@ -1,4 +1,6 @@
 import math
+import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -8,7 +10,9 @@ from nespi.spiral.ngspice import SimulationError, read_values
 
 # the first cut of the architecture's own search
 DESIGN = layout.Params(n=8, w=8.0, s=2.0, r=180.0)
-SPICE_LIMIT = 0.2   # dB
+# The design's margin on |S11| is a few tenths of a dB, so the search must agree
+# with ngspice to a few hundredths.
+SPICE_LIMIT = 0.02   # dB
 
 # the default coil, and the gate above which its exact match at tt needs a negative trim
 COIL = layout.Params(n=10, w=6.0, s=2.0, r=140.0)
@@ -19,6 +23,18 @@ GATE = 119.3            # fF, benches/tb_det_cap.sp on the extracted nespi_detec
 TRIM, SERIES = 28.9, 1323.8     # fF
 SPAN = (112.38, 140.76)         # fF
 TYPICAL = match.POINTS.index(match.Point("nom", 27.0, "nom"))
+
+
+def signoff_corners():
+    """The sign-off corners of signoff/wakeup.limits.toml as points of the search."""
+    path = Path(__file__).resolve().parents[1] / "signoff/wakeup.limits.toml"
+    names = {None: "nom", "high": "high", "low": "low"}
+    corners = tomllib.loads(path.read_text())["corner"]
+    return {corner["name"]: match.Point(names[corner.get("cap")], float(corner["temp"]), names[corner.get("res")])
+            for corner in corners}
+
+
+CORNERS = signoff_corners()
 
 
 @pytest.fixture(scope="module")
@@ -43,24 +59,39 @@ def test_mim_corners_come_from_the_kit(kit):
     assert len(match.POINTS) == 27
 
 
-@pytest.mark.parametrize("params", [DESIGN, COIL], ids=["first_cut", "default"])
-@pytest.mark.parametrize("point", [match.Point("nom", 27.0, "nom"), match.Point("high", -40.0, "low")],
-                         ids=["tt", "mim_high_metal_low_cold"])
-def test_search_against_ngspice(tmp_path, kit, circuit, params, point):
-    centred = match.centre(params, kit, circuit, 7.0, match.coil_admittances(params, kit, circuit, exact=True))
+def test_signoff_corners_are_read():
+    assert len(CORNERS) == 7
+    assert CORNERS["tt"] == match.Point("nom", 27.0, "nom")
+    assert CORNERS["ff_cold"] == match.Point("low", -40.0, "low")
+    assert CORNERS["sf"] == match.Point("low", 27.0, "high")
+    assert CORNERS["fs"] == match.Point("high", 27.0, "low")
+    assert all(point in match.POINTS for point in CORNERS.values())
+
+
+@pytest.fixture(scope="module")
+def centred(kit, circuit):
+    return {name: match.centre(params, kit, circuit, 7.0, match.coil_admittances(params, kit, circuit, exact=True))
+            for name, params in (("first_cut", DESIGN), ("default", COIL))}
+
+
+@pytest.mark.parametrize("coil", ["first_cut", "default"])
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_search_against_ngspice(tmp_path, kit, circuit, centred, coil, corner):
+    found = centred[coil]
+    point = CORNERS[corner]
     index = match.POINTS.index(point)
-    s11, gain = match.simulate(centred, point, kit, circuit, tmp_path)
-    compare.hold({"s11_db": abs(s11 - centred.s11_db[index]), "gain_db": abs(gain - centred.gain_db[index])},
+    s11, gain = match.simulate(found, point, kit, circuit, tmp_path)
+    compare.hold({"s11_db": abs(s11 - found.s11_db[index]), "gain_db": abs(gain - found.gain_db[index])},
                  SPICE_LIMIT, unit="dB")
 
 
-@pytest.mark.parametrize("difference, holds", [(0.199, True), (0.201, False)])
+@pytest.mark.parametrize("difference, holds", [(0.0199, True), (0.0201, False)])
 def test_spice_tolerance(difference, holds):
     found = {"s11_db": 0.01, "gain_db": difference}
     if holds:
         assert compare.hold(found, SPICE_LIMIT, unit="dB") == ("gain_db", difference)
     else:
-        with pytest.raises(compare.ToleranceError, match="gain_db is off by 0.201 dB"):
+        with pytest.raises(compare.ToleranceError, match="gain_db is off by 0.0201 dB"):
             compare.hold(found, SPICE_LIMIT, unit="dB")
 
 
@@ -74,7 +105,7 @@ def test_centred_is_better_than_the_start_over_the_corners(kit, circuit, design)
 
 
 def test_default_gate_is_the_bench_figure(capsys):
-    assert match.Circuit().c_gate == pytest.approx(GATE * 1e-15)
+    assert match.Circuit().c_gate * 1e15 == pytest.approx(GATE)
     assert cli.main(["spiral", "match", "--coil", "10,6,140", "--trim", str(TRIM), "--series", str(SERIES)]) == 0
     assert f"gate {GATE:g} fF" in capsys.readouterr().out
 

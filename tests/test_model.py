@@ -36,14 +36,20 @@ def test_lead_inductance_by_hand():
 
 
 def test_rs_dc_is_sheet_times_squares(model, stack):
-    g = model.geometry
     m5, m4 = stack.met5, stack.met4
     assert (m5.rsh, m5.dw, m4.rsh, m4.dw) == pytest.approx((0.0275, 0.045, 0.046, 0.0125))
-    squares5 = (g.spiral_length + g.lead1 + g.lead2) / (10.0 - 0.09)
+
+    # turns from their mid apothems 185 - 12k um, leads of 30 and 28 um, a 106 um
+    # underpass and two via4 arrays of 36 cuts
+    spiral = sum(16 * math.tan(math.pi / 8) * (185 - 12 * k) for k in range(8))
+    squares5 = (spiral + 30.0 + 28.0) / (10.0 - 0.09)
     squares4 = 106.0 / (10.0 - 0.025)
     hand = 0.0275 * squares5 + 0.046 * squares4 + 2 * 0.38 / 36
-    assert g.spiral_length == pytest.approx(7581.77, abs=0.01)
     assert model.r_dc(27.0) == pytest.approx(hand, rel=1e-9)
+
+
+def test_first_cut_rdc_regression_pin(model):
+    # regression pin: the same code's figure, held against the hand sum above
     assert model.r_dc(27.0) == pytest.approx(21.71, abs=0.01)
 
 
@@ -64,7 +70,7 @@ def test_skin_factor():
 
 
 def test_single_ended_shunt_is_half_the_differential(model):
-    # differential ports see Cox1 and Cox2 in series, single-ended only Cox1
+    # Differential ports see the two shunts in series, single-ended only the one at P1.
     low = 1e7
     w = 2 * math.pi * low
     y = model.y_matrix(low)
@@ -72,18 +78,51 @@ def test_single_ended_shunt_is_half_the_differential(model):
     shield = 1 / (1 / (1j * w * model.cox1) + model.rsub1 / (1 + 1j * w * model.rsub1 * model.csub1))
     bare = 1 / (1 / (1j * w * model.coxb1) + model.rbare1 / (1 + 1j * w * model.rbare1 * model.cbare1))
     assert y[0, 0] - series == pytest.approx(shield + bare)
+
+    single = y[0, 0] + y[0, 1]
+    differential = single * (y[1, 1] + y[1, 0]) / (single + y[1, 1] + y[1, 0])
+    c1, c2 = model.cox1 + model.coxb1, model.cox2 + model.coxb2
+    assert single.imag / w * 1e15 == pytest.approx(c1 * 1e15, rel=1e-3)
+    assert differential.imag / single.imag == pytest.approx(c2 / (c1 + c2), rel=1e-3)
+    assert differential.imag / single.imag == pytest.approx(0.5, abs=0.02)
+
     figures = model.figures(low)
     assert figures["l_diff"] == pytest.approx(model.ls, rel=0.01)
     assert figures["l_se"] == pytest.approx(model.ls, rel=0.01)
 
 
-def test_figures_of_the_default_coil(model):
+def _q_by_hand(model, f=0.85e9):
+    """Differential and single-ended Q from the elements, by series and parallel sums."""
+    w = 2 * math.pi * f
+
+    def shunt(cox, r, c):
+        return 1 / (1j * w * cox) + 1 / (1 / r + 1j * w * c)
+
+    series = 1 / (1 / (model.rs(f) + 1j * w * model.ls) + 1j * w * model.cp)
+    ports = [1 / (1 / shunt(model.cox1, model.rsub1, model.csub1) + 1 / shunt(model.coxb1, model.rbare1, model.cbare1)),
+             1 / (1 / shunt(model.cox2, model.rsub2, model.csub2) + 1 / shunt(model.coxb2, model.rbare2, model.cbare2))]
+    z_diff = 1 / (1 / series + 1 / (ports[0] + ports[1]))
+    z_se = 1 / (1 / series + 1 / ports[0])
+    return z_diff.imag / z_diff.real, z_se.imag / z_se.real
+
+
+def test_first_cut_figures_regression_pin(model):
+    # regression pins: the first cut's figures from the same code, with the
+    # independent sum of the elements in test_first_cut_q_by_hand beside them
     figures = model.figures()
     assert model.ls * 1e9 == pytest.approx(23.99, abs=0.01)
     assert figures["q_diff"] == pytest.approx(4.86, abs=0.01)
     assert figures["q_se"] == pytest.approx(4.02, abs=0.01)
     assert figures["q_diff"] > figures["q_se"]
     assert figures["l_se"] > figures["l_diff"] > model.ls
+
+
+@pytest.mark.parametrize("f", [0.85e9, 2e9])
+def test_first_cut_q_by_hand(model, f):
+    q_diff, q_se = _q_by_hand(model, f)
+    figures = model.figures(f)
+    assert figures["q_diff"] == pytest.approx(q_diff, rel=1e-9)
+    assert figures["q_se"] == pytest.approx(q_se, rel=1e-9)
 
 
 def test_shield_lowers_the_shunt_loss(stack):
@@ -94,13 +133,16 @@ def test_shield_lowers_the_shunt_loss(stack):
 
 
 def test_shield_resistance_counts(model):
-    # Cox straight to VSS, as a plain extraction would write it, hides the shield's loss
-    tied = dataclasses.replace(model.geometry)
-    lossless = PiModel(tied, model.stack)
-    lossless.rsub1 = lossless.rsub2 = 1e-6
-    poor = PiModel(tied, model.stack)
+    # Cox straight to VSS, as a plain extraction would write it, hides the shield's
+    # loss: on the first cut it reads single-ended Q 3.7 % high and differential 2.0 %.
+    tied = PiModel(model.geometry, model.stack)
+    tied.rsub1 = tied.rsub2 = 1e-6
+    poor = PiModel(model.geometry, model.stack)
     poor.rsub1 = poor.rsub2 = 60.0
-    assert lossless.figures()["q_se"] > model.figures()["q_se"] > poor.figures()["q_se"]
+    ours, lossless = model.figures(), tied.figures()
+    assert lossless["q_se"] / ours["q_se"] - 1 == pytest.approx(0.037, abs=0.005)
+    assert lossless["q_diff"] / ours["q_diff"] - 1 == pytest.approx(0.020, abs=0.005)
+    assert ours["q_se"] > poor.figures()["q_se"]
 
 
 def test_extraction_ends_cox_on_the_shield_nodes(model):
@@ -160,10 +202,12 @@ def test_shield_resistance_by_hand(model):
 
 
 def test_shield_capacitance_by_hand(model):
-    # the silicon under the 390 um square shield, 80 um deep, sets Csub
+    # The silicon under the 390 um square shield, 80 um deep, sets Csub. The strips
+    # run on under the frame's contacts, which adds 3 %, and the poly in series
+    # takes 1 % back.
     silicon = 8.854e-12 * 11.7 * (390e-6) ** 2 / 80e-6
     assert silicon == pytest.approx(0.197e-12, rel=0.01)
-    assert model.csub1 == pytest.approx(silicon / 2, rel=0.02)
+    assert 2 * model.csub1 * 1e15 == pytest.approx(silicon * 1e15, rel=0.03)
 
 
 def test_cp_by_hand(model):
@@ -185,9 +229,25 @@ def test_cp_by_hand(model):
     gaps = sum(side * 16 * math.tan(math.pi / 8) * (190 - 12 * k - 11) * (lengths[k] / total) ** 2
                for k in range(7))
 
-    hand = (underpass + gaps) * 1e-18
-    assert hand == pytest.approx(24.5e-15, abs=0.3e-15)
-    assert 0.9 * hand <= model.cp <= 1.1 * hand
+    # each term on its own, so that a part that is lost cannot hide in the sum
+    assert underpass * 1e-3 == pytest.approx(17.07, abs=0.01)
+    assert gaps * 1e-3 == pytest.approx(7.54, abs=0.01)
+    # in aF, because approx's default absolute tolerance of 1e-12 would swallow farads
+    assert model.cp_underpass * 1e18 == pytest.approx(underpass, rel=0.03)
+    assert model.cp_turns * 1e18 == pytest.approx(gaps, rel=0.03)
+    assert model.cp == model.cp_underpass + model.cp_turns
+
+
+def test_cox_by_port_by_hand(model, stack):
+    # Each port takes half of the coil over the shield, and P2 the met4 underpass
+    # too, 106 x 10 um over poly with both fringes.
+    underpass = 106.0 * (10.0 * 10.01 + 2 * 38.11)
+    assert (stack.met4_area_poly, stack.met4_fringe_poly) == pytest.approx((10.01, 38.11))
+    assert (model.cox2 - model.cox1) * 1e18 == pytest.approx(underpass, rel=1e-6)
+
+    # the leads, 30 um at P1 and 28 um at P2, over the bare substrate
+    lead = 10.0 * stack.met5_area_sub + 2 * stack.met5_fringe_sub
+    assert (model.coxb1 - model.coxb2) * 1e18 == pytest.approx(2.0 * lead, rel=1e-6)
 
 
 def test_half_the_strips_lower_single_ended_q(tmp_path, stack):
@@ -209,7 +269,10 @@ def test_half_the_strips_lower_single_ended_q(tmp_path, stack):
 
     assert half.geometry.shield.strips == 384 and full.geometry.shield.strips == 768
     assert half.shield_cover() == pytest.approx(full.shield_cover(), rel=0.01)
-    assert half.csub1 == pytest.approx(full.csub1 / 2, rel=0.05)
+    # The silicon under the covered extent, in series with the poly, sets Csub, and
+    # closing the 2.5 um slots leaves that extent as it was.
+    assert half.geometry.shield.extent == pytest.approx(full.geometry.shield.extent, rel=0.01)
+    assert half.csub1 * 1e15 == pytest.approx(full.csub1 * 1e15, rel=0.01)
     assert half.r_strips == pytest.approx(2 * full.r_strips, rel=0.1)
     assert half.r_frame == pytest.approx(full.r_frame)
     assert half.figures()["q_se"] < full.figures()["q_se"]

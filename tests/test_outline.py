@@ -111,6 +111,24 @@ def test_missing_strips_fail(built, tmp_path, kept, message):
     assert message in failures, failures
 
 
+def _notch_one_strip(drawing, cell):
+    # 0.5 x 0.5 um out of the lower edge of the longest strip of the right quadrant,
+    # which moves neither its width, the slots nor the extent past their tolerance
+    shapes = cell.shapes(drawing.layer(*layer("poly.drawing")))
+    right = [shape for shape in shapes.each() if shape.bbox().left > abs(shape.bbox().center().y)]
+    strip = max(right, key=lambda shape: (shape.bbox().width(), shape.bbox().bottom))
+    box = strip.bbox()
+    middle = box.center().x
+    notched = db.Region(box) - db.Region(db.Box(middle - 250, box.bottom, middle + 250, box.bottom + 500))
+    shapes.erase(strip)
+    shapes.insert(notched)
+
+
+def test_notched_strip_fails(built, tmp_path):
+    failures = _damaged(built, tmp_path, _notch_one_strip)
+    assert failures == ["shield: measured 1 poly shapes that are not rectangular strips"], failures
+
+
 # Slivers along the outer left flat (x = -190 um) and along the outer upper-left
 # diagonal, just inside and just past each DR-4 tolerance.
 def _sliver_on_flat(width_dbu):

@@ -20,16 +20,29 @@ def test_article_case_is_recomputed(stack):
     assert case["gates"] == sizer.article_gates(case["d_out"])
     print("\n".join(sizer.article_report(case)))
 
+    # the sizer's figure, listed in signoff/pending as nespi:check:article
+    assert case["d_out"] == pytest.approx(200.13, abs=0.005)
+
     # formula 1 alone, across the flats, as in the architecture's feasibility note
     assert case["formula_flats"] == pytest.approx(202.6, abs=0.05)
     assert case["formula_corners"] == pytest.approx(209.4, abs=0.05)
 
 
-@pytest.mark.xfail(strict=True, reason="listed compared case: the sizer gives 200.13 um across the flats against "
-                   "the article's 209.5 um; formula 1 alone gives 202.58 um across the flats and 209.41 um across "
-                   "the corners, and the model adds the leads and underpass")
+class ListedMiss(AssertionError):
+    """The article case still short of the article, which the strict xfail expects."""
+
+
+@pytest.mark.xfail(strict=True, raises=ListedMiss, reason="listed compared case: the sizer gives 200.13 um across "
+                   "the flats against the article's 209.5 um; formula 1 alone gives 202.58 um across the flats and "
+                   "209.41 um across the corners, and the model adds the leads and underpass")
 def test_article_case_gates(stack):
-    assert sizer.article_case(stack)["gates"]
+    case = sizer.article_case(stack)
+
+    # within a point of the -4.47 % it is listed with
+    error = 100 * case["error"] / case["expected"]
+    assert error == pytest.approx(100 * (200.13 / 209.5 - 1), abs=1.0), f"now {error:+.2f} %"
+    if not case["gates"]:
+        raise ListedMiss(f"{case['d_out']:.2f} um against {case['expected']:g} um")
 
 
 @pytest.mark.parametrize("d_out, gates", [(209.5, True), (209.99, True), (209.01, True),
