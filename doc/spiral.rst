@@ -438,6 +438,113 @@ default coil's 26.4 nH took 0.40 s cold and 0.14 s warm, against the 2 s
 budget, and one model evaluation (0.65 ms) took 0.010 of one Greenhouse
 summation (64 ms). The times move by a third from run to run.
 
+Designer's coil
+---------------
+
+A coil sized for a design goes into a simulation as one subcircuit that holds
+the whole pi model. Take the 20 nH coil at 0.85 GHz inside 0.1 mm2 as an
+example. ``nespi spiral size --l 20e-9 --freq 0.85e9 --area 100000`` puts
+n 8, w 6 um, s 2 um, r 136.935 um first (Q 3.465, a cell of 92237 um2), and
+its model file is written with
+
+::
+
+   nespi spiral model --n 8 --w 6 --s 2 --r 136.935 -o examples/coil_n8_w6_s2_r136p935.spice
+
+The subcircuit is named after the coil (``coil_n8_w6_s2_r136p935``, with p
+for a decimal point and ``_noshield`` for a coil without its shield), or
+``--name`` sets it. ``--geometry`` builds it from a measured GDS instead of
+the parameters, as the build does for the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Connects to
+   * - P1
+     - the outer turn's lead
+   * - P2
+     - the underpass lead
+   * - VSS
+     - the shield's tie and the substrate
+
+The file holds the series branch, the shield under each port, Cox1, Cox2 and
+Cp, which is what ``inductor`` and the extraction's ``nespi_spiral`` hold
+between them. Use this subcircuit in a designer's deck. ``inductor`` is the
+device that the cell's schematic and the sign-off extraction are built on,
+and it leaves out Cox1, Cox2 and Cp. Its shield nodes S1 and S2 reach P1 and
+P2 only through Cox, so used alone it is the series Ls and Rs with the small
+bare-substrate branches, and it reads close to Ls rather than the coil's L at
+the frequency.
+
+The metal runs are the kit's met5 and met4 resistor devices, so a deck needs
+the kit's library line, and the temperature and metal corner come from the
+kit (``.temp`` and the section, for example ``ll`` for the low resistors).
+The skin-effect resistor is held at its value at the model's frequency
+(``--freq``, 0.85 GHz by default) and 27 C. For this coil ``nespi spiral
+model`` prints Rs 27.06 ohm at 0.85 GHz against 27.03 ohm at DC, so the skin
+effect is small here, and the file can be swept over the band around its
+frequency (Sweep below gives the error at 1.5 GHz). Far above it the file's
+Rs falls behind the model's, so a sweep to several GHz should take the
+Touchstone file or a model file written at a higher ``--freq``.
+
+``examples/coil_lq.sp`` runs as it stands with ``ngspice -b
+examples/coil_lq.sp`` from any folder, once PDK_ROOT is /opt/pdk (otherwise
+edit its ``.lib`` line). It prints L and Q at 0.85 GHz, differential (P1 to
+P2 with VSS on ground) and single-ended (P2 and VSS on ground).
+
+.. list-table::
+   :header-rows: 1
+
+   * - At 0.85 GHz, 27 C, tt
+     - L
+     - Q
+   * - differential
+     - 20.014 nH
+     - 3.465
+   * - single-ended
+     - 21.067 nH
+     - 3.241
+
+``tests/test_model_file.py`` runs the deck with ngspice and holds its four
+figures against the model's own L and Q within 1 %. The worst is single-ended
+L, off by 0.00004 % (``.venv/bin/python -m pytest -s
+tests/test_model_file.py``). The test also writes the model file again with
+the command above and checks that the committed copy is the same.
+
+Sweep
+~~~~~
+
+``nespi spiral sweep`` takes the same coil options and prints L, Q and R,
+differential and single-ended, from ``--start`` to ``--stop`` in
+``--points`` evenly spaced frequencies (0.1 to 3 GHz in 30 points by
+default), then the self-resonance of each and the lower of the two. The
+self-resonance is the first frequency up to 10 GHz where Im(Z) falls through
+zero, found on a 400-point logarithmic grid from 10 MHz and refined by root
+search. A sweep must start above 0 Hz, stop at 10 GHz at most and above its
+start, and take 2 to 10001 points.
+
+::
+
+   nespi spiral sweep --n 8 --w 6 --s 2 --r 136.935 --touchstone coil.s2p --plot coil.png
+
+For the example coil the sweep gives a self-resonance of 3.428 GHz
+differential and 2.515 GHz single-ended, so the single-ended port limits the
+coil to well below 2.5 GHz. ``--touchstone`` writes the two-port through
+scikit-rf as S parameters in 50 ohm, with P1 and P2 referred to VSS and Rs
+taken at each frequency. ``--plot`` draws L and Q against frequency for the
+coil asked for, with the model frequency dotted and each self-resonance
+dashed. L and Q change sign at a resonance, and the line is broken there
+rather than drawn through it.
+
+``tests/test_sweep.py`` holds the Touchstone file against an ngspice ``.ac``
+of the model file at 0.3, 0.85 and 1.5 GHz. Every Z entry, and L and Q
+differential and single-ended, must agree within 1 %. The worst is Q
+differential at 1.5 GHz, off by 0.21 %, which is the skin-effect resistor
+held at its 0.85 GHz value (``.venv/bin/python -m pytest -s
+tests/test_sweep.py``). The same comparison with Ls doubled in the model file
+fails.
+
 Match search
 ------------
 
@@ -607,6 +714,59 @@ worst gain at both (``--gate 116.5`` and ``--gate 124.3`` on the same
 command). The row ``det_gate`` of ``signoff/wakeup.toml`` holds the detector's
 capacitance inside this range, rounded inward to 112.4 and 140.7 fF.
 
+One coil
+~~~~~~~~
+
+``nespi spiral match --coil n,w,r`` takes one coil instead of the search.
+With ``--trim`` and ``--series`` it evaluates those MiMs. Without them it
+centres the two MiMs on the coil as the search does, prints them with the
+27-point table, and counts the points that miss -10 dB. For the default coil
+(``--coil 10,6,140``) that gives the trim of 28.9 fF and series MiM of
+1323.8 fF above, and ``--gate-range`` then works on the centred MiMs. When no
+centring holds the gain floor, the command exits with status 2 and one line
+that gives the floor and the best worst |S11| the coil reaches without it.
+For n 6, w 6 um, r 175 um that is -10.47 dB at 6.12 dB of worst gain. The
+same coil centres with ``--gain-margin 0.47`` and is refused at 0.48.
+
+``--s`` sets the spacing of the coil (and of every coil in the search) and
+``--freq`` the frequency of the match. The frequency reaches the coil's model,
+the admittances of the MiMs and the pad, and the ngspice deck that the tests
+hold the match against. The gate stays at the 119.3 fF that the detector bench
+reads at 0.85 GHz unless ``--gate`` is given. For example,
+``nespi spiral size --l 10e-9 --freq 2.4e9`` puts n 6, w 6 um, r 106.03 um
+first (Q 6.64), and ``nespi spiral match --coil 6,6,106.03 --freq 2.4e9``
+centres it on no trim and a 296.4 fF series MiM. It reads -20.76 dB at tt and
+10.44 dB of worst gain, but its worst |S11| is -8.44 dB (MiM low, metal high,
+85 C) and 5 of the 27 points miss -10 dB. At 0.85 GHz the same coil holds no
+centring to the 7 dB floor. ``tests/test_match.py`` holds the 2.4 GHz match
+against ngspice at tt within 0.02 dB.
+
+Every option is checked before anything is printed. A value outside its limit
+stops the command with one line that names the option and the limit, and
+status 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Accepted values
+   * - ``--trim``
+     - 0 fF or more
+   * - ``--series``, ``--bypass``
+     - above 0 (fF, pF)
+   * - ``--gate``, ``--pad``
+     - 0 fF or more
+   * - ``--freq``
+     - above 0, up to 10 GHz (the model's range)
+   * - ``--s``
+     - 1.6 um (met5's minimum spacing) or more, on the 5 nm grid
+   * - ``--area``
+     - above 0, up to 200000 um2
+   * - ``--gain-margin``, ``--top``
+     - 0 or more
+
+A value that is not finite (nan or inf) is refused for every option.
+
 Gain floor
 ~~~~~~~~~~
 
@@ -713,5 +873,8 @@ three of the seven corners.
 The MiM corners move the trim and the series MiM together, so a trim that does
 not follow them is the next lever, and that study belongs to the block.
 ``doc/spiral_lq.png`` (L and Q against frequency) and ``doc/match_corners.png``
-(|S11| and gain over the MiM corners at the default gate and MiMs) are written
-by ``make plots`` (``nespi/views/spiral_plots.py``).
+are written by ``make plots`` (``nespi/views/spiral_plots.py``). The match
+plot centres the default coil at the default gate as the search does and draws
+|S11| and gain from 0.6 to 1.1 GHz at every one of the 27 points, with the
+-10 dB limit and the 7 dB gain floor (match_gain from
+``signoff/wakeup.limits.toml`` plus the 1 dB margin).

@@ -5,6 +5,7 @@ import json
 import sys
 from pathlib import Path
 
+from .configs import describe, prepare
 from .stack import StackError, read_stack
 
 
@@ -39,7 +40,7 @@ def _params(args):
 def _spiral_gds(args):
     from .spiral import layout
 
-    record = layout.write(args.output, _params(args), read_stack())
+    record = layout.write(prepare(args.output), _params(args), read_stack())
     print(f"wrote {args.output} (n = {record['n']}, w = {record['w']:g} um, s = {record['s']:g} um, "
           f"r = {record['r']:g} um, shield {'on' if record['shield']['present'] else 'off'})")
 
@@ -82,11 +83,23 @@ def _spiral_model(args):
     if args.extracted:
         Path(args.extracted).parent.mkdir(parents=True, exist_ok=True)
         Path(args.extracted).write_text(netlist.extracted(model, source))
+    if args.output:
+        name = netlist.write_coil(args.output, model, source, args.name)
+        print(f"wrote {args.output} (subcircuit {name} on P1, P2 and VSS)")
+
+
+def _spiral_sweep(args):
+    from .spiral import sweep
+
+    frequencies = sweep.band(args.start, args.stop, args.points)
+    model, source = _model(args)
+    sweep.run(model, source, frequencies, args.temp, args.corner, args.name, args.touchstone, args.plot)
 
 
 def _spiral_ladder(args):
     from .spiral import ladder
 
+    ladder.check_sections(args.sections)
     model, source = _model(args)
     print(f"* nespi_spiral pi model against a {args.sections}-section ladder ({source})")
     for line in ladder.report(model, args.sections, args.freq, args.temp):
@@ -96,7 +109,10 @@ def _spiral_ladder(args):
 def _spiral_size(args):
     from .spiral import layout, sizer
 
+    if args.top < 1:
+        raise ValueError(f"top = {args.top} must be at least 1 coil")
     stack = read_stack()
+    sizer.check_spacing(args.s, stack)
     for line in sizer.article_report(sizer.article_case(stack)):
         print(line)
     found = sizer.size(args.l, args.freq, args.area, stack, s=args.s, port=args.port, shield=not args.no_shield)
@@ -110,20 +126,23 @@ def _spiral_size(args):
 
 def _spiral_match(args):
     from .spiral import match
+    from .spiral.layout import MAX_CELL_AREA
 
     s11_limit, gain_limit = _match_limits(args.limits)
-    circuit = match.Circuit(c_gate=args.gate * 1e-15, c_bypass=args.bypass * 1e-12,
-                            c_pad=None if args.pad is None else args.pad * 1e-15)
+    circuit = match.circuit_of(args.gate, args.bypass, args.pad, args.freq)
+    floor = gain_limit + match.check_value(args.gain_margin, "--gain-margin", "dB")
+    match.check_value(args.area, "--area", "um2", open_below=True, most=MAX_CELL_AREA)
+    match.check_value(args.top, "--top", "coils")
     kit = match.Kit()
-    floor = gain_limit + args.gain_margin
+    match.check_spacing(args.s, kit.stack)
     if args.coil:
         return _match_evaluate(args, kit, circuit, s11_limit, floor)
-    if args.gate_range:
-        raise ValueError("--gate-range needs --coil, --trim and --series")
+    if args.gate_range or args.trim is not None or args.series is not None:
+        raise ValueError("--gate-range, --trim and --series: each needs --coil")
     print(f"match search: worst |S11| over {len(match.POINTS)} points (MiM, metal and temperature corners), "
           f"worst gain at least {floor:g} dB, cell inside {args.area:g} um2")
     _print_circuit(circuit, kit)
-    pick, found = match.best(kit, circuit, s11_limit, floor, args.area)
+    pick, found = match.best(kit, circuit, s11_limit, floor, args.area, s=args.s)
     if pick is None:
         miss = f", the best reaching {found[0].worst_s11:.2f} dB" if found else ""
         raise ValueError(f"no coil of the grid matches to {s11_limit:g} dB at every point{miss}")
@@ -137,8 +156,8 @@ def _spiral_match(args):
 
 
 def _print_circuit(circuit, kit):
-    print(f"gate {circuit.c_gate * 1e15:g} fF, bypass {circuit.c_bypass * 1e12:g} pF, "
-          f"pad {circuit.pad(kit.stack) * 1e15:.1f} fF at RFIN")
+    print(f"at {circuit.frequency / 1e9:g} GHz: gate {circuit.c_gate * 1e15:g} fF, "
+          f"bypass {circuit.c_bypass * 1e12:g} pF, pad {circuit.pad(kit.stack) * 1e15:.1f} fF at RFIN")
 
 
 def _match_evaluate(args, kit, circuit, s11_limit, floor):
@@ -146,21 +165,31 @@ def _match_evaluate(args, kit, circuit, s11_limit, floor):
 
     try:
         n, w, r = args.coil.split(",")
-        params = layout.Params(n=int(n), w=float(w), r=float(r))
+        params = layout.Params(n=int(n), w=float(w), s=args.s, r=float(r))
     except ValueError:
         raise ValueError(f"--coil {args.coil!r} must be n,w,r (turns, um, um)") from None
-    if args.trim is None or args.series is None:
-        raise ValueError("--coil needs --trim and --series, in fF at the nominal MiM corner")
-    _print_circuit(circuit, kit)
-    y_coil = match.coil_admittances(params, kit, circuit, exact=True)
-    s11, gain = match.response(y_coil, args.trim * 1e-15, args.series * 1e-15, kit, circuit)
-    for line in match.report(match.Match(params, args.trim * 1e-15, args.series * 1e-15,
-                                         tuple(s11), tuple(gain))):
+    if (args.trim is None) != (args.series is None):
+        raise ValueError("--coil needs --trim and --series together (fF at the nominal MiM corner), "
+                         "or neither to centre them")
+    if args.trim is None:
+        found, y_coil = match.centre_coil(params, kit, circuit, floor)
+        _print_circuit(circuit, kit)
+        print(f"trim and series MiM centred on the worst |S11|, worst gain at least {floor:g} dB")
+    else:
+        trim = match.check_value(args.trim, "--trim", "fF") * 1e-15
+        series = match.check_value(args.series, "--series", "fF", open_below=True) * 1e-15
+        y_coil = match.coil_admittances(params, kit, circuit, exact=True)
+        s11, gain = match.response(y_coil, trim, series, kit, circuit)
+        found = match.Match(params, trim, series, tuple(s11), tuple(gain))
+        _print_circuit(circuit, kit)
+    for line in match.report(found):
         print(line)
+    misses = sum(s11 > s11_limit for s11 in found.s11_db)
+    print(f"{misses} of {len(match.POINTS)} points miss the {s11_limit:g} dB |S11| limit")
     if not args.gate_range:
         return
 
-    span = match.gate_span(y_coil, args.trim * 1e-15, args.series * 1e-15, kit, circuit, s11_limit, floor)
+    span = match.gate_span(y_coil, found.c_trim, found.c_series, kit, circuit, s11_limit, floor)
     if span is None:
         raise ValueError(f"no gate range: the match misses {s11_limit:g} dB or {floor:g} dB of gain "
                          f"at {args.gate:g} fF")
@@ -169,13 +198,9 @@ def _match_evaluate(args, kit, circuit, s11_limit, floor):
 
 
 def _match_limits(path):
-    import tomllib
+    from .spiral.match import LIMITS, read_limits
 
-    try:
-        rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
-        return float(rows["s11"]["max"]), float(rows["match_gain"]["min"])
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise ValueError(f"{path}: cannot read the s11 and match_gain rows ({error})") from None
+    return read_limits(LIMITS if path is None else path)
 
 
 def _stack(args):
@@ -206,14 +231,28 @@ def main(argv=None):
 
     gds = verbs.add_parser("gds", help="write the spiral's GDS and its recorded inputs")
     _geometry_arguments(gds)
-    gds.add_argument("-o", "--output", default="build/gds/nespi_spiral.gds")
+    # no default, so a trial coil never lands on the built cell's GDS
+    gds.add_argument("-o", "--output", required=True,
+                     help="GDS to write, required; the recorded inputs go beside it as .inputs.json")
     gds.set_defaults(run=_spiral_gds)
 
     model = verbs.add_parser("model", help="print the pi model and write its SPICE views")
     _model_arguments(model)
     model.add_argument("--spice", help="write the inductor model subcircuit here")
     model.add_argument("--extracted", help="write the extracted nespi_spiral here")
+    model.add_argument("-o", "--output", help="write the whole pi model as one subcircuit on P1, P2 and VSS here")
+    model.add_argument("--name", help="name of that subcircuit (coil_n10_w6_s2_r140 style if not given)")
     model.set_defaults(run=_spiral_model)
+
+    sweep = verbs.add_parser("sweep", help="L, Q and R over a band, self-resonance, Touchstone file and plot")
+    _model_arguments(sweep)
+    sweep.add_argument("--start", type=float, default=0.1e9, help="first frequency, Hz")
+    sweep.add_argument("--stop", type=float, default=3e9, help="last frequency, Hz")
+    sweep.add_argument("--points", type=int, default=30, help="frequencies from start to stop")
+    sweep.add_argument("--touchstone", help="write the two-port here (.s2p)")
+    sweep.add_argument("--plot", help="write L and Q against frequency here (PNG)")
+    sweep.add_argument("--name", help="name of the coil (coil_n10_w6_s2_r140 style if not given)")
+    sweep.set_defaults(run=_spiral_sweep)
 
     ladder = verbs.add_parser("ladder", help="hold the pi model against a distributed ladder")
     _model_arguments(ladder)
@@ -231,15 +270,19 @@ def main(argv=None):
     size.set_defaults(run=_spiral_size)
 
     match = verbs.add_parser("match", help="size coil, capacitance at DET and series MiM together")
-    match.add_argument("--limits", default="signoff/wakeup.limits.toml", help="specification with s11 and match_gain")
+    match.add_argument("--limits", default=None,
+                       help="specification with s11 and match_gain (default: the project's signoff/wakeup.limits.toml)")
     match.add_argument("--gain-margin", type=float, default=1.0, help="dB over the gain limit")
     match.add_argument("--area", type=float, default=155000.0, help="largest spiral cell, um2")
+    match.add_argument("--s", type=float, default=2.0, help="spacing, um")
+    match.add_argument("--freq", type=float, default=0.85e9, help="frequency, Hz")
     # tt figure of benches/tb_det_cap.sp on the extracted nespi_detector, as Circuit.c_gate
     match.add_argument("--gate", type=float, default=119.3, help="detector capacitance at DET, fF")
     match.add_argument("--bypass", type=float, default=10.0, help="bypass MiM on VB, pF")
     match.add_argument("--pad", type=float, help="capacitance at RFIN, fF (a 60 um met5 pad if not given)")
     match.add_argument("--top", type=int, default=10, help="coils to print")
-    match.add_argument("--coil", help="n,w,r: evaluate this coil with --trim and --series instead of searching")
+    match.add_argument("--coil", help="n,w,r: this coil instead of a search, centred unless --trim and --series "
+                                      "are given")
     match.add_argument("--trim", type=float, help="trim MiM, fF at nom")
     match.add_argument("--series", type=float, help="series MiM, fF at nom")
     match.add_argument("--gate-range", action="store_true",
@@ -263,12 +306,19 @@ def main(argv=None):
 
         modules = {"measure": measure_module, "check": check_module, "greenhouse": greenhouse_module,
                    "kit-coils": kit_coils_module}
-        return modules[argv[1]].main(argv[2:])
+        try:
+            return modules[argv[1]].main(argv[2:])
+        except OSError as error:
+            print(f"nespi: {describe(error)}", file=sys.stderr)
+            return 2
 
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (StackError, ValueError) as error:
         print(f"nespi: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        print(f"nespi: {describe(error)}", file=sys.stderr)
         return 2
     return 0

@@ -287,3 +287,186 @@ def test_evaluate_a_given_coil(capsys):
 def test_evaluate_refuses_bad_arguments(capsys, arguments, words):
     assert cli.main(["spiral", "match"] + arguments) == 2
     assert words in capsys.readouterr().err
+
+
+# a coil from `nespi spiral size --l 10e-9 --freq 2.4e9` (its first row), matched there
+FAST = layout.Params(n=6, w=6.0, s=2.0, r=106.03)
+FAST_FREQUENCY = 2.4e9
+# a coil whose centring holds a floor of 6.47 dB but not 6.48 dB
+LOSSY = "6,6,175"
+
+
+def run(capsys, *arguments):
+    code = cli.main(["spiral", "match", *arguments])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def reported_mims(out):
+    line = next(line for line in out.splitlines() if line.startswith("trim MiM"))
+    words = line.replace(",", "").split()
+    return float(words[2]), float(words[6])
+
+
+def test_default_coil_centred_without_mims(capsys):
+    code, out, _ = run(capsys, "--coil", "10,6,140")
+    assert code == 0
+    trim, series = reported_mims(out)
+    assert trim == pytest.approx(TRIM, abs=0.5)
+    assert series == pytest.approx(SERIES, abs=0.5)
+    assert "centred" in out
+    assert sum(line.startswith("MiM ") for line in out.splitlines()) == len(match.POINTS)
+    assert out.splitlines()[-1] == "0 of 27 points miss the -10 dB |S11| limit"
+
+
+def test_centred_gate_range_uses_the_centred_mims(capsys):
+    code, out, _ = run(capsys, "--coil", "10,6,140", "--gate-range")
+    assert code == 0
+    low, high = (float(word) for word in out.splitlines()[-1].split()[2:5:2])
+    assert low == pytest.approx(SPAN[0], abs=0.1)
+    assert high == pytest.approx(SPAN[1], abs=0.1)
+
+
+@pytest.mark.parametrize("coil, best", [(LOSSY, "-10.47 dB"), ("3,12,110", "-0.87 dB")],
+                         ids=["floor", "no_nominal_match"])
+def test_coil_that_misses_the_floor_says_so(capsys, coil, best):
+    code, out, err = run(capsys, "--coil", coil)
+    assert code == 2
+    assert out == ""
+    assert len(err.splitlines()) == 1
+    assert "holds the 7 dB gain floor" in err
+    assert f"best worst |S11| is {best}" in err
+
+
+@pytest.mark.parametrize("margin, held", [("0.47", True), ("0.48", False)])
+def test_floor_just_either_side_of_a_coils_reach(capsys, margin, held):
+    code, out, err = run(capsys, "--coil", LOSSY, "--gain-margin", margin)
+    assert (code == 0) is held
+    if held:
+        assert min(float(line.split()[-1]) for line in out.splitlines() if line.startswith("MiM ")) >= 6.47
+    else:
+        assert "holds the 6.48 dB gain floor" in err
+
+
+@pytest.fixture(scope="module")
+def fast(kit):
+    circuit = match.Circuit(frequency=FAST_FREQUENCY)
+    return circuit, match.centre_coil(FAST, kit, circuit, 7.0)[0]
+
+
+def test_fast_coil_is_the_sizers_pick(kit):
+    from nespi.spiral import sizer
+
+    assert sizer.size(10e-9, FAST_FREQUENCY, 155000.0, kit.stack)[0].params == FAST
+
+
+def test_fast_coil_centres_at_its_own_frequency(kit, fast):
+    circuit, found = fast
+    assert found.worst_gain >= 7.0
+    assert found.s11_db[TYPICAL] < -20.0
+
+    # the same MiMs at 0.85 GHz are nowhere near a match
+    slow = match.Circuit()
+    y_coil = match.coil_admittances(FAST, kit, slow, exact=True)
+    assert match.response(y_coil, found.c_trim, found.c_series, kit, slow)[0][TYPICAL] > -1.0
+    with pytest.raises(ValueError, match="holds the 7 dB gain floor"):
+        match.centre_coil(FAST, kit, slow, 7.0)
+
+
+def test_fast_coil_against_ngspice(tmp_path, kit, fast):
+    circuit, found = fast
+    s11, gain = match.simulate(found, CORNERS["tt"], kit, circuit, tmp_path)
+    compare.hold({"s11_db": abs(s11 - found.s11_db[TYPICAL]), "gain_db": abs(gain - found.gain_db[TYPICAL])},
+                 SPICE_LIMIT, unit="dB")
+    assert f"ac lin 1 {FAST_FREQUENCY:g} {FAST_FREQUENCY:g}" in match.deck(found, CORNERS["tt"], kit, circuit)
+
+
+def test_fast_coil_on_the_command_line(capsys, fast):
+    code, out, _ = run(capsys, "--coil", "6,6,106.03", "--freq", "2.4e9")
+    assert code == 0
+    assert out.startswith("at 2.4 GHz")
+    assert reported_mims(out) == (round(fast[1].c_trim * 1e15, 1), round(fast[1].c_series * 1e15, 1))
+
+
+def test_spacing_reaches_the_coil(capsys):
+    code, out, _ = run(capsys, "--coil", "10,6,140", "--s", "1.6", "--trim", str(TRIM), "--series", str(SERIES))
+    assert code == 0
+    assert "coil n 10, w 6 um, s 1.6 um, r 140 um" in out
+
+
+GIVEN = ["--coil", "10,6,140", "--trim", str(TRIM), "--series", str(SERIES)]
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["--trim=-100"], "--trim must be finite and at least 0 fF"),
+    (["--trim=-0.001"], "--trim must be finite and at least 0 fF"),
+    (["--trim", "nan"], "--trim must be finite"),
+    (["--trim", "0", "--series", "0"], "--series must be finite and above 0 fF"),
+    (["--series", "inf"], "--series must be finite"),
+    (["--gate", "nan"], "--gate must be finite and at least 0 fF"),
+    (["--gate=-0.001"], "--gate must be finite and at least 0 fF"),
+    (["--freq", "0"], "--freq = 0.0 Hz is outside the model's range, above 0 and up to 10 GHz"),
+    (["--freq", "nan"], "--freq = nan Hz is outside"),
+    (["--freq", "10.001e9"], "--freq = 10001000000.0 Hz is outside"),
+    (["--s", "0"], "--s must be finite and at least 1.6 um"),
+    (["--s", "1.595"], "--s must be finite and at least 1.6 um"),
+    (["--s", "nan"], "--s must be finite"),
+    (["--s", "2.001"], "--s = 2.001 um is off the 5 nm grid"),
+    (["--bypass", "0"], "--bypass must be finite and above 0 pF"),
+    (["--pad=-0.001"], "--pad must be finite and at least 0 fF"),
+    (["--area", "0"], "--area must be finite and above 0 um2"),
+    (["--area", "200000.5"], "at most 200000 um2"),
+    (["--gain-margin=-0.01"], "--gain-margin must be finite and at least 0 dB"),
+    (["--top=-1"], "--top must be finite and at least 0"),
+])
+def test_bad_input_refused(capsys, arguments, words):
+    code, out, err = run(capsys, *GIVEN, *arguments)
+    assert code == 2
+    assert out == ""
+    assert len(err.splitlines()) == 1 and err.startswith("nespi: ")
+    assert words in err
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--trim", "0"], ["--series", "0.001"], ["--gate", "0"], ["--freq", "10e9"], ["--s", "1.6"], ["--s", "2.005"],
+    ["--bypass", "0.001"], ["--pad", "0"], ["--area", "200000"], ["--gain-margin", "0"], ["--top", "0"],
+], ids=lambda arguments: "".join(arguments))
+def test_input_at_each_limit_taken(capsys, arguments):
+    code, out, _ = run(capsys, *GIVEN, *arguments)
+    assert code == 0
+    rows = [line.split() for line in out.splitlines() if line.startswith("MiM ")]
+    assert len(rows) == len(match.POINTS)
+    assert all(math.isfinite(float(row[-1])) and math.isfinite(float(row[-2])) for row in rows)
+
+
+@pytest.mark.parametrize("arguments", [["--s", "0"], ["--freq", "nan"], ["--area", "nan"], ["--trim", "10"],
+                                       ["--series", "1000"]])
+def test_search_refuses_bad_input_before_searching(capsys, arguments):
+    code, out, err = run(capsys, *arguments)
+    assert code == 2 and out == ""
+    assert err.startswith("nespi: --")
+
+
+def test_match_plot_over_every_point(kit, circuit, centred):
+    from nespi.views import spiral_plots
+
+    pick = centred["default"]
+    s11, gain = spiral_plots.match_band(pick, kit, circuit, [0.8e9, circuit.frequency])
+    assert s11.shape == gain.shape == (2, len(match.POINTS))
+    assert s11[1] == pytest.approx(pick.s11_db, abs=1e-9)
+    assert gain[1] == pytest.approx(pick.gain_db, abs=1e-9)
+
+
+def test_match_plot_written(tmp_path, capsys):
+    from nespi.views import spiral_plots
+
+    assert spiral_plots.main(["--folder", str(tmp_path)]) == 0
+    assert (tmp_path / "match_corners.png").stat().st_size > 0
+    assert f"wrote {tmp_path / 'match_corners.png'}" in capsys.readouterr().out
+
+
+def test_match_plot_refuses_missing_limits(tmp_path):
+    from nespi.views import spiral_plots
+
+    with pytest.raises(ValueError, match="cannot read the s11 and match_gain rows"):
+        spiral_plots.main(["--folder", str(tmp_path), "--limits", str(tmp_path / "none.toml")])

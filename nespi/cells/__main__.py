@@ -3,6 +3,7 @@
 import argparse
 import sys
 
+from .. import configs
 from . import ccpair, mirror
 from .params import DEFAULTS, PairParams
 
@@ -13,9 +14,11 @@ def main(argv=None):
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
     params = DEFAULTS[args.cell]
-    record = (ccpair if isinstance(params, PairParams) else mirror).write(args.output, params)
-    print(f"wrote {args.output} ({record['cell']}, {params.device}, w = {params.w:g} um, l = {params.l:g} um)")
-    return 0
+
+    def make(path):
+        record = (ccpair if isinstance(params, PairParams) else mirror).write(path, params)
+        return f"wrote {path} ({record['cell']}, {params.device}, w = {params.w:g} um, l = {params.l:g} um)"
+    return configs.run("python -m nespi.cells", make, args.output)
 
 
 if __name__ == "__main__":

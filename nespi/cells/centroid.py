@@ -129,9 +129,14 @@ def _side_poly(l2n, regions, labels, name, path, cell):
         where = ", ".join(f"({point.x * cell.layout().dbu:g}, {point.y * cell.layout().dbu:g})"
                           for point in points)
         raise MeasureError(f"{path}: the {name} label at {where} um is not on met1.drawing")
-    poly = db.Region()
+    poly, diff = db.Region(), db.Region()
     for net in nets.values():
         poly += l2n.shapes_of_net(net, regions["poly"], True)
+        diff += l2n.shapes_of_net(net, regions["diff"], True)
+    if poly.is_empty() and not diff.is_empty():
+        raise MeasureError(f"{path}: {name} is not a gate net in cell {cell.name} (its net reaches diff and no "
+                           f"poly, so it is a source or drain); give the gate nets of the two sides, "
+                           f"{SIDE_A} and {SIDE_B} by default")
     return set(nets), poly
 
 

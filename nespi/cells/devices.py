@@ -33,7 +33,8 @@ def _magic_file(suffix, what, pdk_root=None, pdk=None):
     try:
         return path, path.read_text()
     except OSError as error:
-        raise StackError(f"{path}: cannot read the kit's {what} ({error.strerror})") from None
+        reason = error.strerror if kit.is_dir() else f"no kit {kit.name} under PDK_ROOT {kit.parent}"
+        raise StackError(f"{path}: cannot read the kit's {what} ({reason})") from None
 
 
 def magic_tech(pdk_root=None, pdk=None):

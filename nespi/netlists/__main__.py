@@ -3,6 +3,7 @@
 import argparse
 import sys
 
+from .. import configs
 from ..cells.params import DEFAULTS, PairParams
 from . import mos, write
 
@@ -13,9 +14,11 @@ def main(argv=None):
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
     params = DEFAULTS[args.cell]
-    module = (mos.ccpair if isinstance(params, PairParams) else mos.mirror)(params)
-    write(module, args.output, args.cell, "nespi.netlists", "default")
-    return 0
+
+    def make(path):
+        return write((mos.ccpair if isinstance(params, PairParams) else mos.mirror)(params), path, args.cell,
+                     "nespi.netlists", "default")
+    return configs.run("python -m nespi.netlists", make, args.output)
 
 
 if __name__ == "__main__":

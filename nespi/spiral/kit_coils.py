@@ -11,7 +11,7 @@ from pathlib import Path
 from ..stack import StackError, kit_dir, read_stack
 from . import ngspice
 from .layout import Params
-from .model import Geometry, PiModel
+from .model import Geometry, PiModel, check_frequency
 
 F_LOW = 10e6
 FILE_PATTERN = "sky130_fd_pr__ind_*.model.spice"
@@ -287,6 +287,7 @@ class Row:
 
 
 def compare(folder, stack=None, pdk_root=None, pdk=None, frequency=F_LOW, gds=None):
+    check_frequency(frequency)
     coils = find_coils(pdk_root, pdk)
     stack = stack or read_stack()
     gds = Path(gds) if gds else kit_gds(pdk_root, pdk)

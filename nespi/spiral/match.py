@@ -12,12 +12,15 @@ corners rather than matching one of them exactly.
 import dataclasses
 import itertools
 import math
+import tomllib
+from pathlib import Path
 
 import numpy as np
 
+from ..grid import to_dbu
 from ..stack import read_mim, read_stack
 from . import layout, sizer
-from .model import F_MODEL
+from .model import F_MODEL, check_frequency
 
 TEMPERATURES = (-40.0, 27.0, 85.0)
 CORNERS = ("nom", "high", "low")
@@ -25,6 +28,10 @@ Z0 = 50.0
 
 # met5 probe pad at RFIN, um; the GSG structures are not drawn yet
 PAD = 60.0
+
+LIMITS = Path(__file__).resolve().parents[2] / "signoff/wakeup.limits.toml"
+# dB over the specification's match_gain, for the wiring and pad that the block adds
+GAIN_MARGIN = 1.0
 
 # search grid of the coil; r steps with the search's shield
 TURNS = range(3, 13)
@@ -198,6 +205,35 @@ def centre(params, kit, circuit, gain_floor, y_coil=None):
     return best
 
 
+def loosest(params, kit, circuit, y_coil):
+    """The least worst |S11| of a coil with no gain floor: centre() where the
+    nominal match exists, else the best of a wide grid of trims and series MiMs."""
+    found = centre(params, kit, circuit, -math.inf, y_coil)
+    if found is not None:
+        return found
+    trims = np.concatenate(([0.0], np.geomspace(1e-15, 10e-12, 64)))
+    serieses = np.geomspace(10e-15, 100e-12, 97)
+    grid_trim, grid_series = np.meshgrid(trims, serieses, indexing="ij")
+    s11, gain = response(y_coil, grid_trim, grid_series, kit, circuit)
+    index = np.unravel_index(np.nanargmin(s11.max(axis=-1)), grid_trim.shape)
+    return Match(params, float(grid_trim[index]), float(grid_series[index]), tuple(s11[index]), tuple(gain[index]))
+
+
+def centre_coil(params, kit, circuit, gain_floor):
+    """centre() on one coil with its exact model, and the admittances it used.
+    A coil that no centring holds to the gain floor is refused with the best
+    worst |S11| reached without the floor."""
+    y_coil = coil_admittances(params, kit, circuit, exact=True)
+    found = centre(params, kit, circuit, gain_floor, y_coil)
+    if found is not None:
+        return found, y_coil
+    loose = loosest(params, kit, circuit, y_coil)
+    coil = f"coil n {params.n}, w {params.w:g} um, s {params.s:g} um, r {params.r:g} um"
+    raise ValueError(f"{coil}: no centring of the trim and series MiM holds the {gain_floor:g} dB gain floor "
+                     f"at every point (without the floor the best worst |S11| is {loose.worst_s11:.2f} dB, "
+                     f"at {loose.worst_gain:.2f} dB of worst gain)")
+
+
 def holds(y_coil, c_trim, c_series, kit, circuit, s11_limit, gain_floor):
     """True when fixed MiMs keep the |S11| limit and the gain floor at every point."""
     s11, gain = response(y_coil, c_trim, c_series, kit, circuit)
@@ -264,6 +300,43 @@ def best(kit, circuit, s11_limit, gain_floor, area_bound, **grid):
     pick = found[0]
     y_coil = coil_admittances(pick.params, kit, circuit, exact=True)
     return centre(pick.params, kit, circuit, gain_floor, y_coil), found
+
+
+def read_limits(path=LIMITS):
+    """The s11 maximum and match_gain minimum of a specification, dB."""
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
+        return float(rows["s11"]["max"]), float(rows["match_gain"]["min"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ValueError(f"{path}: cannot read the s11 and match_gain rows ({error})") from None
+
+
+def check_value(value, name, unit, least=0.0, open_below=False, most=math.inf):
+    """Refuse an option that is not finite or lies outside its range, naming both."""
+    outside = isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+        or value < least or (open_below and value == least) or value > most
+    if outside:
+        limit = f"above {least:g} {unit}" if open_below else f"at least {least:g} {unit}"
+        if math.isfinite(most):
+            limit += f" and at most {most:g} {unit}"
+        raise ValueError(f"{name} must be finite and {limit}, not {value!r}")
+    return float(value)
+
+
+def check_spacing(s, stack):
+    """Refuse a spacing under met5's minimum or off the 5 nm grid."""
+    check_value(s, "--s", "um", stack.met5.min_space)
+    to_dbu(s, "--s")
+    return float(s)
+
+
+def circuit_of(gate, bypass, pad, frequency):
+    """The Circuit of the command line's options (fF, pF, fF or None, Hz), each checked."""
+    check_frequency(frequency, "--freq")
+    return Circuit(c_gate=check_value(gate, "--gate", "fF") * 1e-15,
+                   c_bypass=check_value(bypass, "--bypass", "pF", open_below=True) * 1e-12,
+                   c_pad=None if pad is None else check_value(pad, "--pad", "fF") * 1e-15,
+                   frequency=float(frequency))
 
 
 def report(match):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import gds
+from .. import configs, gds
 from ..stack import StackError
 from .layout import shield_extent
 
@@ -382,14 +382,14 @@ def main(argv=None):
     parser.add_argument("-o", "--output", help="JSON file to write (default: standard output)")
     args = parser.parse_args(argv)
     try:
+        output = configs.prepare(args.output) if args.output else None
         result = measure(args.gds)
-    except (MeasureError, StackError) as error:
+    except (MeasureError, StackError, configs.OutputError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
     text = json.dumps(result, indent=2) + "\n"
-    if args.output:
-        Path(args.output).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.output).write_text(text)
+    if output:
+        output.write_text(text)
     else:
         sys.stdout.write(text)
     return 0

@@ -6,6 +6,7 @@ import math
 import numpy as np
 from scipy.optimize import brentq
 
+from ..grid import to_dbu
 from . import layout
 from .model import TNOM, Geometry, PiModel, _drawn_shield, check_frequency, series_inductance, wheeler
 
@@ -41,6 +42,16 @@ def _positive(value, name, unit):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise SizeError(f"{name} = {value!r} must be a positive number of {unit}")
     return float(value)
+
+
+def check_spacing(s, stack):
+    """Refuse a spacing that is not a number, under met5's minimum or off the 5 nm grid."""
+    if isinstance(s, bool) or not isinstance(s, (int, float)) or not math.isfinite(s):
+        raise SizeError(f"s = {s!r} must be a finite number of um")
+    if s < stack.met5.min_space:
+        raise SizeError(f"s = {s:g} um is under met5's minimum spacing of {stack.met5.min_space:g} um")
+    to_dbu(s, "s")
+    return float(s)
 
 
 def _on_grid(value):
@@ -129,7 +140,7 @@ def size(target, frequency, area_bound, stack, s=2.0, port="diff", shield=True):
         raise SizeError(f"area bound = {area_bound:g} um2 is above the largest cell of {layout.MAX_CELL_AREA:g} um2")
     if port not in ("diff", "se"):
         raise SizeError(f"port = {port!r} must be diff or se")
-    s = max(s, stack.met5.min_space)
+    s = check_spacing(s, stack)
 
     found, largest = [], (0.0, None)
     for n in TURNS:

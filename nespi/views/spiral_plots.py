@@ -1,6 +1,7 @@
-"""L and Q of the default spiral against frequency, and the match over the MiM corners, as PNG files."""
+"""L and Q of the default spiral against frequency, and its match over the search's points, as PNG files."""
 
 import argparse
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -8,6 +9,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.lines import Line2D  # noqa: E402
 import numpy as np  # noqa: E402
 
 from ..spiral import layout, match, sizer  # noqa: E402
@@ -51,46 +53,60 @@ def inductance_plot(params, stack, path):
     _save(figure, path)
 
 
-def match_plot(params, kit, circuit, gain_floor, path):
+def match_band(pick, kit, circuit, band=BAND):
+    """|S11| and gain in dB of a match at every point of the search, a row for each frequency."""
+    s11, gain = [], []
+    for f in band:
+        at = dataclasses.replace(circuit, frequency=f)
+        y_coil = match.coil_admittances(pick.params, kit, at, exact=True)
+        found = match.response(y_coil, pick.c_trim, pick.c_series, kit, at)
+        s11.append(found[0])
+        gain.append(found[1])
+    return np.array(s11), np.array(gain)
+
+
+def match_plot(params, kit, circuit, gain_floor, s11_limit, path):
     pick = match.centre(params, kit, circuit, gain_floor, match.coil_admittances(params, kit, circuit, exact=True))
     if pick is None:
         raise SystemExit(f"{SCRIPT}: the default coil has no match")
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 6.0))
-    for corner in ("low", "nom", "high"):
-        points = [match.Point(corner, 27.0, "nom")]
-        s11, gain = [], []
-        for f in BAND:
-            at = match.Circuit(circuit.c_gate, circuit.c_bypass, circuit.c_pad, f)
-            y_coil = match.coil_admittances(params, kit, at, points, exact=True)
-            found = match.response(y_coil, pick.c_trim, pick.c_series, kit, at, points)
-            s11.append(found[0][0])
-            gain.append(found[1][0])
-        top.plot(BAND / 1e9, s11, label=f"MiM {corner}")
-        bottom.plot(BAND / 1e9, gain, label=f"MiM {corner}")
-    top.axhline(-10, color="red", lw=0.8, ls="--")
-    bottom.axhline(6, color="red", lw=0.8, ls="--")
+    s11, gain = match_band(pick, kit, circuit)
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 6.6))
+    colours = {"low": "tab:blue", "nom": "tab:green", "high": "tab:red"}
+    styles = {-40.0: ":", 27.0: "-", 85.0: "--"}
+    for index, point in enumerate(match.POINTS):
+        for axes, values in ((top, s11), (bottom, gain)):
+            axes.plot(BAND / 1e9, values[:, index], color=colours[point.mim], ls=styles[point.temp], lw=0.8)
+    top.axhline(s11_limit, color="black", lw=1.0)
+    bottom.axhline(gain_floor, color="black", lw=1.0)
     top.set_ylabel("|S11| (dB)")
     bottom.set_ylabel("gain |V(DET)|/(EMF/2) (dB)")
     bottom.set_xlabel("frequency (GHz)")
+    handles = [Line2D([], [], color=colour, label=f"MiM {corner}") for corner, colour in colours.items()]
+    handles += [Line2D([], [], color="grey", ls=style, label=f"{temp:g} C") for temp, style in styles.items()]
+    handles.append(Line2D([], [], color="black", label="limit, gain floor"))
     for axes in (top, bottom):
-        axes.axvline(0.85, color="grey", lw=0.8, ls=":")
+        axes.axvline(circuit.frequency / 1e9, color="grey", lw=0.8, ls=":")
         axes.grid(True, lw=0.3)
-        axes.legend(fontsize=8)
+    top.legend(handles=handles, fontsize=7, ncol=2, loc="lower left")
     _footer(figure, f"L-match, gate {circuit.c_gate * 1e15:g} fF, trim {pick.c_trim * 1e15:.1f} fF, "
-                    f"series {pick.c_series * 1e15:.1f} fF, metal nom, 27 C")
+                    f"series {pick.c_series * 1e15:.1f} fF\n"
+                    f"{len(match.POINTS)} points, |S11| limit {s11_limit:g} dB, gain floor {gain_floor:g} dB")
     _save(figure, path)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="spiral_plots")
     parser.add_argument("--folder", default="doc", help="where the PNG files go")
-    parser.add_argument("--gain-floor", type=float, default=7.0, help="worst gain the match keeps, dB")
+    parser.add_argument("--limits", default=str(match.LIMITS), help="specification with s11 and match_gain")
+    parser.add_argument("--gain-margin", type=float, default=match.GAIN_MARGIN, help="dB over the gain limit")
     args = parser.parse_args(argv)
+    s11_limit, gain_limit = match.read_limits(args.limits)
     folder = Path(args.folder)
     params = layout.Params()
     kit = match.Kit()
     inductance_plot(params, read_stack(), folder / "spiral_lq.png")
-    match_plot(params, kit, match.Circuit(), args.gain_floor, folder / "match_corners.png")
+    match_plot(params, kit, match.Circuit(), gain_limit + args.gain_margin, s11_limit, folder / "match_corners.png")
     return 0
 
 

@@ -19,11 +19,14 @@ make bench    # time a full sizer search and one Greenhouse summation (printed o
 make plots    # doc/spiral_lq.png and doc/match_corners.png
 ```
 
+On this machine (8 cores) `make` took about 3 minutes on a fresh clone and `make test` about 5, venvs included. The `nespi` command lives in `.venv`: run `.venv/bin/nespi ...`, or `source .venv/bin/activate` first.
+
 | Tool | Used for |
 |---|---|
 | `signoff` (1.6c) | the project's sign-off: `signoff run signoff/wakeup.toml` |
 | SKY130A under `PDK_ROOT` (default /opt/pdk) | layer stack, rules, device models |
 | ngspice | model tests and benches |
+| patch | the planted faults that signoff applies to copies |
 | Magic, Netgen, KLayout | DRC, extraction and LVS inside signoff, and our Cox comparison |
 | Python 3.11 | `.venv` (klayout, numpy, scipy, scikit-rf, matplotlib, pytest) |
 | Python 3.7 to 3.12 | `.venv-hdl21` (hdl21, sky130-hdl21), because hdl21 7 refuses 3.13 |
@@ -33,6 +36,21 @@ make plots    # doc/spiral_lq.png and doc/match_corners.png
 `signoff` judges what the build made and builds nothing itself. The last line of its run decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in [signoff/pending](signoff/pending), which is the one list of what is still open, and no release is cut while it holds a row. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail the build.
 
 The spiral cannot be signed off while signoff stays as it is: a cell with an `inductor` device goes to the kit's KLayout LVS deck, which stops on sky130 (see the `tool:` row in signoff/pending). Our GDS check (`make check-spiral`) stands in for it, and `make` and `make test` run it on the built GDS before signoff, so a failure stops the build with its own message. It reads n, w, s and r back from the GDS, holds the drawn met5, via4 and met4 against the outline rebuilt from the generator's recorded inputs, and counts the shield's strips (doc/spiral.rst).
+
+## A designer's own coil
+
+A designer's coil goes into a simulation as one subcircuit that holds the whole pi model, written by `nespi spiral model -o FILE`. It is named after the coil (for example `coil_n10_w6_s2_r140`, or `--name`) and has the ports P1, P2 and VSS. Use this subcircuit in your own deck, with the kit's library line, because its metal runs are the kit's met5 and met4 resistor devices. The `inductor` subcircuit is the device that the cell's schematic and the sign-off extraction are built on. It leaves out Cox1, Cox2 and Cp, which the extraction's `nespi_spiral` adds, so used alone it reads close to the series inductance rather than the coil's L and Q at the frequency.
+
+```
+nespi spiral size --l 20e-9 --freq 0.85e9 --area 100000        # n 8, w 6 um, r 136.935 um first
+nespi spiral model --n 8 --w 6 --s 2 --r 136.935 -o examples/coil_n8_w6_s2_r136p935.spice
+ngspice -b examples/coil_lq.sp                                  # L and Q at 0.85 GHz
+nespi spiral sweep --n 8 --w 6 --s 2 --r 136.935 --touchstone coil.s2p --plot coil.png
+```
+
+`nespi spiral sweep` prints L, Q and R, differential and single-ended, over a band with the self-resonance of each, and writes the two-port as a Touchstone file and a plot of L and Q (doc/spiral.rst, Designer's coil).
+
+The match for that coil centres its own MiMs: `nespi spiral match --coil 8,6,136.935` prints the trim and series MiM with |S11| and gain at the 27 points, and says so when no centring holds the gain floor. `--s` and `--freq` match a coil sized for another spacing or frequency.
 
 ## Layout of the repository
 
@@ -45,7 +63,8 @@ The spiral cannot be signed off while signoff stays as it is: a cell with an `in
 | nespi/netlists/ | Hdl21 generators of the primitives' schematics, run in `.venv-hdl21` |
 | nespi/original.py | our check that no GDS of ours holds a cell of the kit's sky130_fd_pr library |
 | nespi/bias_measure.py, nespi/detector_measure.py | the command benches of the bias and the detector |
-| nespi/views/ | plots for the docs |
+| nespi/views/ | plots for the docs and for a designer's coil |
+| examples/ | a designer's coil model and a deck that prints its L and Q |
 | netlists/ | the spiral's schematic, plain SPICE |
 | benches/ | ngspice decks that signoff runs at every corner |
 | signoff/ | wakeup.toml, primitives.toml (the variants' DRC and LVS), and copies of the locked limits and pending list |
@@ -56,7 +75,7 @@ The command line is `nespi` (or `python -m nespi`):
 
 ```
 nespi stack                                   # the kit's stack as read
-nespi spiral gds -o build/gds/nespi_spiral.gds
+nespi spiral gds --n 7 --w 9 --s 1.6 --r 167.295 -o my_coil.gds   # a trial coil; -o is required
 nespi spiral measure build/gds/nespi_spiral.gds -o measured.json
 nespi spiral check measured.json build/gds/nespi_spiral.inputs.json build/gds/nespi_spiral.gds
 nespi spiral model --n 8 --w 10 --s 2 --r 190 --freq 0.85e9 --temp 85
