@@ -227,7 +227,7 @@ ratio to 0.1 %, and the gate count to four a side. The default pair measures
 whose units are 5 um wide, so that one dbu on one unit moves the ratio by
 1e-4. A ratio of 1.0009 passes and 1.0011 fails, with either side the larger.
 A gate with an off-centre hole is measured against its area and centroid
-worked out by hand, so a hole that is added instead of subtracted fails.
+worked out in the test, so a hole that is added instead of subtracted fails.
 
 Drawn order
 ~~~~~~~~~~~

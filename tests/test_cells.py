@@ -213,7 +213,7 @@ def test_bbox_area_regression_pin(drawn, name, area):
 
 
 def _outline(w, l, columns, rows, rails, polarity):
-    """Width and height of a cell's box, worked out by hand from the row builder's constants."""
+    """Width and height of a cell's box, worked out from the row builder's constants."""
     pitch = 2 * max(mos.SD, 2 * (mos.STRAP + mos.LI) - l) + l + mos.ISLAND_GAP
     right = columns * pitch - mos.ISLAND_GAP
     if rows > 1:

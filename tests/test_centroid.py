@@ -259,7 +259,7 @@ def test_gate_with_a_hole(tmp_path):
     assert sorted(polygon.holes() for polygon in gates.each()) == [0, 0, 0, 0, 0, 1]
     result = centroid.measure(path)
 
-    # Moments by hand: the 0.6 x 1 um gate at (1, 0.5), less the hole at (1.1, 0.65),
+    # Moments worked out here: the 0.6 x 1 um gate at (1, 0.5), less the hole at (1.1, 0.65),
     # plus the plain unit at (4, 0.5), give 0.69 um2 at (1.643478, 0.486957).
     area = 0.6 * 1.0 - 0.2 * 0.3 + LENGTH * WIDTH
     x = (0.6 * 1.0 - 0.06 * 1.1 + LENGTH * WIDTH * 4.0) / area
