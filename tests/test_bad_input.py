@@ -17,7 +17,6 @@ from nespi.spiral.model import check_frequency
 ROOT = Path(__file__).resolve().parents[1]
 HDL21_PYTHON = ROOT / ".venv-hdl21/bin/python"
 SPIRAL_GDS = ROOT / "build/gds/nespi_spiral.gds"
-CCPAIR_GDS = ROOT / "build/gds/nespi_ccpair.gds"
 
 
 def _run(python, *arguments, env=None):
@@ -262,9 +261,18 @@ def test_size_top(capsys, top):
 
 # centroid nets
 
+@pytest.fixture(scope="module")
+def pair_gds(tmp_path_factory):
+    from nespi.cells import ccpair
+
+    path = tmp_path_factory.mktemp("pair") / "nespi_ccpair.gds"
+    ccpair.write(path, PairParams())
+    return path
+
+
 @pytest.mark.parametrize("a, b, named", [("DA", "DB", "DA"), ("GA", "DB", "DB"), ("S", "GB", "S")])
-def test_centroid_drain_or_source_is_not_a_gate(capsys, a, b, named):
-    code = centroid.main([str(CCPAIR_GDS), "--a", a, "--b", b])
+def test_centroid_drain_or_source_is_not_a_gate(capsys, pair_gds, a, b, named):
+    code = centroid.main([str(pair_gds), "--a", a, "--b", b])
     line = _message(code, capsys.readouterr().err)
     assert f"{named} is not a gate net in cell nespi_ccpair" in line
     assert "so it is a source or drain" in line
