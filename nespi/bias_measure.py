@@ -211,7 +211,8 @@ def loop_figures(frequencies, gains):
 
 # ngspice decks
 
-def _environment(name, bench):
+def environment(name, bench):
+    """A variable that signoff sets for a command bench, or a MeasureError naming it."""
     value = os.environ.get(name)
     if not value:
         raise MeasureError(f"{bench}: {name} is not set; signoff runs this bench")
@@ -311,11 +312,11 @@ def main(argv=None):
     parser.add_argument("bench", choices=("margin", "loop"))
     args = parser.parse_args(argv)
     try:
-        folder = Path(_environment("SIGNOFF_DIR", args.bench)) / args.bench
-        header = _environment("SIGNOFF_HEADER", args.bench)
-        netlist = _environment("SIGNOFF_NETLIST", args.bench)
+        folder = Path(environment("SIGNOFF_DIR", args.bench)) / args.bench
+        header = environment("SIGNOFF_HEADER", args.bench)
+        netlist = environment("SIGNOFF_NETLIST", args.bench)
         if args.bench == "margin":
-            measure_margin(folder, header, netlist, float(_environment("SIGNOFF_TEMP", args.bench)))
+            measure_margin(folder, header, netlist, float(environment("SIGNOFF_TEMP", args.bench)))
         else:
             measure_loop(folder, header, netlist)
     except (MeasureError, SimulationError, OSError, ValueError) as error:

@@ -2,11 +2,10 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
-from .bias_measure import MeasureError, devices, margins, thermal_voltage
+from .bias_measure import MeasureError, devices, environment, margins, thermal_voltage
 from .spiral.ngspice import SimulationError, read_values, run
 
 CELL = "nespi_detector"
@@ -134,21 +133,14 @@ def measure_op(folder, header, netlist_path, temp):
           f"vds {read_values(output, ['vds_' + device.name.lower()])['vds_' + device.name.lower()]:.4g} V")
 
 
-def _environment(name, bench):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{bench}: {name} is not set; signoff runs this bench")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m nespi.detector_measure")
     parser.add_argument("bench", choices=("op",))
     args = parser.parse_args(argv)
     try:
-        folder = Path(_environment("SIGNOFF_DIR", args.bench)) / args.bench
-        measure_op(folder, _environment("SIGNOFF_HEADER", args.bench), _environment("SIGNOFF_NETLIST", args.bench),
-                   float(_environment("SIGNOFF_TEMP", args.bench)))
+        folder = Path(environment("SIGNOFF_DIR", args.bench)) / args.bench
+        measure_op(folder, environment("SIGNOFF_HEADER", args.bench), environment("SIGNOFF_NETLIST", args.bench),
+                   float(environment("SIGNOFF_TEMP", args.bench)))
     except (MeasureError, SimulationError, OSError, ValueError) as error:
         print(f"detector_measure: {error}", file=sys.stderr)
         return 1

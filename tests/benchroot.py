@@ -10,20 +10,16 @@ from nespi.spiral.ngspice import read_values
 ROOT = Path(__file__).resolve().parents[1]
 HDL21_PYTHON = ROOT / ".venv-hdl21/bin/python"
 
-CONFIG = """include = "signoff/wakeup.limits.toml"
+LIBRARY = """include = "signoff/wakeup.limits.toml"
 
 [library]
 cells = ["{cell}"]
-layout = "build/gds/{{cell}}.gds"
+layout = {layout}
 schematic = "build/netlists/{{cell}}.spice"
 
 [[cell]]
 name = "{cell}"
 ports = "{ports}"
-
-[[bench]]
-name = "{bench}"
-deck = "benches/{deck}"
 """
 
 
@@ -33,15 +29,27 @@ def _run(command, folder):
     return done
 
 
+def configure(root, name, cell, ports, decks=(), commands=(), layout=True):
+    """Write signoff/NAME.toml with the cell, a deck bench for each (bench, deck) and a command bench for each
+    (bench, command), and copy the limits and the decks into root."""
+    assert shutil.which("signoff"), "signoff is not on PATH, so the bench cannot run"
+    (root / "signoff").mkdir(exist_ok=True)
+    (root / "benches").mkdir(exist_ok=True)
+    shutil.copy(ROOT / "signoff/wakeup.limits.toml", root / "signoff")
+    text = LIBRARY.format(cell=cell, ports=ports, layout='"build/gds/{cell}.gds"' if layout else '""')
+    for bench, deck in decks:
+        shutil.copy(ROOT / "benches" / deck, root / "benches")
+        text += f'\n[[bench]]\nname = "{bench}"\ndeck = "benches/{deck}"\n'
+    for bench, command in commands:
+        text += f'\n[[bench]]\nname = "{bench}"\ncommand = "{command}"\ncell = "{cell}"\n'
+    (root / f"signoff/{name}.toml").write_text(text)
+    return root
+
+
 def build(root, cell, ports, bench, deck, layout, schematic):
     """Write the configuration, and the cell's GDS and schematic from the module argument lists given."""
-    assert shutil.which("signoff"), "signoff is not on PATH, so the bench cannot run"
     assert HDL21_PYTHON.is_file(), f"{HDL21_PYTHON} is missing, so the schematic cannot be written"
-    (root / "signoff").mkdir()
-    (root / "benches").mkdir()
-    shutil.copy(ROOT / "signoff/wakeup.limits.toml", root / "signoff")
-    shutil.copy(ROOT / "benches" / deck, root / "benches")
-    (root / f"signoff/{bench}.toml").write_text(CONFIG.format(cell=cell, ports=ports, bench=bench, deck=deck))
+    configure(root, bench, cell, ports, decks=[(bench, deck)])
     _run([sys.executable, "-m", *layout, "-o", root / f"build/gds/{cell}.gds"], ROOT)
     _run([HDL21_PYTHON, "-m", *schematic, "-o", root / f"build/netlists/{cell}.spice"], ROOT)
     return root

@@ -5,12 +5,12 @@ import json
 import klayout.db as db
 import pytest
 
+import assembled
 from nespi.cells import bias, xres_params
 from nespi.cells.bias_params import PORTS, BiasParams, devices, passives
 from nespi.cells.mim_array_params import placement
 from nespi.cells.route import Channel, Pin
 from nespi.drawing import Drawing, um
-from nespi.layers import layer
 
 
 @pytest.fixture(scope="module")
@@ -20,10 +20,6 @@ def built(tmp_path_factory):
     layout = db.Layout()
     layout.read(str(path))
     return layout, json.loads(path.with_suffix(".inputs.json").read_text())
-
-
-def _region(layout, cell, name):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*layer(name)))).merged()
 
 
 # the GDS and its ports
@@ -42,23 +38,12 @@ def test_builds_with_every_part_as_a_subcell(built):
 def test_ports_are_labelled_on_metal_in_the_top_cell(built):
     """Ports carry a pin; inner nets a bare label, so that benches can probe them on a faulted copy."""
     layout, record = built
-    top = layout.top_cell()
-    labels = [shape.text for shape in top.shapes(layout.layer(*layer("met3.label"))).each() if shape.is_text()]
-    assert sorted(text.string for text in labels) == sorted(record["tracks"])
-    pins = db.Region(top.shapes(layout.layer(*layer("met3.pin"))))
-    metal = db.Region(top.shapes(layout.layer(*layer("met3.drawing"))))
-    for text in labels:
-        spot = db.Region(db.Box(text.trans.disp, text.trans.disp).enlarged(1, 1))
-        assert not (spot & metal).is_empty(), text.string
-        assert (spot & pins).is_empty() is (text.string not in PORTS), text.string
+    assembled.hold_track_labels(layout, record, PORTS)
 
 
 def test_every_net_has_one_track(built):
     _, record = built
-    nets = {net for rows in devices().values() for row in rows for unit in row
-            for net in (unit.drain, unit.gate, unit.source, unit.body)}
-    nets |= {net for _, _, ports in passives().values() for net in ports.values()}
-    assert set(record["tracks"]) == nets
+    assert set(record["tracks"]) == assembled.nets(devices(), passives())
 
 
 # devices in the layout against the schematic's
@@ -78,38 +63,14 @@ def _schematic_counts(p=BiasParams()):
     return counts
 
 
-def _layout_counts(layout):
-    top = layout.top_cell()
-    dbu = layout.dbu
-
-    def size(shape):
-        return round(shape.bbox().width() * dbu, 3), round(shape.bbox().height() * dbu, 3)
-
-    counts = collections.Counter()
-    nwell = _region(layout, top, "nwell.drawing")
-    gates = _region(layout, top, "poly.drawing") & _region(layout, top, "diff.drawing")
-    for gate in gates.each():
-        device = "pfet_01v8" if nwell.interacting(db.Region(gate)).count() else "nfet_01v8"
-        length, width = size(gate)
-        counts[device, width, length] += 1
-    for emitter in (_region(layout, top, "diff.drawing") & _region(layout, top, "pnp.drawing")).each():
-        counts["pnp", size(emitter)[0]] += 1
-    for body in _region(layout, top, "poly.res").each():
-        width, length = size(body)
-        counts["xres", width, length] += 1
-    for plate in _region(layout, top, "capm.drawing").each():
-        counts["mim", size(plate)[0]] += 1
-    return counts
-
-
 def test_device_count_per_kind_matches_the_schematic(built):
     layout, _ = built
-    assert _layout_counts(layout) == _schematic_counts()
+    assert assembled.layout_counts(layout) == _schematic_counts()
 
 
 def test_output_leg_follows_the_ratio():
     layout, _, _ = bias.draw(BiasParams(ratio=4))
-    counts = _layout_counts(layout)
+    counts = assembled.layout_counts(layout)
     assert counts == _schematic_counts(BiasParams(ratio=4))
     assert counts["pfet_01v8", 2.0, 4.0] == _schematic_counts()["pfet_01v8", 2.0, 4.0] + 3
 

@@ -232,39 +232,17 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
     assert detector_measure.main(["op"]) == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
 
+
 # benches on the schematic at tt, in a root of their own
-
-
-CONFIG = """include = "signoff/wakeup.limits.toml"
-
-[library]
-cells = ["nespi_detector"]
-layout = ""
-schematic = "build/netlists/{cell}.spice"
-
-[[cell]]
-name = "nespi_detector"
-ports = "VDD VSS DET VB IBIAS OUTP OUTN"
-
-[[bench]]
-name = "det_op"
-command = "{python} -m nespi.detector_measure op"
-cell = "nespi_detector"
-"""
 
 DECKS = ["ac", "rf", "cap", "tran", "step"]
 
 
 def _root(folder, swap=False):
-    root = folder
-    (root / "signoff").mkdir()
-    (root / "benches").mkdir()
-    shutil.copy(ROOT / "signoff/wakeup.limits.toml", root / "signoff")
-    config = CONFIG.replace("{python}", str(ROOT / ".venv/bin/python"))
-    for deck in DECKS:
-        shutil.copy(ROOT / f"benches/tb_det_{deck}.sp", root / "benches")
-        config += f'\n[[bench]]\nname = "det_{deck}"\ndeck = "benches/tb_det_{deck}.sp"\n'
-    (root / "signoff/detector.toml").write_text(config)
+    root = benchroot.configure(folder, "detector", "nespi_detector", "VDD VSS DET VB IBIAS OUTP OUTN",
+                               decks=[(f"det_{deck}", f"tb_det_{deck}.sp") for deck in DECKS],
+                               commands=[("det_op", f"{ROOT / '.venv/bin/python'} -m nespi.detector_measure op")],
+                               layout=False)
     path = root / "build/netlists/nespi_detector.spice"
     text = benchroot.schematic("nespi.netlists.detector", path)
     if swap:

@@ -5,6 +5,7 @@ import json
 import klayout.db as db
 import pytest
 
+import assembled
 from nespi.cells import assemble, detector, xres_array, xres_params
 from nespi.cells.detector_params import PORTS, DetectorParams, devices, passives
 from nespi.cells.mim_array_params import MimParams, placement
@@ -53,24 +54,13 @@ def test_builds_with_every_part_as_a_subcell(built):
 def test_ports_are_labelled_on_metal_in_the_top_cell(built):
     """Ports carry a pin; inner nets a bare label, so that benches can probe them on a faulted copy."""
     layout, record = built
-    top = layout.top_cell()
-    labels = [shape.text for shape in top.shapes(layout.layer(*layer("met3.label"))).each() if shape.is_text()]
-    assert sorted(text.string for text in labels) == sorted(record["tracks"])
     assert set(PORTS) <= set(record["tracks"])
-    pins = db.Region(top.shapes(layout.layer(*layer("met3.pin"))))
-    metal = db.Region(top.shapes(layout.layer(*layer("met3.drawing"))))
-    for text in labels:
-        spot = db.Region(db.Box(text.trans.disp, text.trans.disp).enlarged(1, 1))
-        assert not (spot & metal).is_empty(), text.string
-        assert (spot & pins).is_empty() is (text.string not in PORTS), text.string
+    assembled.hold_track_labels(layout, record, PORTS)
 
 
 def test_every_net_has_one_track(built):
     _, record = built
-    nets = {net for rows in devices().values() for row in rows for unit in row
-            for net in (unit.drain, unit.gate, unit.source, unit.body)}
-    nets |= {net for _, _, ports in passives().values() for net in ports.values()}
-    assert set(record["tracks"]) == nets
+    assert set(record["tracks"]) == assembled.nets(devices(), passives())
 
 
 def test_only_p_taps_and_no_well(built):
@@ -139,31 +129,9 @@ def _schematic_counts(p=DetectorParams()):
     return counts
 
 
-def _layout_counts(layout):
-    top = layout.top_cell()
-    dbu = layout.dbu
-
-    def size(shape):
-        box = shape.bbox()
-        return round(min(box.width(), box.height()) * dbu, 3), round(max(box.width(), box.height()) * dbu, 3)
-
-    counts = collections.Counter()
-    nwell = _region(layout, top, "nwell.drawing")
-    gates = _region(layout, top, "poly.drawing") & _region(layout, top, "diff.drawing")
-    for gate in gates.each():
-        device = "pfet_01v8" if nwell.interacting(db.Region(gate)).count() else "nfet_01v8"
-        box = gate.bbox()
-        counts[device, round(box.height() * dbu, 3), round(box.width() * dbu, 3)] += 1
-    for body in _region(layout, top, "poly.res").each():
-        counts["xres", *size(body)] += 1
-    for plate in _region(layout, top, "capm.drawing").each():
-        counts["mim", size(plate)[0]] += 1
-    return counts
-
-
 def test_device_count_per_kind_matches_the_schematic(built):
     layout, _ = built
-    assert _layout_counts(layout) == _schematic_counts()
+    assert assembled.layout_counts(layout) == _schematic_counts()
 
 
 @pytest.mark.parametrize("params", [
@@ -173,7 +141,7 @@ def test_device_count_per_kind_matches_the_schematic(built):
 ], ids=["diode_8", "pair_6", "filter_mim_30"])
 def test_other_sizes_still_place_and_route(params):
     layout, _, record = detector.draw(params)
-    assert _layout_counts(layout) == _schematic_counts(params)
+    assert assembled.layout_counts(layout) == _schematic_counts(params)
     assert set(PORTS) <= set(record["tracks"])
 
 

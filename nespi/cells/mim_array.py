@@ -8,13 +8,12 @@ import klayout.db as db
 from .. import configs, drawing
 from ..drawing import Drawing, box, cut_array, um
 from ..grid import DBU
+from ..rules import VIA3, VIA3_SPACE
 from .mim_array_params import CONFIGS, DEFAULT, MimParams, check, placement  # noqa: F401
 
 # capm, via3 and met4 layout, um
 GAP = 1.2                   # capm to capm; capm.2a asks 0.84, the rest holds the dummies' ties
 MARGIN = 0.8                # met3 plate beyond the outer capm (capm.3 asks 0.14)
-VIA3 = 0.2
-VIA3_SPACE = 0.2
 CAPM_VIA3 = 0.2             # capm.4 asks 0.14
 STRAP = 0.5                 # met4 across the middle of every unit, one row of via3 under it
 STRAP_END = 0.1             # strap end inside the capm edge

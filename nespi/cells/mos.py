@@ -6,24 +6,16 @@ import klayout.db as db
 
 from ..drawing import box, cut_array, um
 from ..grid import GRID
+from ..rules import DIFF_LICON, IMPLANT_DIFF, LICON, LICON_SPACE, MCON, NWELL_DIFF, VIA1
 
 # FEOL rules of the kit's periphery deck, um
-LICON = 0.17
-LICON_SPACE = 0.17
 LICON_GATE = 0.055          # licon.11
-DIFF_LICON = 0.06           # licon.5c
 POLY_LICON = 0.08           # licon.8a
 NPC_LICON = 0.1             # licon.15
 ENDCAP = 0.13               # poly.8
 LI = 0.17
 LI_LICON = 0.08             # li.5
-MCON = 0.17
-MCON_SPACE = 0.19
 MET1_MCON = 0.06            # m1.5
-VIA1 = 0.15
-VIA1_MET = 0.085            # via.5a, m2.5
-IMPLANT_DIFF = 0.125        # nsd.5a, psd.5a
-NWELL_DIFF = 0.18           # difftap.8, difftap.10
 
 # layout of a unit and its band, um
 SD = 0.36                   # source or drain stripe beside the gate, at least

@@ -8,19 +8,13 @@ import klayout.db as db
 from .. import configs, drawing
 from ..drawing import Drawing, box, cut_array, um
 from ..grid import DBU
+from ..rules import DIFF_LICON, IMPLANT_DIFF, LICON, MCON, MCON_SPACE, VIA1, VIA2
 from .pnp_array_params import CELL, CONFIGS, DEFAULT, PORTS, Params, check, emitters, kit_emitters  # noqa: F401
 
 # kit rules, um
-LICON = 0.17
 LICON_PITCH = 0.51
 TAP_LICON = 0.12            # licon.7
-DIFF_LICON = 0.06           # licon.5c
-MCON = 0.17
-MCON_SPACE = 0.19
-IMPLANT = 0.125             # nsd.5a, psd.5a
 NWELL_TAP = 0.18            # difftap.10
-VIA1 = 0.15
-VIA2 = 0.2
 
 # layout of a unit, um
 EMITTER_TAP = 0.4           # emitter to the base ring
@@ -83,7 +77,7 @@ def draw(p=DEFAULT, layout=None):
             x, y = middle(row, column)
             area = square(x, y, emitter)
             regions["diff"].insert(area)
-            regions["psdm"].insert(square(x, y, inner - um(IMPLANT)))
+            regions["psdm"].insert(square(x, y, inner - um(IMPLANT_DIFF)))
             regions["li"].insert(area)
             regions["licon"].insert(licons(area, DIFF_LICON))
             regions["mcon"].insert(mcons(area))
@@ -95,8 +89,8 @@ def draw(p=DEFAULT, layout=None):
             ring = db.Region(square(x, y, outer)) - db.Region(square(x, y, inner))
             regions["tap"].insert(ring)
             regions["li"].insert(ring)
-            regions["nsdm"].insert(db.Region(square(x, y, outer + um(IMPLANT)))
-                                   - db.Region(square(x, y, inner - um(IMPLANT))))
+            regions["nsdm"].insert(db.Region(square(x, y, outer + um(IMPLANT_DIFF)))
+                                   - db.Region(square(x, y, inner - um(IMPLANT_DIFF))))
             regions["nwell"].insert(square(x, y, well))
             for side in (box(x - outer, y + inner, x + outer, y + outer),
                          box(x - outer, y - outer, x + outer, y - inner),
@@ -120,7 +114,7 @@ def draw(p=DEFAULT, layout=None):
             mesh -= db.Region(square(*middle(row, column), hole))
     regions["tap"].insert(mesh)
     regions["li"].insert(mesh)
-    regions["psdm"].insert(mesh.sized(um(IMPLANT)))
+    regions["psdm"].insert(mesh.sized(um(IMPLANT_DIFF)))
     for row in range(p.rows + 1):
         strip = box(0, row * pitch, width, row * pitch + um(TAP))
         regions["licon"].insert(licons(strip))

@@ -5,17 +5,9 @@ import dataclasses
 import klayout.db as db
 
 from ..drawing import box, cut_array, um
+from ..rules import VIA1, VIA1_MET, VIA1_SPACE, VIA2, VIA2_MET, VIA2_SPACE, VIA3, VIA3_MET, VIA3_SPACE
 
 # kit rules, um
-VIA1 = 0.15
-VIA1_SPACE = 0.17
-VIA1_MET = 0.085            # via.5a, m2.5
-VIA2 = 0.2
-VIA2_SPACE = 0.2
-VIA2_MET = 0.085            # via2.5
-VIA3 = 0.2
-VIA3_SPACE = 0.2
-VIA3_MET = 0.09             # via3.5
 SPACE = {"met2": 0.14, "met3": 0.3, "met4": 0.3}
 
 # channel, um

@@ -8,7 +8,8 @@ import klayout.db as db
 from .. import configs, drawing
 from ..drawing import Drawing, box, cut_array, um
 from ..grid import DBU, GRID
-from .mos import LICON, MCON, MCON_SPACE, MET1_MCON, RING, RING_CUT_PITCH
+from ..rules import IMPLANT_DIFF, LICON, MCON, MCON_SPACE
+from .mos import MET1_MCON, RING, RING_CUT_PITCH
 from .xres_params import BODY, CELL, CONFIGS, DEFAULT, Params, check, unit_nets  # noqa: F401
 
 # contact heads as the kit's rules want them (licon.1b, licon.1c), um
@@ -23,7 +24,6 @@ HEAD_INTO_BODY = 0.08               # li1 and met1 reach over the body's end, as
 NPC_POLY = 0.095
 PSDM_POLY = 0.11
 URPM_POLY = 0.2                     # three bars at least, so urpm.1a's 1.27 um always holds
-IMPLANT_TAP = 0.125
 
 # array, um
 GAP = 0.5                           # between bars
@@ -43,7 +43,7 @@ def _ring(pen, inner):
     outer = inner.enlarged(um(RING), um(RING))
     ring = db.Region(outer) - db.Region(inner)
     pen.shapes("tap.drawing").insert(ring)
-    pen.shapes("psdm.drawing").insert(ring.sized(um(IMPLANT_TAP)))
+    pen.shapes("psdm.drawing").insert(ring.sized(um(IMPLANT_DIFF)))
     pen.shapes("li1.drawing").insert(ring)
     cuts = db.Region()
     for side in (box(inner.left, outer.bottom, inner.right, inner.bottom), box(inner.left, inner.top, inner.right, outer.top),
