@@ -331,6 +331,56 @@ The router checks its own met2, met3 and met4 against each other and against
 the subcells' metal before it writes the GDS, so a changed row that brings
 two nets too close fails in the generator rather than in DRC.
 
+Drawn order
+~~~~~~~~~~~
+
+The four rows are read back from the GDS by the reader of the matched
+primitives (doc/primitives.rst, Drawn order). The generator records every row
+under ``rows`` in ``nespi_bias.inputs.json``, in the frame of the row's own
+subcell, and ``python -m nespi.cells.order build/gds/nespi_bias.gds --pair
+ota_pair`` reads each row from that subcell. Every unit is held to its record
+(place, W and L, source, gate and drain nets with reversed ends named,
+dummies and licon counts), every tap ring must be one closed loop around its
+gates on the row's body net, and every row subcell must be placed once in the
+cell. The units of all four rows together must equal the transistors of the
+extracted cell by gate net and the pair of end nets, so a unit that the reader
+misses or a transistor outside the rows stops the bench. The OTA pair also
+gets the gate centroids of ``nespi_ccpair``, EA against RB.
+
+The signoff bench ``bias_order`` reads 32 units, 10 dummies, no order error,
+every ring closed and 0 um between the pair's centroids on the default build
+(``signoff run signoff/wakeup.toml``). Its rows are ``bias_order`` (order
+errors, 0), ``bias_rings`` (1), ``bias_pair_centroid`` (0.005 um) and
+``bias_pair_area`` (0.999 to 1.001). ``tests/test_row_order.py`` plants the
+review's faults in the OTA pair's subcell of a copy of the built cell, and each
+is caught:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault on the copy
+     - Caught by
+   * - right dummy of the upper line deleted
+     - order (1 unit missing)
+   * - an A and a B unit exchange gate and drain rails (BABA, the netlist unchanged)
+     - order (2 units) and centroid (1.56 um)
+   * - one A unit moved by 0.1 um
+     - order (2 units) and centroid (0.025 um)
+   * - one A unit with source and drain swapped
+     - order (source and drain reversed)
+
+The same copies, put in place of the built GDS, give the same figures through
+``signoff sim signoff/wakeup.toml bias_order --corner tt``, whose extraction of
+each copy still matches the reading.
+
+The bank's legs (EA, RB, IOUT and NG, interdigitated) are held to their
+places only, with no centroid row of their own. Each row is read in its own
+frame, so where a row sits in the cell and the top cell's wiring to its rails
+are left to LVS. As in the primitives, metal over some units and not others
+and implant edges are not read, and a generator that records a wrong order is
+held to that order. The pnp array, the resistor and the MiM are not read by
+these rows.
+
 Area
 ~~~~
 

@@ -340,6 +340,59 @@ testbench can probe them on a faulted copy. Where stubs of one net overlap
 at the channel, their pads get one array of via2, because two offset arrays
 would merge into oversized cuts.
 
+Drawn order
+~~~~~~~~~~~
+
+The pair and MN0's row are read back from the GDS by the reader of the matched
+primitives (doc/primitives.rst, Drawn order). The generator records both rows
+under ``rows`` in ``nespi_detector.inputs.json``, in the frame of each row's
+own subcell, and ``python -m nespi.cells.order build/gds/nespi_detector.gds
+--pair pair`` reads each row from that subcell. Every unit is held to its
+record (place, W and L, source, gate and drain nets with reversed ends named,
+dummies and licon counts), both tap rings must be one closed loop around their
+gates on VSS, and each row subcell must be placed once in the cell. The units
+of both rows together must equal the transistors of the extracted cell by gate
+net and the pair of end nets, so a unit that the reader misses or a transistor
+outside the rows stops the bench. The pair also gets the gate centroids of
+``nespi_ccpair``, DET (MN1) against VB (MN2).
+
+The signoff bench ``detector_order`` reads 18 units, 6 dummies, no order
+error, both rings closed and 0 um between the pair's centroids on the default
+build (``signoff run signoff/wakeup.toml``). Its rows are ``detector_order``
+(order errors, 0), ``detector_rings`` (1), ``detector_pair_centroid``
+(0.005 um) and ``detector_pair_area`` (0.999 to 1.001).
+``tests/test_row_order.py`` plants the review's faults in a row's subcell of a
+copy of the built cell, and each is caught:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault on the copy
+     - Caught by
+   * - left dummy of the pair's lower line deleted
+     - order (1 unit missing)
+   * - an A and a B unit of the pair exchange gate and drain rails (BABA, the netlist unchanged)
+     - order (2 units) and centroid (1.81 um)
+   * - one pair unit moved by 0.1 um
+     - order (2 units) and centroid (0.025 um)
+   * - right dummy of MN0's row deleted
+     - order (1 unit missing)
+   * - one pair unit with source and drain swapped
+     - order (source and drain reversed)
+
+Before these rows the swapped source and drain was caught only by ``det_op``,
+which refuses MN1 units that drain into more than one net. The same copies,
+put in place of the built GDS, give the same figures through ``signoff sim
+signoff/wakeup.toml detector_order --corner tt``, whose extraction of each
+copy still matches the reading.
+
+Each row is read in its own frame, so where a row sits in the cell and the top
+cell's wiring to its rails are left to LVS, and the placer alone keeps the
+channel's stubs off the pair. As in the primitives, metal over some units and
+not others and implant edges are not read, and a generator that records a
+wrong order is held to that order. The resistor and MiM arrays are not read by
+these rows.
+
 Area
 ~~~~
 

@@ -1,18 +1,15 @@
 import json
-import shutil
 
 import klayout.db as db
 import pytest
 
+import plant
 from nespi import gds
-from nespi.cells import ccpair, mirror, mos, order
+from nespi.cells import ccpair, mirror, order
 from nespi.cells.params import DEFAULTS, PAIR_CELL
 from nespi.layers import layer
 
 MIRROR_LIMIT = 5.12   # um, one unit pitch of the default mirrors
-UNIT_LAYERS = ("diff.drawing", "poly.drawing", "licon1.drawing", "li1.drawing", "mcon.drawing")
-RING_LAYERS = ("tap.drawing", "li1.drawing", "met1.drawing", "licon1.drawing", "mcon.drawing",
-               "psdm.drawing", "nsdm.drawing")
 
 
 @pytest.fixture(scope="module")
@@ -29,97 +26,7 @@ def built(tmp_path_factory):
 def _copy(built, name, folder, edit):
     """A copy of a built cell with one planted fault, and the generator's record."""
     path, record = built[name]
-    layout = db.Layout()
-    layout.read(str(path))
-    cell = layout.top_cell()
-    edit(layout, cell, record)
-    target = folder / path.name
-    layout.write(str(target))
-    shutil.copy(path.with_suffix(".inputs.json"), target.with_suffix(".inputs.json"))
-    return target, record
-
-
-def _shapes(layout, cell, name):
-    return cell.shapes(layout.layer(*layer(name)))
-
-
-def _um(value):
-    return round(value * 1000)
-
-
-# faults on a copy
-
-def _unit(record, row, index):
-    return record["units"][row][index]
-
-
-def _window(unit, record, top=1.3):
-    """Box around one unit's island, gate head and straps, in dbu."""
-    half = unit["l"] / 2 + mos._sd(_um(record["params"]["l"])) / 1000 + 0.1
-    return db.Box(_um(unit["x"] - half), _um(unit["y"] - unit["w"] / 2 - 0.3),
-                  _um(unit["x"] + half), _um(unit["y"] + unit["w"] / 2 + top))
-
-
-def delete_unit(row, index):
-    def edit(layout, cell, record):
-        window = _window(_unit(record, row, index), record)
-        for name in UNIT_LAYERS:
-            shapes = _shapes(layout, cell, name)
-            for shape in [shape for shape in shapes.each() if shape.bbox().inside(window)]:
-                shapes.erase(shape)
-    return edit
-
-
-def move_unit(row, index, dx):
-    def edit(layout, cell, record):
-        window = _window(_unit(record, row, index), record, top=3.0)
-        for name in UNIT_LAYERS:
-            shapes = _shapes(layout, cell, name)
-            for shape in [shape for shape in shapes.each() if shape.bbox().inside(window)]:
-                shape.transform(db.Trans(_um(dx), 0))
-    return edit
-
-
-def _strap(layout, cell, point):
-    straps = [shape for shape in _shapes(layout, cell, "li1.drawing").each() if shape.polygon.inside(point)]
-    assert len(straps) == 1
-    return straps[0]
-
-
-def _column(record, unit, side):
-    """Centre of the source (-1) or drain (+1) contact column of a unit, dbu."""
-    sd = mos._sd(_um(record["params"]["l"])) / 1000
-    return db.Point(_um(unit["x"] + side * (unit["l"] / 2 + sd / 2)), _um(unit["y"]))
-
-
-def swap_straps(first, second):
-    """Swap the rails that two contact columns reach, each given as (row, index, side)."""
-    def edit(layout, cell, record):
-        straps = [_strap(layout, cell, _column(record, _unit(record, row, index), side))
-                  for row, index, side in (first, second)]
-        boxes = [strap.bbox() for strap in straps]
-        mcons = _shapes(layout, cell, "mcon.drawing")
-        cuts = [[cut for cut in mcons.each() if cut.bbox().inside(box)] for box in boxes]
-        for strap, box, other in zip(straps, boxes, reversed(boxes)):
-            strap.box = db.Box(box.left, box.bottom, box.right, other.top)
-        for own, box, other in zip(cuts, boxes, reversed(boxes)):
-            for cut in own:
-                cut.transform(db.Trans(0, other.top - box.top))
-    return edit
-
-
-def cut_ring(side, length=1.5):
-    def edit(layout, cell, record):
-        outer = db.Region(_shapes(layout, cell, "tap.drawing")).bbox()
-        middle, ring = outer.center().y, _um(mos.RING)
-        left, right = (outer.left - 100, outer.left + ring) if side == "left" else (outer.right - ring, outer.right + 100)
-        window = db.Region(db.Box(left, middle - _um(length / 2), right, middle + _um(length / 2)))
-        for name in RING_LAYERS:
-            shapes = _shapes(layout, cell, name)
-            kept = db.Region(shapes) - window
-            shapes.clear()
-            shapes.insert(kept)
-    return edit
+    return plant.copy(path, folder, edit, record), record
 
 
 def _place(record, row, drain):
@@ -158,7 +65,7 @@ def test_mirror_legs_by_hand(built, name):
 # the review's planted faults
 
 def test_pair_lower_right_dummy_deleted(built, tmp_path):
-    path, record = _copy(built, PAIR_CELL, tmp_path, delete_unit(0, -1))
+    path, record = _copy(built, PAIR_CELL, tmp_path, plant.delete_unit(0, -1))
     lines = order.differences(order.read(path, PAIR_CELL), record)
     assert len(lines) == 1 and lines[0].startswith("no unit at")
     assert _figures(path, record)["dummies"] == 3
@@ -166,14 +73,14 @@ def test_pair_lower_right_dummy_deleted(built, tmp_path):
 
 def test_pair_unit_source_and_drain_swapped(built, tmp_path):
     index = [unit["gate"] for unit in built[PAIR_CELL][1]["units"][0]].index("GA")
-    path, record = _copy(built, PAIR_CELL, tmp_path, swap_straps((0, index, -1), (0, index, 1)))
+    path, record = _copy(built, PAIR_CELL, tmp_path, plant.swap_straps((0, index, -1), (0, index, 1)))
     lines = order.differences(order.read(path, PAIR_CELL), record)
     assert lines == [f"source and drain reversed: DA|GA|S at ({record['units'][0][index]['x']:g}, "
                      f"{record['units'][0][index]['y']:g}) um, recorded S|GA|DA"]
 
 
 def test_nmirror_right_dummy_deleted(built, tmp_path):
-    path, record = _copy(built, "nespi_nmirror", tmp_path, delete_unit(0, -1))
+    path, record = _copy(built, "nespi_nmirror", tmp_path, plant.delete_unit(0, -1))
     found = _figures(path, record)
     assert (found["order_errors"], found["dummies"]) == (1, 1)
 
@@ -182,7 +89,7 @@ def test_nmirror_reference_swapped_to_the_end(built, tmp_path):
     record = built["nespi_nmirror"][1]
     reference, end = _place(record, 0, "IREF")[0], _place(record, 0, "OUT2")[0]
     assert end == 1
-    path, record = _copy(built, "nespi_nmirror", tmp_path, swap_straps((0, reference, 1), (0, end, 1)))
+    path, record = _copy(built, "nespi_nmirror", tmp_path, plant.swap_straps((0, reference, 1), (0, end, 1)))
     found = _figures(path, record)
     assert found["order_errors"] == 2
     assert found["leg_centroid_um"] == pytest.approx(3 * MIRROR_LIMIT)
@@ -190,7 +97,7 @@ def test_nmirror_reference_swapped_to_the_end(built, tmp_path):
 
 @pytest.mark.parametrize("name, side", [("nespi_nmirror", "right"), ("nespi_pmirror", "left")])
 def test_tap_ring_cut(built, tmp_path, name, side):
-    path, record = _copy(built, name, tmp_path, cut_ring(side))
+    path, record = _copy(built, name, tmp_path, plant.cut_ring(side))
     reading = order.read(path, name)
     assert order.ring_differences(reading, record) == ["tap ring: 1 piece(s), not one closed loop around every gate"]
     assert _figures(path, record)["ring_closed"] == 0
@@ -200,7 +107,7 @@ def test_tap_ring_cut(built, tmp_path, name, side):
 def test_pmirror_output_unit_moved(built, tmp_path, dx):
     record = built["nespi_pmirror"][1]
     index = _place(record, 0, "OUT1")[0]
-    path, record = _copy(built, "nespi_pmirror", tmp_path, move_unit(0, index, dx))
+    path, record = _copy(built, "nespi_pmirror", tmp_path, plant.move_unit(0, index, dx))
     found = _figures(path, record)
     assert found["order_errors"] == 2
     assert found["leg_centroid_um"] == pytest.approx(MIRROR_LIMIT + dx)
@@ -209,8 +116,8 @@ def test_pmirror_output_unit_moved(built, tmp_path, dx):
 def test_ring_cut_shorter_than_its_width_stays_closed(built, tmp_path):
     """A notch that leaves part of the ring's width is no break."""
     def notch(layout, cell, record):
-        outer = db.Region(_shapes(layout, cell, "tap.drawing")).bbox()
-        shapes = _shapes(layout, cell, "tap.drawing")
+        outer = db.Region(plant.shapes(layout, cell, "tap.drawing")).bbox()
+        shapes = plant.shapes(layout, cell, "tap.drawing")
         kept = db.Region(shapes) - db.Region(db.Box(outer.right - 200, outer.center().y - 750,
                                                     outer.right + 100, outer.center().y + 750))
         shapes.clear()
@@ -224,8 +131,8 @@ def test_one_drain_contact_missing(built, tmp_path):
     index = _place(record, 0, "OUT1")[0]
 
     def drop_licon(layout, cell, record):
-        column = _column(record, _unit(record, 0, index), 1)
-        shapes = _shapes(layout, cell, "licon1.drawing")
+        column = plant.terminal(plant.unit_of(record, 0, index), plant.DRAIN)
+        shapes = plant.shapes(layout, cell, "licon1.drawing")
         cuts = sorted((shape for shape in shapes.each() if abs(shape.bbox().center().x - column.x) < 100),
                       key=lambda shape: shape.bbox().bottom)
         shapes.erase(cuts[0])
@@ -233,6 +140,20 @@ def test_one_drain_contact_missing(built, tmp_path):
     path, record = _copy(built, "nespi_nmirror", tmp_path, drop_licon)
     lines = order.differences(order.read(path, "nespi_nmirror"), record)
     assert len(lines) == 1 and lines[0].endswith("has 6|1|5 licons, the other units 6|1|6")
+
+
+@pytest.mark.parametrize("axis", ["w", "l"])
+def test_unit_drawn_short(built, tmp_path, axis):
+    """One unit 0.3 um short in W or in L, at its recorded place and on its recorded nets."""
+    record = built["nespi_nmirror"][1]
+    index = _place(record, 0, "OUT1")[0]
+    path, record = _copy(built, "nespi_nmirror", tmp_path, plant.shorten_gate(0, index, axis, 0.3))
+    want = record["units"][0][index]
+    w, l = (want["w"] - 0.3, want["l"]) if axis == "w" else (want["w"], want["l"] - 0.3)
+    lines = order.differences(order.read(path, "nespi_nmirror"), record)
+    assert lines == [f"VSS|IREF|OUT1 at ({want['x']:g}, {want['y']:g}) um is W {w:g} L {l:g} um, "
+                     f"recorded W {want['w']:g} L {want['l']:g} um"]
+    assert _figures(path, record)["order_errors"] == 1
 
 
 @pytest.mark.parametrize("first", [(2, 1, 2), (3, 1, 3)])

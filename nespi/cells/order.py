@@ -5,6 +5,10 @@ each net named by the labels it reaches, and the tap ring around the units. The
 MOS reader finds gates as poly over diff and reads the source on the gate's left
 and the drain on its right. Arrays of other devices add a reader of their own
 units and share the rest: the comparison, the ring and the leg centroids.
+
+An assembled cell (nespi_bias, nespi_detector) records its MOS rows under
+"rows". Each row is read from its own subcell, CELL_ROW, in that subcell's
+frame, and all rows together are held to the extracted netlist of the cell.
 """
 
 import argparse
@@ -18,7 +22,7 @@ import klayout.db as db
 from .. import gds
 from ..grid import DBU
 from ..stack import StackError
-from . import extracted
+from . import centroid, extracted
 from .centroid import show as _show
 
 CONDUCTORS = ("poly", "sd", "tap", "li1", "met1", "met2", "met3")
@@ -100,7 +104,10 @@ def read(path, cell=None):
     layout = gds.read(path, OrderError)
     if cell and not layout.has_cell(cell):
         raise OrderError(f"{path}: no cell {cell}")
-    top = gds.cell(layout, path, cell or "", OrderError)
+    return _read_cell(layout, gds.cell(layout, path, cell or "", OrderError), path)
+
+
+def _read_cell(layout, top, path):
     labels = gds.texts(layout, top, LABEL_LAYERS)
 
     # labels first, so that flattening does not lift a subcell's texts
@@ -255,19 +262,162 @@ def farthest(offsets):
 def against_netlist(reading, path):
     """Raise unless the netlist holds the same transistors, by gate net and the pair of
     source and drain nets, as the GDS."""
+    # The extraction of an assembled cell names its inner nets in lower case,
+    # and SPICE reads names without case, so we compare them that way.
     def count(items):
         found = {}
         for gate, ends in items:
-            found[gate, ends] = found.get((gate, ends), 0) + 1
+            key = gate.lower(), tuple(sorted(end.lower() for end in ends))
+            found[key] = found.get(key, 0) + 1
         return found
 
-    drawn = count((unit.nets[1], tuple(sorted((unit.nets[0], unit.nets[2])))) for unit in reading.units)
-    netlist = count((device.gate, tuple(sorted((device.source, device.drain))))
-                    for device in extracted.transistors(path, OrderError))
+    drawn = count((unit.nets[1], (unit.nets[0], unit.nets[2])) for unit in reading.units)
+    netlist = count((device.gate, (device.source, device.drain)) for device in extracted.transistors(path, OrderError))
     if drawn != netlist:
         raise OrderError(f"the GDS holds {sum(drawn.values())} units and the netlist {path} "
                          f"{sum(netlist.values())} transistors, and they differ by gate and end nets: "
                          f"GDS {sorted(drawn.items())}, netlist {sorted(netlist.items())}")
+
+
+# assembled cells
+
+@dataclasses.dataclass(frozen=True)
+class Assembly:
+    cell: str
+    rows: dict      # row name: Reading of its subcell
+    placed: dict    # row name: instances of its subcell in the top cell
+
+    @property
+    def units(self):
+        return tuple(unit for reading in self.rows.values() for unit in reading.units)
+
+
+def row_records(record):
+    """Each MOS row of an assembled cell's record as a primitive's record: subcell, units and ring net."""
+    try:
+        cell, rows = str(record["cell"]), record["rows"]
+        found = {str(name): {"cell": f"{cell}_{name}", "units": row["units"], "ring": str(row["body"])}
+                 for name, row in rows.items()}
+    except (KeyError, TypeError, AttributeError) as error:
+        raise OrderError(f"the record holds no readable cell and rows ({type(error).__name__}: {error})") from None
+    if not found:
+        raise OrderError("the record holds no rows")
+    for name, row in found.items():
+        try:
+            recorded(row)
+        except OrderError as error:
+            raise OrderError(f"row {name}: {error}") from None
+    return found
+
+
+def read_rows(path, record):
+    """Every recorded row of an assembled cell, each read from its own subcell."""
+    rows = row_records(record)
+    layout = gds.read(path, OrderError)
+    if not layout.has_cell(record["cell"]):
+        raise OrderError(f"{path}: no cell {record['cell']}")
+    top = layout.cell(record["cell"])
+    readings, placed = {}, {}
+    for name, row in rows.items():
+        if not layout.has_cell(row["cell"]):
+            raise OrderError(f"{path}: no cell {row['cell']} for the recorded row {name}")
+        cell = layout.cell(row["cell"])
+        placed[name] = sum(instance.size() for instance in top.each_inst() if instance.cell_index == cell.cell_index())
+        readings[name] = _read_cell(layout, cell, path)
+    return Assembly(top.name, readings, placed)
+
+
+def row_differences(assembly, record):
+    """{row: (order lines, ring lines)}, a row's placement counted with its order."""
+    found = {}
+    for name, row in row_records(record).items():
+        reading, count = assembly.rows[name], assembly.placed[name]
+        placement = [] if count == 1 else [f"{reading.cell} is placed {count} times in {assembly.cell}, not once"]
+        found[name] = (placement + differences(reading, row), ring_differences(reading, row))
+    return found
+
+
+def pair_sides(record, name):
+    """Gate nets of a pair row's two sides, side A first as the record lists it."""
+    rows = row_records(record)
+    if name not in rows:
+        raise OrderError(f"the record holds no row {name}")
+    row = rows[name]
+    sides = []
+    for unit in (unit for line in row["units"] for unit in line):
+        if unit["gate"] != row["ring"] and unit["gate"] not in sides:
+            sides.append(unit["gate"])
+    if len(sides) != 2:
+        raise OrderError(f"row {name} has the gate nets {', '.join(sides) or 'none'}, not the two sides of a pair")
+    return row["cell"], sides[0], sides[1]
+
+
+def pair_centroid(path, record, name):
+    """Gate centroids of a pair row, measured through the wiring of its subcell."""
+    cell, a, b = pair_sides(record, name)
+    try:
+        return centroid.measure(path, cell, a, b)
+    except centroid.CentroidError as error:
+        raise OrderError(f"row {name}: {error}") from None
+
+
+def row_figures(assembly, record, pairs=()):
+    """Totals over the rows, then each row's figures led by its name, then each pair's centroid."""
+    rows = row_records(record)
+    lines = row_differences(assembly, record)
+    each = {}
+    for name, row in rows.items():
+        reading = assembly.rows[name]
+        each[name] = {
+            "units": len(reading.units),
+            "dummies": sum(unit.dummy(row["ring"]) for unit in reading.units),
+            "order_errors": len(lines[name][0]),
+            "ring_closed": int(not lines[name][1]),
+            "ring_pieces": reading.ring.pieces,
+        }
+    found = {"rows": len(rows)}
+    for key in ("units", "dummies", "order_errors"):
+        found[key] = sum(figures[key] for figures in each.values())
+    found["ring_closed"] = min(figures["ring_closed"] for figures in each.values())
+    for name, figures in each.items():
+        found.update({f"{name}_{key}": value for key, value in figures.items()})
+    for name, result in pairs:
+        found[f"{name}_centroid_error_um"] = result.worst_error
+        found[f"{name}_area_ratio"] = result.area_ratio
+    return found
+
+
+def _main_rows(args, gds_path, record):
+    try:
+        assembly = read_rows(gds_path, record)
+        pairs = [(name, pair_centroid(gds_path, record, name)) for name in args.pair]
+        found = row_figures(assembly, record, pairs)
+        if args.netlist:
+            against_netlist(assembly, args.netlist)
+    except OrderError as error:
+        print(f"order: {error}", file=sys.stderr)
+        return 2
+    for key, value in found.items():
+        print(f"{key} = {_show(value)}")
+
+    failures = [f"{name}: {line}" for name, (lines, ring) in row_differences(assembly, record).items()
+                for line in lines + ring]
+    for name, result in pairs:
+        try:
+            centroid.check(result, args.centroid_limit)
+        except centroid.CheckFailure as failure:
+            failures.extend(f"{name}: {line}" for line in failure.failures)
+        except centroid.CentroidError as error:
+            print(f"order: {name}: {error}", file=sys.stderr)
+            return 2
+    for line in failures:
+        print(f"order: {line}", file=sys.stderr)
+    if failures and not args.measure_only:
+        return 1
+    if not failures:
+        print(f"order: pass, {assembly.cell} holds the {found['units']} recorded units of its {found['rows']} rows "
+              f"in order", file=sys.stderr)
+    return 0
 
 
 # figures
@@ -295,11 +445,17 @@ def main(argv=None):
         prog="python -m nespi.cells.order",
         description="Read a matched cell's units and tap ring from its GDS and hold them to the generator's "
                     "record. leg_centroid_um is the farthest output leg's centroid from the reference's, "
-                    "on the worse axis.")
+                    "on the worse axis. For an assembled cell every recorded row is read from its subcell, "
+                    "and each figure is printed as ROW_FIGURE beside the totals over the rows.")
     parser.add_argument("gds")
     parser.add_argument("--record", help="generator's record (default: the GDS's .inputs.json)")
     parser.add_argument("--netlist", help="extracted netlist that must hold the same transistors")
     parser.add_argument("--leg-limit", type=float, help="largest leg centroid distance, um")
+    parser.add_argument("--pair", action="append", default=[], metavar="ROW",
+                        help="a row of an assembled cell whose two gate nets are a common-centroid pair; "
+                             "prints ROW_centroid_error_um and ROW_area_ratio")
+    parser.add_argument("--centroid-limit", type=float, default=centroid.LIMIT,
+                        help=f"largest distance between a pair's gate centroids, um (default: {centroid.LIMIT:g})")
     parser.add_argument("--measure-only", action="store_true",
                         help="print the figures and leave the judgement to the sign-off rows")
     args = parser.parse_args(argv)
@@ -307,6 +463,10 @@ def main(argv=None):
     gds_path = Path(args.gds)
     try:
         record = load_record(args.record or gds_path.with_suffix(".inputs.json"))
+        if isinstance(record, dict) and "rows" in record:
+            return _main_rows(args, gds_path, record)
+        if args.pair:
+            raise OrderError("--pair names a row of an assembled cell, and the record holds no rows")
         reading = read(gds_path, record.get("cell"))
         found = figures(reading, record)
         if args.netlist:
