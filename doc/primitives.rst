@@ -306,6 +306,9 @@ GDS with klayout.db. Each is caught, as the table shows.
    * - nespi_nmirror
      - one licon missing from the OUT1 drain (not one of the review's)
      - order (6|1|5 licons against 6|1|6)
+   * - nespi_nmirror
+     - OUT1 unit's gate 0.3 um short in W or in L, at its place
+     - order (W 1.7 L 4 um, or W 2 L 3.7 um, against W 2 L 4 um)
 
 A generator that places the units wrongly also records them wrongly, and the
 order rows cannot see that. The planted fault ``mirror_reference_at_end``
@@ -315,6 +318,15 @@ leg centroid row catches it at 17.92 um.
 The reader does not see metal that runs over some units and not others,
 or an implant or well edge that differs from unit to unit, and no row of
 ours gates these.
+
+W and L are compared in whole database units. The planted code fault
+``tests/faults/code/order_wl_dbu.patch`` compares the sizes in um against a
+tolerance of 1, so the short unit above passes, and
+``tests/test_order.py::test_unit_drawn_short`` fails on it.
+
+The MOS rows inside ``nespi_bias`` and ``nespi_detector`` are read by the same
+reader, each from its own subcell, with the units of all rows held together to
+the extracted cell (doc/bias.rst and doc/detector.rst, Drawn order).
 
 The reader is written for arrays in general. A unit is a device with named
 terminals at a place, and the comparison, the ring and the leg centroids do
