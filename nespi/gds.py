@@ -51,7 +51,9 @@ def texts(layout, cell, names):
 
 
 def connectivity(layout, cell, conductors, cuts, stack, derived=None):
-    """Nets of a cell from kit layer names (poly, licon1, ...) and the pairs that touch.
+    """Nets of a cell from kit layer names (poly, licon1, poly.res, ...) and the pairs that touch.
+
+    A name without a purpose is the drawing layer.
 
     derived names layers made from two others, as {"sd": ("-", "diff", "poly")},
     so that a gate splits its island into source and drain.
@@ -63,7 +65,7 @@ def connectivity(layout, cell, conductors, cuts, stack, derived=None):
     for name in dict.fromkeys(conductors + cuts + tuple(operands)):
         if name in derived:
             continue
-        number = index(layout, f"{name}.drawing")
+        number = index(layout, name if "." in name else f"{name}.drawing")
         regions[name] = l2n.make_layer(number, name) if number is not None else l2n.make_layer(name)
     for name, (operator, first, second) in derived.items():
         if operator not in ("-", "&"):

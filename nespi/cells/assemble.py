@@ -308,12 +308,31 @@ def check_ports(nets, ports):
             raise ValueError(f"port {port} reaches no device")
 
 
-def record(cell, generator, params, built, rows, arrays, tracks, top, **more):
-    """The generator's record of an assembled cell: rows, arrays, tracks and outline in um."""
+def placements(placed):
+    """{name: x, y in um, angle as a multiple of 90 degrees and mirror} of every placed subcell."""
+    return {name: {"x": trans.disp.x * DBU, "y": trans.disp.y * DBU, "angle": trans.angle,
+                   "mirror": trans.is_mirror()} for name, _, trans in placed}
+
+
+def record(cell, generator, params, built, rows, arrays, tracks, top, placed=(), **more):
+    """The generator's record of an assembled cell: rows, arrays, placements, tracks and outline in um.
+
+    arrays maps each array to (cell, parameters, {port: net}). "arrays" names
+    the array cells, and "array_records" keeps each array's own record, its
+    nets and its outline in its own frame, so that a reader can hold the
+    placed subcell to it.
+    """
     outline = top.bbox()
+
+    def box(area):
+        return [area.left * DBU, area.bottom * DBU, area.right * DBU, area.top * DBU]
+
     return {"cell": cell, "generator": generator, "params": dataclasses.asdict(params),
             "rows": {name: built[name][2] for name in rows},
-            "arrays": {name: built[name][2]["cell"] for name in arrays}, **more,
+            "arrays": {name: built[name][2]["cell"] for name in arrays},
+            "array_records": {name: {"record": built[name][2], "nets": dict(arrays[name][2]),
+                                     "outline": box(built[name][0].bbox())} for name in arrays},
+            "placed": placements(placed), **more,
             "tracks": {net: [track.left * DBU, track.right * DBU] for net, track in tracks.items()},
             "width": outline.width() * DBU, "height": outline.height() * DBU,
             "area_um2": outline.width() * outline.height() * DBU * DBU}

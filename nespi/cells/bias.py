@@ -60,7 +60,7 @@ def draw(p=DEFAULT, layout=None):
                             {"pnp": db.Trans(db.Trans.M90)})
     tracks = assemble.wire(pen, channel, built, placed, PORTS)
 
-    record = assemble.record(CELL, "nespi.cells.bias", p, built, rows, passives(p), tracks, top)
+    record = assemble.record(CELL, "nespi.cells.bias", p, built, rows, passives(p), tracks, top, placed)
     return layout, top, record
 
 

@@ -52,7 +52,7 @@ def draw(p=DEFAULT, layout=None):
             cell, drawn_params, first = cells[cell_name]
             if drawn_params != params:
                 raise ValueError(f"{first} and {name} are both drawn as {cell_name} with different parameters")
-            built[name] = (cell, assemble.array_pins(cell, GENERATORS[generator(params)], nets), {"cell": cell_name})
+            built[name] = (cell, assemble.array_pins(cell, GENERATORS[generator(params)], nets), built[first][2])
             continue
         built[name] = assemble.array_cell(layout, GENERATORS[generator(params)], params, nets, cell_name)
         cells[cell_name] = (built[name][0], params, name)
@@ -71,9 +71,7 @@ def draw(p=DEFAULT, layout=None):
     placed = assemble.stack(top, built, SLOTS, channel.right + um(assemble.CHANNEL_GAP), ORIENT, QUIET)
     tracks = assemble.wire(pen, channel, built, placed, PORTS)
 
-    where = {name: {"x": trans.disp.x * DBU, "y": trans.disp.y * DBU, "angle": trans.angle,
-                    "mirror": trans.is_mirror()} for name, _, trans in placed}
-    record = assemble.record(CELL, "nespi.cells.detector", p, built, rows, passives(p), tracks, top, placed=where)
+    record = assemble.record(CELL, "nespi.cells.detector", p, built, rows, passives(p), tracks, top, placed)
     return layout, top, record
 
 

@@ -149,7 +149,7 @@ def draw(p=DEFAULT, layout=None):
         pen.port(net, "met1" if net == "VSS" else "met3", ports[net])
 
     record = {"cell": CELL, "generator": "nespi.cells.pnp_array", "params": dataclasses.asdict(p), "device": device,
-              "units": units, "ring": "VSS", "centre": "E1"}
+              "units": units, "base": "B", "ring": "VSS", "centre": "E1"}
     return layout, cell, record
 
 
