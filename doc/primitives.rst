@@ -318,8 +318,8 @@ ours gates these.
 
 The reader is written for arrays in general. A unit is a device with named
 terminals at a place, and the comparison, the ring and the leg centroids do
-not depend on the device. The MiM, resistor and pnp arrays add a reader of
-their own units.
+not depend on the device. The MiM, resistor and pnp arrays have a reader of
+their own (`Drawn order of the arrays`_).
 
 Passive primitives
 ------------------
@@ -574,6 +574,135 @@ that held only this cell, built with ``--config small``. The larger emitter
 also runs about U_T ln 25 lower in Vbe at the same current, which the bias
 core's headroom at ss and -40 C welcomes. The row ``pnp_dvbe`` holds 2 % at
 every corner, and ``tests/test_pnp_array.py`` lists the 0.68 um array's miss.
+
+Drawn order of the arrays
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+LVS sees a pnp array whose centre unit has changed places with an outer one
+as the same 1:8 pair, and the value benches see no gradient, so
+``nespi.cells.array_order`` reads the arrays back from the GDS as
+``nespi.cells.order`` does the transistor rows. It finds every unit by the
+shape that makes the device (the emitter's diffusion, a capm square, a
+poly.res body) and names each terminal by the labels that its net reaches
+through the drawn layers. A via3 over capm reaches the top plate and a via3
+beside it the met3 plate. The reading is held to the generator's record in
+the array's own frame, so every unit must sit at its recorded place with its
+recorded size, and no unit may be left over.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array
+     - Nets held to the record
+   * - pnp
+     - emitter (E1 or E8) and base (B). The area-weighted centroid of each
+       emitter net must lie on the middle of the recorded units
+   * - MiM
+     - top plate on TOP for a used unit and on BOT for a dummy, bottom plate
+       on BOT
+   * - resistor
+     - both heads of every bar, the dummies' on VSS. An inner node of the
+       series string has no label, so it must read unlabelled and be one net
+       of its own, the same at every head that the record gives it
+
+The guard rings of the pnp and resistor arrays are read as two loops, the
+tap outside every n-well and the met1 over it. Each must have a piece on VSS
+whose outer edge holds every unit. A gap across the ring opens the hole of
+the unit behind it to the outside, which takes that unit out of the loop. A
+notch that leaves part of the ring's width, or a cut in the pnp's collector
+mesh between two units, leaves the loop closed.
+
+Inside ``nespi_bias`` and ``nespi_detector`` the same readers run on the top
+cell taken flat. The assembled record keeps every array's own record, its
+ports and the nets that they join, its outline and its placement
+(``array_records`` and ``placed`` in the ``.inputs.json``). Each array is
+read inside its outline where the record places it, and the nets are named
+by the top cell's labels, so the pnp's E1 reads EA in the bias and a load's
+N reads DP or DN in the detector. An array whose cell has no instance at the
+recorded place counts as one more difference. The two loads are one cell
+placed twice, so a fault in that cell counts in both. With ``--netlist`` the
+extracted netlist must also hold the same array devices by kind, size and
+nets, where a net without a label is one anonymous net.
+
+::
+
+    python -m nespi.cells.array_order build/gds/nespi_pnp_array.gds
+    python -m nespi.cells.array_order build/gds/nespi_bias.gds \
+        --netlist build/signoff/wakeup/netlists/nespi_bias.spice
+
+The signoff benches ``pnp_order``, ``mim_order``, ``mim_bypass_order``,
+``xres_order``, ``bias_arrays`` and ``detector_arrays`` run it with the
+extracted netlist. Every default cell reads 0 differences, closed rings and
+a centroid of 0 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - ``pnp_roles``
+     - pnp units that differ from the record
+     - 0
+   * - ``pnp_centroid``, ``bias_pnp_centroid``
+     - worse emitter net's centroid from the array's middle
+     - 0.005 um
+   * - ``pnp_ring``, ``xres_ring``
+     - guard ring closed in tap and met1, on VSS
+     - 1
+   * - ``mim_order``, ``mim_bypass_order``, ``xres_order``
+     - units that differ from the record
+     - 0
+   * - ``bias_array_order``, ``detector_array_order``
+     - units of every placed array that differ from its record
+     - 0
+   * - ``bias_array_rings``, ``detector_array_rings``
+     - every placed array's guard ring closed
+     - 1
+
+``tests/test_array_order.py`` plants the faults in copies of the built GDS
+with klayout.db, and each is caught by the figure that its row reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Fault on the copy
+     - Caught by
+   * - nespi_pnp_array
+     - the centre unit's emitter via1 moved to the E8 track and an outer
+       unit's to the E1 track
+     - ``role_errors`` 2, ``centroid_um`` 6.65 (one unit pitch)
+   * - nespi_pnp_array
+     - a 1.5 um gap across the guard ring's left side, in the tap, in the
+       met1, or in both
+     - ``ring_closed`` 0, with ``ring_tap_closed`` and ``ring_met1_closed``
+       naming the cut layer
+   * - nespi_mim_array
+     - the lower left corner dummy (capm, via3 and met4) removed
+     - ``order_errors`` 1
+   * - nespi_xres_array
+     - the left dummy bar removed
+     - ``order_errors`` 1
+   * - nespi_bias
+     - the pnp's centre and outer emitters exchanged, as above, in the
+       placed cell
+     - ``array_errors`` 2, ``centroid_um`` 6.65
+   * - nespi_detector
+     - a dummy bar of the load cell removed
+     - ``array_errors`` 2 (both loads)
+
+The tests also move the centre emitter alone to the E8 track (1
+difference), shift its diffusion by 0.005 um (``centroid_um`` 0.005, at the
+limit) and by 0.01 um (past it), take the tie via3 from a dummy (its top
+plate reads unlabelled), and move a placed load by 0.01 um.
+
+The readers do not see metal that runs over some units and not others,
+implant, well and marker edges (psdm, nsdm, the PNP marker, urpm), how many
+cuts join a unit to its net (a MiM unit that reaches TOP through one via3
+passes), or the continuity of a pnp's own base ring. Nothing outside the
+arrays' outlines is read, and the MOS rows of the bias and the detector are
+``nespi.cells.order``'s.
 
 No kit cell copied
 ------------------

@@ -94,6 +94,7 @@ python -m nespi.cells nespi_ccpair -o build/gds/nespi_ccpair.gds              # 
 .venv-hdl21/bin/python -m nespi.netlists nespi_ccpair -o build/netlists/nespi_ccpair.spice
 python -m nespi.cells.centroid build/gds/nespi_ccpair.gds                     # gate centroids
 python -m nespi.cells.order build/gds/nespi_nmirror.gds                       # drawn order, ring, leg centroids
+python -m nespi.cells.array_order build/gds/nespi_bias.gds                    # drawn order of the passive arrays
 python -m nespi.cells.mim_array --config bypass -o build/gds/nespi_mim_bypass.gds   # a passive array
 python -m nespi.cells.bias -o build/gds/nespi_bias.gds                        # the bias, from bias_params
 python -m nespi.cells.detector -o build/gds/nespi_detector.gds                # the detector, from detector_params
