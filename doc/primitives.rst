@@ -693,9 +693,11 @@ with klayout.db, and each is caught by the figure that its row reads.
      - ``array_errors`` 2 (both loads)
 
 The tests also move the centre emitter alone to the E8 track (1
-difference), shift its diffusion by 0.005 um (``centroid_um`` 0.005, at the
-limit) and by 0.01 um (past it), take the tie via3 from a dummy (its top
-plate reads unlabelled), and move a placed load by 0.01 um.
+difference, standalone and in the bias), shift its diffusion by 0.005 um
+(``centroid_um`` 0.005, at the limit) and by 0.01 um (past it), cut the
+guard ring of the pnp that the bias places (``rings_closed`` 0), take the
+tie via3 from a dummy (its top plate reads unlabelled), and move a placed
+load by 0.01 um.
 
 The readers do not see metal that runs over some units and not others,
 implant, well and marker edges (psdm, nsdm, the PNP marker, urpm), how many

@@ -108,11 +108,11 @@ def cut(cell_name, layers, window):
     return edit
 
 
-def ring_gap(length=1.5, depth=0.41):
+def ring_gap(length=1.5, depth=0.41, own=None):
     """Across the left side of the pnp's guard ring, level with the middle row's unit."""
     def window(layout, cell, record):
         outer = db.Region(_shapes(layout, cell, "tap.drawing")).bbox()
-        middle = _dbu(_centre(record)["y"])
+        middle = _dbu(_centre(own or record)["y"])
         return db.Box(outer.left - 100, middle - _dbu(length / 2), outer.left + _dbu(depth), middle + _dbu(length / 2))
     return window
 
@@ -295,6 +295,22 @@ def test_bias_pnp_centre_exchanged(built, tmp_path):
     assert (found["pnp_errors"], found["array_errors"]) == (2, 2)
     assert found["pnp_centroid_um"] == found["centroid_um"] == pytest.approx(PITCH)
     assert found["rings_closed"] == 1
+
+
+def test_bias_pnp_centre_alone_moved(built, tmp_path):
+    own = built["nespi_bias"][1]["array_records"]["pnp"]["record"]
+    path, record = _copy(built, "nespi_bias", tmp_path, move_via(own["cell"], _centre(own), 0.6))
+    found = _figures(path, record)
+    assert (found["pnp_errors"], found["array_errors"], found["rings_closed"]) == (1, 1, 1)
+
+
+@pytest.mark.parametrize("layers", [("tap.drawing",), ("met1.drawing",)], ids=["tap", "met1"])
+def test_bias_pnp_guard_ring_gap(built, tmp_path, layers):
+    own = built["nespi_bias"][1]["array_records"]["pnp"]["record"]
+    path, record = _copy(built, "nespi_bias", tmp_path, cut(own["cell"], layers, ring_gap(own=own)))
+    found = _figures(path, record)
+    assert (found["pnp_ring_closed"], found["xres_ring_closed"], found["rings_closed"]) == (0, 1, 0)
+    assert found["array_errors"] == 0
 
 
 def test_detector_load_dummy_deleted(built, tmp_path):
