@@ -240,7 +240,7 @@ def test_start_up_current_adds_the_branch_to_ground():
     found = [_device("xs", "SU", "NG", "VSS"), _device("xm", "PG", "SU", "VSS"),
              Device("xw", "SU", "EA", "PG", "VDD", "sky130_fd_pr__pfet_01v8"), _device("xa", "TAIL", "NG", "VSS")]
     values = {"id_xs": 2e-12, "id_xm": -3e-12, "id_xw": -2e-12, "id_xa": 5e-8}
-    assert bias_measure.startup_current(found, values) == pytest.approx(5e-12)
+    assert bias_measure.startup_current(found, values) / 1e-12 == pytest.approx(5.0)
 
 
 def test_start_up_current_missing_fails():
@@ -252,7 +252,7 @@ def test_start_up_current_missing_fails():
 
 def test_core_current_is_the_rb_leg():
     found = [_device("xr", "RB", "PG", "VDD"), _device("xe", "EA", "PG", "VDD")]
-    assert bias_measure.core_current(found, {"id_xr": -1e-7, "id_xe": -2e-7}) == pytest.approx(1e-7)
+    assert bias_measure.core_current(found, {"id_xr": -1e-7, "id_xe": -2e-7}) / 1e-9 == pytest.approx(100.0)
     with pytest.raises(MeasureError, match="2 bank units drive RB"):
         bias_measure.core_current(found + [_device("xq", "VDD", "PG", "RB")], {})
 

@@ -34,19 +34,23 @@ def test_sum_by_hand_at_tt():
     m = 1 + k1 / (2 * math.sqrt(phi))
     share = 1 / (1 + math.exp(-(VB_TT - vth + 0.17287) / (n * 3.4037 * ut)))
 
-    channel = 4 * cox * wcv * lcv * share * 2 / 3
-    body = 4 * cox * wcv * lcv * (1 - share) * (m - 1) / m
-    overlap = 4 * 2 * 2.449068e-10 * wcv
-    fringe = 4 * 2 * 1.4067e-12 * wcv
+    # terms in fF, because approx's default absolute tolerance of 1e-12 would pass any farads
+    channel = 4 * cox * wcv * lcv * share * 2 / 3 * 1e15
+    body = 4 * cox * wcv * lcv * (1 - share) * (m - 1) / m * 1e15
+    cgso = cgdo = 2.449068e-10     # F/m
+    overlap = 4 * (cgso + cgdo) * wcv * 1e15
+    fringe = 4 * 2 * 1.4067e-12 * wcv * 1e15
 
     found, working = gate_cap.terms(VB_TT)
+    found_ff = {name: value * 1e15 for name, value in found.items()}
     assert working["bin"] == "nshort_model.27"
     assert working["vth"] == pytest.approx(vth, rel=1e-9)
-    assert found["channel"] == pytest.approx(channel, rel=1e-9)
-    assert found["body"] == pytest.approx(body, rel=1e-9)
-    assert found["overlap"] == pytest.approx(overlap, rel=1e-9)
-    assert found["fringe"] == pytest.approx(fringe, rel=1e-9)
-    assert sum(found.values()) == pytest.approx(112.8e-15, rel=1e-3)
+    assert found_ff["channel"] == pytest.approx(channel, rel=1e-9)
+    assert found_ff["body"] == pytest.approx(body, rel=1e-9)
+    assert found_ff["overlap"] == pytest.approx(overlap, rel=1e-9)
+    assert found_ff["overlap"] == pytest.approx(4.898, abs=0.001)
+    assert found_ff["fringe"] == pytest.approx(fringe, rel=1e-9)
+    assert sum(found_ff.values()) == pytest.approx(112.8, rel=1e-3)
 
 
 def test_printed_terms_add_up(capsys):

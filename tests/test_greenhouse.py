@@ -34,18 +34,18 @@ def test_parallel_bars_by_hand():
     # eq. 6.3: M = 2 * 100 * 1.510693 * 1e-4 nH = 0.0302139 nH
     assert gmd(20.0, 0.0, 10.0, 10.0) == pytest.approx(19.56519, rel=1e-6)
     first, second = _bar(0, 0, 100, 0), _bar(0, 20, 100, 20)
-    assert mutual(first, second) == pytest.approx(0.0302139e-9, rel=1e-5)
+    assert mutual(first, second) * 1e9 == pytest.approx(0.0302139, rel=1e-5)
 
     # The pair sums to both eq. 6.1 self terms plus the mutual counted both ways.
     hand = 2 * greenhouse_self(100.0, 10.0, 1.2) + 2 * 0.0302139e-9
-    assert total([first, second]) == pytest.approx(hand, rel=1e-5)
+    assert total([first, second]) * 1e9 == pytest.approx(hand * 1e9, rel=1e-5)
 
 
 def test_sign_follows_current():
     forward, beside = _bar(0, 0, 100, 0), _bar(0, 20, 100, 20)
     backward = _bar(100, 20, 0, 20)
     assert mutual(forward, beside) > 0
-    assert mutual(forward, backward) == pytest.approx(-mutual(forward, beside), rel=1e-12)
+    assert mutual(forward, backward) == pytest.approx(-mutual(forward, beside), rel=1e-12, abs=0)
     assert total([forward, backward]) < total([forward, beside])
 
 
@@ -68,7 +68,7 @@ def _neumann(first, second):
 ], ids=["45", "135", "skew"])
 def test_inclined_pair_against_neumann(second):
     first = _bar(0, 0, 100, 0)
-    assert inclined_mutual(first, second) == pytest.approx(_neumann(first, second), rel=1e-7)
+    assert inclined_mutual(first, second) * 1e9 == pytest.approx(_neumann(first, second) * 1e9, rel=1e-7)
 
 
 def test_perpendicular_pair_is_zero():

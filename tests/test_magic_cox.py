@@ -92,7 +92,9 @@ def test_cox_by_port_against_magic(tmp_path, params):
 
 def test_capacitor_lines():
     text = "* x\nC0 P2 VSS 0.97243p\nC1 VSS P2 10f\nR1 a b 5\n"
-    assert magic.capacitors(text) == {("P2", "VSS"): pytest.approx(0.98243e-12)}
+    found = magic.capacitors(text)
+    assert list(found) == [("P2", "VSS")]
+    assert found[("P2", "VSS")] * 1e15 == pytest.approx(982.43)
     with pytest.raises(magic.MagicError, match="cannot read"):
         magic.capacitors("C0 P2 VSS lots\n")
     with pytest.raises(magic.MagicError, match="cannot read"):

@@ -167,7 +167,7 @@ Cw2 TOP untied_substrate 1e-15
 
 @pytest.mark.parametrize("first, second", [("TOP", "BOT"), ("BOT", "TOP")])
 def test_wiring_takes_both_orders(first, second):
-    assert wiring(NETLIST, first, second) == pytest.approx(6e-15)
+    assert wiring(NETLIST, first, second) * 1e15 == pytest.approx(6.0)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -197,7 +197,7 @@ def _kit(tmp_path, legacy="+ camimc=  2.00e-15  ; F/um2\n+ cpmimc = 0.19e-15 ; F
 
 def test_kit_terms_from_a_small_kit(tmp_path):
     assert kit_terms("nom", *_kit(tmp_path)) == pytest.approx(
-        {"area_cap": 2e-15, "dw": 0.15, "camimc": 2e-15, "cpmimc": 0.19e-15})
+        {"area_cap": 2e-15, "dw": 0.15, "camimc": 2e-15, "cpmimc": 0.19e-15}, abs=0)
 
 
 @pytest.mark.parametrize("legacy, message", [

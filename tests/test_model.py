@@ -18,20 +18,20 @@ def test_wheeler_by_hand(stack):
     d_avg = (209.5 + 141.5) / 2                  # 175.5
     fill = (209.5 - 141.5) / (209.5 + 141.5)     # 0.193732
     hand = 2.25 * 4e-7 * math.pi * 3 ** 2 * d_avg * 1e-6 / (1 + 3.55 * fill)
-    assert hand == pytest.approx(2.6459e-9, rel=1e-4)
-    assert wheeler(3, d_out, d_in) == pytest.approx(hand, rel=1e-9)
+    assert hand * 1e9 == pytest.approx(2.6459, rel=1e-4)
+    assert wheeler(3, d_out, d_in) * 1e9 == pytest.approx(hand * 1e9, rel=1e-9)
 
     coil = PiModel(Geometry.from_params(Params(n=3, w=10, s=2, r=104.75), stack), stack)
-    assert coil.l_wheeler == pytest.approx(hand, rel=1e-9)
-    assert coil.ls == pytest.approx(hand + coil.l_leads, rel=1e-12)
+    assert coil.l_wheeler * 1e9 == pytest.approx(hand * 1e9, rel=1e-9)
+    assert coil.ls * 1e9 == pytest.approx((hand + coil.l_leads) * 1e9, rel=1e-12)
 
 
 def test_lead_inductance_by_hand():
     # eq. 6.1 for a 30 um lead, 10 um wide, 1.2 um thick
     l, wt = 30.0, 11.2
     hand = 0.0002 * l * (math.log(2 * l / wt) + 0.50049 + wt / (3 * l)) * 1e-9
-    assert hand == pytest.approx(1.382e-11, rel=1e-3)
-    assert greenhouse_self(30.0, 10.0, 1.2) == pytest.approx(hand, rel=1e-9)
+    assert hand * 1e12 == pytest.approx(13.82, rel=1e-3)
+    assert greenhouse_self(30.0, 10.0, 1.2) * 1e12 == pytest.approx(hand * 1e12, rel=1e-9)
     assert greenhouse_self(0.0, 10.0, 1.2) == 0.0
 
 
@@ -206,7 +206,7 @@ def test_shield_capacitance_by_hand(model):
     # run on under the frame's contacts, which adds 3 %, and the poly in series
     # takes 1 % back.
     silicon = 8.854e-12 * 11.7 * (390e-6) ** 2 / 80e-6
-    assert silicon == pytest.approx(0.197e-12, rel=0.01)
+    assert silicon * 1e15 == pytest.approx(197, rel=0.01)
     assert 2 * model.csub1 * 1e15 == pytest.approx(silicon * 1e15, rel=0.03)
 
 

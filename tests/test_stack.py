@@ -64,7 +64,7 @@ def test_met5(stack):
     assert met5.min_width == pytest.approx(1.6)
     assert met5.min_space == pytest.approx(1.6)
     assert met5.tc1 == pytest.approx(3.5e-3)
-    assert met5.tc2 == pytest.approx(-7.5e-7)
+    assert met5.tc2 == pytest.approx(-7.5e-7, abs=0)
     assert met5.model == "sky130_fd_pr__res_generic_m5"
 
 
