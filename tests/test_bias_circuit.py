@@ -236,6 +236,33 @@ def test_margin_without_a_value_fails(values):
         bias_measure.margins([_device("xa")], values, 27.0)
 
 
+MARGINS = """.subckt nespi_bias VDD VSS IOUT
+X0 PG EA TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2
+X1 TAIL NG VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2
+X2 IOUT PG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4
+X3 RB PG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4
+X4 SU NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+.ends nespi_bias
+"""
+
+
+@pytest.mark.parametrize("tail, leg, least", [((0.2226, 0.05), (-1.35, -0.117), "X1"),
+                                              ((1.35, 0.117), (-0.2226, -0.05), "X2")], ids=["tail", "leg"])
+def test_margin_bench_prints_the_smallest_in_either_order(tmp_path, monkeypatch, capsys, tail, leg, least):
+    # the tail and output leg as at tt (119.1 and 1233 mV), then the other way round
+    netlist = tmp_path / "nespi_bias.spice"
+    netlist.write_text(MARGINS)
+    printed = {"x0": (0.6, 0.06, 5e-8), "x1": (*tail, 1e-7), "x2": (*leg, -1e-7), "x3": (-0.9, -0.1, -1e-7),
+               "x4": (1e-3, 0.05, 2e-15)}
+    output = "".join(f"{key}_{name} = {value}\n" for name, figures in printed.items()
+                     for key, value in zip(("vds", "vdsat", "id"), figures))
+    monkeypatch.setattr(bias_measure, "run", lambda deck, folder: output)
+    bias_measure.measure_margin(tmp_path / "margin", "header.spice", netlist, 27.0)
+    out = capsys.readouterr().out
+    assert read_values(out, ["margin_mv"])["margin_mv"] == pytest.approx((0.2226 - _floor()) * 1e3, abs=0.05)
+    assert f"margin_device: {least} " in out
+
+
 def test_start_up_current_adds_the_branch_to_ground():
     found = [_device("xs", "SU", "NG", "VSS"), _device("xm", "PG", "SU", "VSS"),
              Device("xw", "SU", "EA", "PG", "VDD", "sky130_fd_pr__pfet_01v8"), _device("xa", "TAIL", "NG", "VSS")]
@@ -418,11 +445,19 @@ def test_output_leg_copies_the_core_at_tt(temperatures):
 
 
 def test_margin_bench_names_the_smallest(root):
-    log = (_sim(root, "bias_margin") / "tt/command.log").read_text()
+    folder = _sim(root, "bias_margin") / "tt"
+    log = (folder / "command.log").read_text()
     values = read_values(log, ["margin_mv", "startup_pct"])
     assert values["margin_mv"] > 0
     assert values["startup_pct"] < 5
-    assert "margin_device: " in log
+
+    # every working transistor's margin again, from the bench's own operating point
+    found = bias_measure.devices((folder / "cells.spice").read_text())
+    names = [f"{key}_{device.name.lower()}" for device in bias_measure.working(found) for key in ("vds", "vdsat")]
+    operating = read_values((folder / "margin/deck.log").read_text(), names)
+    least, device = min(bias_measure.margins(found, operating, 27.0), key=lambda item: item[0])
+    assert values["margin_mv"] == pytest.approx(least * 1e3, abs=0.05)
+    assert f"margin_device: {device.name} " in log
 
 
 def test_loop_bench_holds_45_degrees_at_tt(root):

@@ -178,6 +178,13 @@ def test_figures_of_a_hand_case():
     assert values["idd_ua"] == pytest.approx(0.225)
 
 
+@pytest.mark.parametrize("v_dp, v_dn", [(1.29, 1.31), (1.31, 1.29)])
+def test_each_load_drop_is_read_on_its_own_drain(v_dp, v_dn):
+    values, _ = detector_measure.figures(FOUND, _values(v_dp=v_dp, v_dn=v_dn), 27.0)
+    assert values["ir_l_p_mv"] == pytest.approx((1.8 - v_dp) * 1e3)
+    assert values["ir_l_n_mv"] == pytest.approx((1.8 - v_dn) * 1e3)
+
+
 @pytest.mark.parametrize("first, second", [("x1", "x2"), ("x2", "x1")])
 def test_margin_is_the_smallest_in_either_order(first, second):
     values, device = detector_measure.figures(FOUND, _values(**{f"vds_{first}": 0.30, f"vds_{second}": 0.25}), 27.0)
@@ -226,6 +233,13 @@ def test_op_deck_probes_every_working_unit():
     assert "v(xdut.dp)" in deck and "alter vstep dc = 0.001" in deck
 
 
+@pytest.mark.parametrize("drain_p, drain_n", [("DP", "DN"), ("DN", "DP")])
+def test_op_deck_probes_each_drain_on_its_own_net(drain_p, drain_n):
+    lines = detector_measure.op_deck("header.spice", "cells.spice", FOUND, drain_p, drain_n).splitlines()
+    assert f"let v_dp = v(xdut.{drain_p.lower()})" in lines
+    assert f"let v_dn = v(xdut.{drain_n.lower()})" in lines
+
+
 def test_bench_outside_signoff_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
@@ -238,7 +252,7 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
 DECKS = ["ac", "rf", "cap", "tran", "step"]
 
 
-def _root(folder, swap=False):
+def _root(folder, swap=False, shunt=None):
     root = benchroot.configure(folder, "detector", "nespi_detector", "VDD VSS DET VB IBIAS OUTP OUTN",
                                decks=[(f"det_{deck}", f"tb_det_{deck}.sp") for deck in DECKS],
                                commands=[("det_op", f"{ROOT / '.venv/bin/python'} -m nespi.detector_measure op")],
@@ -249,6 +263,12 @@ def _root(folder, swap=False):
         # MN2 takes the carrier and MN1 sits on VB, so OUTP rises
         text = text.replace("+ DP DET VSS VSS", "+ DP SWAP VSS VSS").replace("+ DN VB VSS VSS", "+ DN DET VSS VSS")
         path.write_text(text.replace("+ DP SWAP VSS VSS", "+ DP VB VSS VSS"))
+    if shunt:
+        lines = text.splitlines()
+        start = lines.index(".SUBCKT nespi_detector")
+        body = next(index for index in range(start + 1, len(lines)) if not lines[index].startswith("+"))
+        lines.insert(body, f"rshunt VDD DN {shunt:g}")
+        path.write_text("\n".join(lines) + "\n")
     return root
 
 
@@ -324,6 +344,14 @@ def test_capacitance_at_det_is_the_gate_and_little_else(root):
     values = _sim(root, "det_cap", ["c_det_ff", "shift_ff"])
     assert 85 < values["c_det_ff"] < 125
     assert values["shift_ff"] == pytest.approx(values["c_det_ff"] - 119.3)
+
+
+def test_load_drops_part_under_a_mismatched_load(tmp_path, op):
+    # 45 Mohm across OUTN's 4.5 Mohm load takes its drop down by a factor 1.1
+    shunted = _sim(_root(tmp_path, shunt=45e6), "det_op", ["ir_l_p_mv", "ir_l_n_mv", "ratio_mn1", "ratio_mn2"])
+    assert shunted["ir_l_p_mv"] == pytest.approx(op["ir_l_p_mv"], rel=0.01)
+    assert shunted["ir_l_n_mv"] * shunted["ratio_mn1"] / shunted["ratio_mn2"] == \
+        pytest.approx(shunted["ir_l_p_mv"] / 1.1, rel=0.01)
 
 
 def test_wrong_sign_reads_as_a_failure(tmp_path):

@@ -22,6 +22,8 @@ GATE = 119.3            # fF, benches/tb_det_cap.sp on the extracted nespi_detec
 # the default coil's MiMs centred on GATE, and the gates over which they hold -10 dB and 7 dB
 TRIM, SERIES = 28.9, 1323.8     # fF
 SPAN = (112.38, 140.76)         # fF
+# worst |S11| and gain of that centring over the 27 points (nespi spiral match --coil 10,6,140 rounds them)
+WORST_S11, WORST_GAIN = -10.2598, 7.3517    # dB
 TYPICAL = match.POINTS.index(match.Point("nom", 27.0, "nom"))
 
 
@@ -150,10 +152,10 @@ def test_centres_either_side_of_the_threshold(kit, gate):
 def test_centres_the_default_gate_with_a_positive_trim(kit):
     circuit, y_coil = at_gate(kit, GATE)
     centred = match.centre(COIL, kit, circuit, 7.0, y_coil)
+    assert centred.worst_s11 == pytest.approx(WORST_S11, abs=0.001)
+    assert centred.worst_gain == pytest.approx(WORST_GAIN, abs=0.001)
     assert centred.c_trim * 1e15 == pytest.approx(TRIM, abs=0.5)
     assert centred.c_series * 1e15 == pytest.approx(SERIES, abs=2.0)
-    assert centred.worst_s11 == pytest.approx(-10.26, abs=0.01)
-    assert centred.worst_gain == pytest.approx(7.35, abs=0.01)
 
 
 @pytest.mark.parametrize("scale", [0.99, 1.01])
@@ -311,6 +313,7 @@ def reported_mims(out):
 def test_default_coil_centred_without_mims(capsys):
     code, out, _ = run(capsys, "--coil", "10,6,140")
     assert code == 0
+    assert f"worst |S11| {WORST_S11:.2f} dB, worst gain {WORST_GAIN:.2f} dB" in out.splitlines()
     trim, series = reported_mims(out)
     assert trim == pytest.approx(TRIM, abs=0.5)
     assert series == pytest.approx(SERIES, abs=0.5)

@@ -243,6 +243,21 @@ def test_doubled_ls_is_caught(written, coil, tmp_path):
         _held(network.z[rows], sweep.spice_z(spice, "coil_n8_w6_s2_r136p935", CHECKED, tmp_path / "ac"))
 
 
+@pytest.mark.parametrize("row, column", [(0, 0), (0, 1), (1, 0), (1, 1)], ids=["z11", "z12", "z21", "z22"])
+def test_every_z_entry_is_compared(coil, row, column):
+    reference = np.array([np.linalg.inv(coil.y_matrix(f)) for f in CHECKED])
+    simulated = reference.copy()
+    simulated[:, row, column] *= 1.1
+    found = sweep.z_errors(reference, simulated, CHECKED)
+    entry = f"z{row + 1}{column + 1}"
+    assert max(found.values()) == pytest.approx(10.0, rel=1e-9)
+    assert sorted(name for name, value in found.items() if value > 0) == \
+        sorted(f"{entry} at {f / 1e9:g} GHz" for f in CHECKED)
+    assert len(found) == 4 * len(CHECKED)
+    with pytest.raises(compare.ToleranceError, match=f"{entry} at"):
+        compare.hold(found, LIMIT_PCT)
+
+
 def test_missing_model_file_fails(tmp_path):
     with pytest.raises(ValueError, match="no model file"):
         sweep.spice_z(tmp_path / "none.spice", "coil", CHECKED, tmp_path / "ac")

@@ -26,7 +26,7 @@ On this machine (8 cores) `make` took about 3 minutes on a fresh clone and `make
 | `signoff` (1.6c) | the project's sign-off: `signoff run signoff/wakeup.toml` |
 | SKY130A under `PDK_ROOT` (default /opt/pdk) | layer stack, rules, device models |
 | ngspice | model tests and benches |
-| patch | the planted faults that signoff applies to copies |
+| patch | the planted faults that signoff and the unit tests apply to copies |
 | Magic, Netgen, KLayout | DRC, extraction and LVS inside signoff, and our Cox comparison |
 | Python 3.11 | `.venv` (klayout, numpy, scipy, scikit-rf, matplotlib, pytest) |
 | Python 3.7 to 3.12 | `.venv-hdl21` (hdl21, sky130-hdl21), because hdl21 7 refuses 3.13 |
@@ -69,7 +69,7 @@ The match for that coil centres its own MiMs: `nespi spiral match --coil 8,6,136
 | benches/ | ngspice decks that signoff runs at every corner |
 | signoff/ | wakeup.toml, primitives.toml (the variants' DRC and LVS), and copies of the locked limits and pending list |
 | doc/ | design notes and the review table, doc/design_review.rst |
-| tests/ | unit tests; cases/ holds our own inputs, faults/ the planted bugs |
+| tests/ | unit tests; cases/ holds our own inputs, faults/ the planted bugs (faults/code/ those that tests/test_code_faults.py plants in copies of the source, listed in cases/code_faults.toml) |
 
 The command line is `nespi` (or `python -m nespi`):
 
