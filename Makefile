@@ -52,10 +52,12 @@ venv: .venv/installed .venv-hdl21/installed
 
 # spiral: the build reads only the measured GDS, so a faulted copy still builds.
 # The venvs are order-only, so that an existing one is never rebuilt here.
+# The nespi command refuses outputs inside build/ unless --into-build is given.
 spiral: | .venv/installed
-	$(PYTHON) -m nespi spiral gds -o $(SPIRAL_GDS)
-	$(PYTHON) -m nespi spiral measure $(SPIRAL_GDS) -o $(SPIRAL_MEASURED)
-	$(PYTHON) -m nespi spiral model --geometry $(SPIRAL_MEASURED) --spice $(SPIRAL_MODEL) --extracted $(SPIRAL_EXTRACTED)
+	$(PYTHON) -m nespi spiral gds --into-build -o $(SPIRAL_GDS)
+	$(PYTHON) -m nespi spiral measure $(SPIRAL_GDS) --into-build -o $(SPIRAL_MEASURED)
+	$(PYTHON) -m nespi spiral model --geometry $(SPIRAL_MEASURED) --into-build \
+		--spice $(SPIRAL_MODEL) --extracted $(SPIRAL_EXTRACTED)
 
 check-spiral: | .venv/installed
 	$(PYTHON) -m nespi spiral check $(SPIRAL_MEASURED) $(SPIRAL_INPUTS) $(SPIRAL_GDS)

@@ -3,10 +3,13 @@
 import argparse
 import json
 import sys
+import warnings
 from pathlib import Path
 
-from .configs import describe, prepare
-from .stack import StackError, read_stack
+from . import outputs
+from .configs import describe
+from .outputs import INTO_BUILD, given
+from .stack import StackError, kit_dir, kit_origin, read_stack
 
 
 def _geometry_arguments(parser):
@@ -24,7 +27,7 @@ def _geometry_arguments(parser):
 
 def _model_arguments(parser):
     _geometry_arguments(parser)
-    parser.add_argument("--geometry", help="measured geometry (JSON from nespi spiral measure)")
+    parser.add_argument("--geometry", type=given, help="measured geometry (JSON from nespi spiral measure)")
     parser.add_argument("--freq", type=float, default=0.85e9, help="frequency, Hz")
     parser.add_argument("--temp", type=float, default=27.0, help="temperature, C")
     parser.add_argument("--corner", default="nom", help="metal corner: nom, high or low")
@@ -37,11 +40,21 @@ def _params(args):
                   shield=not args.no_shield)
 
 
+def _into_build(parser):
+    parser.add_argument(INTO_BUILD, action="store_true",
+                        help="allow outputs inside the project's build/, as make does; signoff judges that tree")
+
+
 def _spiral_gds(args):
+    from . import drawing
     from .spiral import layout
 
-    record = layout.write(prepare(args.output), _params(args), read_stack())
-    print(f"wrote {args.output} (n = {record['n']}, w = {record['w']:g} um, s = {record['s']:g} um, "
+    path = outputs.check(args.output, "-o", suffix=".gds", into_build=args.into_build)
+    outputs.check(path.with_suffix(".inputs.json"), "the recorded inputs of -o", into_build=args.into_build)
+    drawn, _, record = layout.draw(_params(args), read_stack())
+    with outputs.together([path]) as (staged,):
+        drawing.write(staged, drawn, record)
+    print(f"wrote {path} (n = {record['n']}, w = {record['w']:g} um, s = {record['s']:g} um, "
           f"r = {record['r']:g} um, shield {'on' if record['shield']['present'] else 'off'})")
 
 
@@ -67,7 +80,13 @@ def _model(args):
 def _spiral_model(args):
     from .spiral import netlist
 
+    wanted = {"--spice": args.spice, "--extracted": args.extracted, "-o": args.output}
+    for option, path in wanted.items():
+        if path is not None:
+            outputs.check(path, option, into_build=args.into_build)
+    outputs.distinct(wanted)
     model, source = _model(args)
+    subcircuit = netlist.check_name(args.name or netlist.coil_name(model.geometry))
     print(f"nespi_spiral pi model at {args.temp:g} C, metal corner {args.corner} ({source})")
     for name, value in model.elements(args.temp).items():
         print(f"  {name:14s} {value:10.4g}")
@@ -77,21 +96,29 @@ def _spiral_model(args):
     print(f"  {'differential':14s} {figures['l_diff'] * 1e9:10.3f} {figures['q_diff']:8.3f}")
     print(f"  {'single-ended':14s} {figures['l_se'] * 1e9:10.3f} {figures['q_se']:8.3f}")
 
+    texts = {}
     if args.spice:
-        Path(args.spice).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.spice).write_text(netlist.model_subckt(model, source))
+        texts[args.spice] = netlist.model_subckt(model, source)
     if args.extracted:
-        Path(args.extracted).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.extracted).write_text(netlist.extracted(model, source))
+        texts[args.extracted] = netlist.extracted(model, source)
     if args.output:
-        name = netlist.write_coil(args.output, model, source, args.name)
-        print(f"wrote {args.output} (subcircuit {name} on P1, P2 and VSS)")
+        texts[args.output] = netlist.coil_subckt(model, source, subcircuit)
+    with outputs.together(list(texts)) as staged:
+        for path, text in zip(staged, texts.values()):
+            path.write_text(text)
+    if args.output:
+        print(f"wrote {args.output} (subcircuit {subcircuit} on P1, P2 and VSS)")
 
 
 def _spiral_sweep(args):
     from .spiral import sweep
 
     frequencies = sweep.band(args.start, args.stop, args.points)
+    if args.touchstone is not None:
+        outputs.check(args.touchstone, "--touchstone", suffix=".s2p")
+    if args.plot is not None:
+        outputs.check(args.plot, "--plot", suffix=".png")
+    outputs.distinct({"--touchstone": args.touchstone, "--plot": args.plot})
     model, source = _model(args)
     sweep.run(model, source, frequencies, args.temp, args.corner, args.name, args.touchstone, args.plot)
 
@@ -176,8 +203,9 @@ def _match_evaluate(args, kit, circuit, s11_limit, floor):
         _print_circuit(circuit, kit)
         print(f"trim and series MiM centred on the worst |S11|, worst gain at least {floor:g} dB")
     else:
-        trim = match.check_value(args.trim, "--trim", "fF") * 1e-15
-        series = match.check_value(args.series, "--series", "fF", open_below=True) * 1e-15
+        most = match.MAX_CAPACITANCE * 1e15
+        trim = match.check_value(args.trim, "--trim", "fF", most=most) * 1e-15
+        series = match.check_value(args.series, "--series", "fF", open_below=True, most=most) * 1e-15
         y_coil = match.coil_admittances(params, kit, circuit, exact=True)
         s11, gain = match.response(y_coil, trim, series, kit, circuit)
         found = match.Match(params, trim, series, tuple(s11), tuple(gain))
@@ -205,6 +233,7 @@ def _match_limits(path):
 
 def _stack(args):
     stack = read_stack(corner=args.corner)
+    print(f"kit {kit_dir()} ({kit_origin()})")
     for metal in (stack.met4, stack.met5):
         print(f"{metal.name}: t {metal.thickness} um, {metal.rsh} ohm/sq ({metal.model}, LEF {metal.rsh_lef}), "
               f"dw {metal.dw:.4g} um, tc1 {metal.tc1}, tc2 {metal.tc2}, width {metal.min_width} um, "
@@ -232,16 +261,19 @@ def main(argv=None):
     gds = verbs.add_parser("gds", help="write the spiral's GDS and its recorded inputs")
     _geometry_arguments(gds)
     # no default, so a trial coil never lands on the built cell's GDS
-    gds.add_argument("-o", "--output", required=True,
+    gds.add_argument("-o", "--output", required=True, type=given,
                      help="GDS to write, required; the recorded inputs go beside it as .inputs.json")
+    _into_build(gds)
     gds.set_defaults(run=_spiral_gds)
 
     model = verbs.add_parser("model", help="print the pi model and write its SPICE views")
     _model_arguments(model)
-    model.add_argument("--spice", help="write the inductor model subcircuit here")
-    model.add_argument("--extracted", help="write the extracted nespi_spiral here")
-    model.add_argument("-o", "--output", help="write the whole pi model as one subcircuit on P1, P2 and VSS here")
-    model.add_argument("--name", help="name of that subcircuit (coil_n10_w6_s2_r140 style if not given)")
+    model.add_argument("--spice", type=given, help="write the inductor model subcircuit here")
+    model.add_argument("--extracted", type=given, help="write the extracted nespi_spiral here")
+    model.add_argument("-o", "--output", type=given,
+                       help="write the whole pi model as one subcircuit on P1, P2 and VSS here")
+    model.add_argument("--name", type=given, help="name of that subcircuit (coil_n10_w6_s2_r140 style if not given)")
+    _into_build(model)
     model.set_defaults(run=_spiral_model)
 
     sweep = verbs.add_parser("sweep", help="L, Q and R over a band, self-resonance, Touchstone file and plot")
@@ -249,9 +281,9 @@ def main(argv=None):
     sweep.add_argument("--start", type=float, default=0.1e9, help="first frequency, Hz")
     sweep.add_argument("--stop", type=float, default=3e9, help="last frequency, Hz")
     sweep.add_argument("--points", type=int, default=30, help="frequencies from start to stop")
-    sweep.add_argument("--touchstone", help="write the two-port here (.s2p)")
-    sweep.add_argument("--plot", help="write L and Q against frequency here (PNG)")
-    sweep.add_argument("--name", help="name of the coil (coil_n10_w6_s2_r140 style if not given)")
+    sweep.add_argument("--touchstone", type=given, help="write the two-port here (.s2p)")
+    sweep.add_argument("--plot", type=given, help="write L and Q against frequency here (.png)")
+    sweep.add_argument("--name", type=given, help="name of the coil (coil_n10_w6_s2_r140 style if not given)")
     sweep.set_defaults(run=_spiral_sweep)
 
     ladder = verbs.add_parser("ladder", help="hold the pi model against a distributed ladder")
@@ -270,7 +302,7 @@ def main(argv=None):
     size.set_defaults(run=_spiral_size)
 
     match = verbs.add_parser("match", help="size coil, capacitance at DET and series MiM together")
-    match.add_argument("--limits", default=None,
+    match.add_argument("--limits", default=None, type=given,
                        help="specification with s11 and match_gain (default: the project's signoff/wakeup.limits.toml)")
     match.add_argument("--gain-margin", type=float, default=1.0, help="dB over the gain limit")
     match.add_argument("--area", type=float, default=155000.0, help="largest spiral cell, um2")
@@ -281,8 +313,8 @@ def main(argv=None):
     match.add_argument("--bypass", type=float, default=10.0, help="bypass MiM on VB, pF")
     match.add_argument("--pad", type=float, help="capacitance at RFIN, fF (a 60 um met5 pad if not given)")
     match.add_argument("--top", type=int, default=10, help="coils to print")
-    match.add_argument("--coil", help="n,w,r: this coil instead of a search, centred unless --trim and --series "
-                                      "are given")
+    match.add_argument("--coil", type=given,
+                       help="n,w,r: this coil instead of a search, centred unless --trim and --series are given")
     match.add_argument("--trim", type=float, help="trim MiM, fF at nom")
     match.add_argument("--series", type=float, help="series MiM, fF at nom")
     match.add_argument("--gate-range", action="store_true",
@@ -314,7 +346,14 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     try:
-        args.run(args)
+        # An input that slips past the checks into numpy's overflow or NaN ends
+        # here as one line, not as a stream of warnings and a wrong figure.
+        with warnings.catch_warnings():
+            warnings.simplefilter("error", RuntimeWarning)
+            args.run(args)
+    except RuntimeWarning as warning:
+        print(f"nespi: the arithmetic failed on these inputs ({warning})", file=sys.stderr)
+        return 2
     except (StackError, ValueError) as error:
         print(f"nespi: {error}", file=sys.stderr)
         return 2

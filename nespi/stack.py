@@ -82,12 +82,28 @@ class Stack:
     sources: tuple = ()
 
 
+DEFAULT_PDK_ROOT = "/opt/pdk"
+DEFAULT_PDK = "sky130A"
+
+
 def kit_dir(pdk_root=None, pdk=None):
-    """The kit's folder, from the arguments or else PDK_ROOT and PDK (sky130A by default)."""
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise StackError("PDK_ROOT is not set and no pdk_root was given")
-    return Path(root, pdk or os.environ.get("PDK") or "sky130A")
+    """The kit's folder, from the arguments or else PDK_ROOT and PDK (/opt/pdk and sky130A by default)."""
+    return Path(pdk_root or os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT,
+                pdk or os.environ.get("PDK") or DEFAULT_PDK)
+
+
+def kit_origin(pdk_root=None, pdk=None):
+    """Where the kit's folder came from, for a user who set nothing."""
+    kit = kit_dir(pdk_root, pdk)
+    root = "PDK_ROOT" if pdk_root or os.environ.get("PDK_ROOT") else "PDK_ROOT not set, so"
+    name = "PDK" if pdk or os.environ.get("PDK") else "PDK not set, so"
+    return f"{root} {kit.parent}, {name} {kit.name}"
+
+
+def missing_kit(pdk_root=None, pdk=None):
+    """The one-line error for a kit folder that is not there."""
+    return StackError(f"{kit_dir(pdk_root, pdk)}: no such kit ({kit_origin(pdk_root, pdk)}); "
+                      f"set PDK_ROOT and PDK to an installed SKY130 kit")
 
 
 def _read(path):
@@ -248,6 +264,8 @@ def _metal(name, lef, lef_path, models, models_path, corner_params, corner_path)
 def kit_temperatures(pdk_root=None, pdk=None):
     """Lowest and highest temperature, C, of the kit's characterised corners (its Liberty names)."""
     kit = kit_dir(pdk_root, pdk)
+    if not kit.is_dir():
+        raise missing_kit(pdk_root, pdk)
     found = [int(value.replace("n", "-")) for path in kit.glob("libs.ref/*/lib/*.lib")
              for value in re.findall(r"_(n?\d+)C_", path.name)]
     if not found:
@@ -261,7 +279,7 @@ def read_stack(pdk_root=None, pdk=None, corner="nom"):
         raise StackError(f"resistor corner '{corner}' is not one of {', '.join(CORNERS)}")
     kit = kit_dir(pdk_root, pdk)
     if not kit.is_dir():
-        raise StackError(f"{kit}: no such kit under PDK_ROOT")
+        raise missing_kit(pdk_root, pdk)
     lef_path = kit / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
     magic_path = kit / f"libs.tech/magic/{kit.name}.tech"
     models_path = kit / "libs.tech/combined/continuous/models_resistors.spice"
@@ -345,6 +363,8 @@ def read_mim(pdk_root=None, pdk=None, corner="nom"):
     if corner not in CORNERS:
         raise StackError(f"MiM corner '{corner}' is not one of {', '.join(CORNERS)}")
     kit = kit_dir(pdk_root, pdk)
+    if not kit.is_dir():
+        raise missing_kit(pdk_root, pdk)
     path = kit / f"libs.tech/combined/continuous/parameters_cap_{corner}.spice"
     params = _spice_params(path)
     return Mim(corner=corner, area_cap=_corner_value(params, "sw_cap_mim_ca", path),

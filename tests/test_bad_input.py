@@ -225,14 +225,15 @@ def test_ladder_sections_at_the_bound():
 
 # kit coils
 
-@pytest.mark.parametrize("freq", ["0", "-1", "nan", "inf", "10.001e9"])
+@pytest.mark.parametrize("freq", ["0", "-1", "nan", "inf", "10.001e9", "0.999999e6"])
 def test_kit_coils_frequency(capsys, freq):
-    assert "is outside the model's range, above 0 and up to 10 GHz" in _nespi(capsys, "spiral", "kit-coils",
+    assert "is outside the model's range, 1 MHz to 10 GHz" in _nespi(capsys, "spiral", "kit-coils",
                                                                              f"--freq={freq}")
 
 
-def test_kit_coils_frequency_at_the_bound():
+def test_kit_coils_frequency_at_the_bounds():
     assert check_frequency(10e9) == 10e9
+    assert check_frequency(1e6) == 1e6
 
 
 # sizer

@@ -25,8 +25,13 @@ def spiral(built):
     return built[1], built[2]
 
 
+# the top-level figures that measure copies from the rays
+SUMMARY = {"rays.up.n": "n", "rays.up.outer": "r", "rays.left.outer": "r_left", "rays.right.outer": "r_right"}
+
+
 def _nudged(measured, changes):
     result = copy.deepcopy(measured)
+    changes = {**changes, **{SUMMARY[key]: value for key, value in changes.items() if key in SUMMARY}}
     for key, value in changes.items():
         *path, last = key.split(".")
         entry = result

@@ -54,7 +54,8 @@ def test_missing_coils_fail(tmp_path, monkeypatch):
         kit_coils.find_coils(pdk_root=str(tmp_path), pdk="nokit")
 
     monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(kit_coils.KitCoilError, match="PDK_ROOT is not set"):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(kit_coils.KitCoilError, match="/opt/pdk/nokit/libs.ref/sky130_fd_pr/spice: no such folder"):
         kit_coils.find_coils()
     assert kit_coils.main([]) == 2
 

@@ -405,7 +405,7 @@ GIVEN = ["--coil", "10,6,140", "--trim", str(TRIM), "--series", str(SERIES)]
     (["--series", "inf"], "--series must be finite"),
     (["--gate", "nan"], "--gate must be finite and at least 0 fF"),
     (["--gate=-0.001"], "--gate must be finite and at least 0 fF"),
-    (["--freq", "0"], "--freq = 0.0 Hz is outside the model's range, above 0 and up to 10 GHz"),
+    (["--freq", "0"], "--freq = 0.0 Hz is outside the model's range, 1 MHz to 10 GHz"),
     (["--freq", "nan"], "--freq = nan Hz is outside"),
     (["--freq", "10.001e9"], "--freq = 10001000000.0 Hz is outside"),
     (["--s", "0"], "--s must be finite and at least 1.6 um"),

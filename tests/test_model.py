@@ -333,9 +333,9 @@ def test_silicon_resistance_left_out(model, stack):
 @pytest.mark.parametrize("arguments, words", [
     (["--r", "1e9"], ["r = 1e+09 um", "at most 208.66 um"]),
     (["--r", "208.665"], ["r = 208.665 um", "200000 um2"]),
-    (["--freq", "-1"], ["freq = -1.0 Hz", "above 0 and up to 10 GHz"]),
-    (["--freq", "0"], ["freq = 0.0 Hz", "above 0"]),
-    (["--freq", "10.001e9"], ["freq = 10001000000.0 Hz", "up to 10 GHz"]),
+    (["--freq", "-1"], ["freq = -1.0 Hz", "1 MHz to 10 GHz"]),
+    (["--freq", "0"], ["freq = 0.0 Hz", "1 MHz"]),
+    (["--freq", "10.001e9"], ["freq = 10001000000.0 Hz", "to 10 GHz"]),
     (["--temp", "nan"], ["temp = nan C", "-40 to 100 C"]),
     (["--temp", "1e6"], ["temp = 1000000.0 C", "-40 to 100 C"]),
     (["--temp", "-40.5"], ["temp = -40.5 C", "-40 to 100 C"]),

@@ -93,7 +93,7 @@ def test_command_refuses_a_bad_name(tmp_path, capsys):
 def test_output_under_a_file_fails(tmp_path, capsys):
     (tmp_path / "plain").write_text("")
     assert cli.main(["spiral", "model", "-o", str(tmp_path / "plain/coil.spice")]) == 2
-    assert "cannot write the model file" in capsys.readouterr().err
+    assert f"{tmp_path / 'plain'} is a file, not a folder" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("text", ["{not json", '{"n": 10}'])

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from nespi.layers import kit_layers
-from nespi.stack import StackError, kit_temperatures, read_lef, read_stack
+from nespi.stack import StackError, kit_dir, kit_origin, kit_temperatures, read_lef, read_mim, read_stack
 
 KIT = "sky130A"
 LEF = "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
@@ -110,8 +110,14 @@ def test_unknown_kit(kit):
 
 def test_kit_temperatures(kit):
     assert kit_temperatures(pdk_root=str(kit.parent), pdk=KIT) == (-40.0, 100.0)
-    with pytest.raises(StackError, match="no Liberty corner"):
+    with pytest.raises(StackError, match="nokit: no such kit"):
         kit_temperatures(pdk_root=str(kit.parent), pdk="nokit")
+
+
+def test_kit_without_liberty_corners(tmp_path):
+    (tmp_path / "nokit/libs.ref").mkdir(parents=True)
+    with pytest.raises(StackError, match="no Liberty corner"):
+        kit_temperatures(pdk_root=str(tmp_path), pdk="nokit")
 
 
 def test_unknown_kit_layers(kit):
@@ -119,10 +125,29 @@ def test_unknown_kit_layers(kit):
         kit_layers(pdk_root=str(kit.parent), pdk="nokit")
 
 
-def test_no_pdk_root(monkeypatch):
+def test_no_pdk_root_reads_the_default(monkeypatch, stack):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(StackError, match="PDK_ROOT"):
-        read_stack(pdk=KIT)
+    monkeypatch.delenv("PDK", raising=False)
+    assert kit_dir() == Path("/opt/pdk/sky130A")
+    assert kit_origin() == "PDK_ROOT not set, so /opt/pdk, PDK not set, so sky130A"
+    assert read_stack().met5 == stack.met5
+
+
+def test_kit_origin_names_what_was_set(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.delenv("PDK", raising=False)
+    assert kit_origin() == f"PDK_ROOT {tmp_path}, PDK not set, so sky130A"
+    assert kit_origin(pdk="nokit") == f"PDK_ROOT {tmp_path}, PDK nokit"
+
+
+@pytest.mark.parametrize("read", [read_stack, kit_temperatures, read_mim])
+def test_no_such_kit_under_the_default(monkeypatch, read):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.setenv("PDK", "nokit")
+    kit_temperatures.cache_clear()
+    message = "/opt/pdk/nokit: no such kit (PDK_ROOT not set, so /opt/pdk, PDK nokit); set PDK_ROOT and PDK"
+    with pytest.raises(StackError, match=re.escape(message)):
+        read()
 
 
 # copied kit files

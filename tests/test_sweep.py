@@ -9,7 +9,7 @@ import skrf
 from nespi import cli
 from nespi.spiral import compare, netlist, ngspice, sweep
 from nespi.spiral.layout import Params
-from nespi.spiral.model import F_MAX, Geometry, PiModel
+from nespi.spiral.model import F_MAX, F_MIN, Geometry, PiModel
 from nespi.views import coil_plot
 
 COIL = Params(n=8, w=6.0, s=2.0, r=136.935)
@@ -33,7 +33,7 @@ def test_band_takes_both_ends():
 
 
 def test_band_reaches_the_model_range():
-    assert sweep.band(1.0, F_MAX, 2).tolist() == [1.0, F_MAX]
+    assert sweep.band(F_MIN, F_MAX, 2).tolist() == [F_MIN, F_MAX]
     assert len(sweep.band(0.1e9, 1e9, sweep.MAX_POINTS)) == sweep.MAX_POINTS
 
 
@@ -172,9 +172,9 @@ def test_touchstone_needs_its_extension(tmp_path, capsys):
 def test_outputs_under_a_file_fail(tmp_path, capsys):
     (tmp_path / "plain").write_text("")
     assert cli.main(["spiral", "sweep", "--touchstone", str(tmp_path / "plain/coil.s2p")]) == 2
-    assert "cannot write the Touchstone file" in capsys.readouterr().err
+    assert f"{tmp_path / 'plain'} is a file, not a folder" in capsys.readouterr().err
     assert cli.main(["spiral", "sweep", "--plot", str(tmp_path / "plain/coil.png")]) == 2
-    assert "cannot write the plot" in capsys.readouterr().err
+    assert f"{tmp_path / 'plain'} is a file, not a folder" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("text", ["{not json", '{"n": 10}', ""])

@@ -6,6 +6,9 @@ import math
 import sys
 from pathlib import Path
 
+from ..outputs import given
+from ..stack import StackError
+
 DBU = 0.001
 ORTHOGONAL_TOLERANCE = DBU
 # A 45 degree edge can only sit on steps of 0.005/sqrt(2) um, so we allow half
@@ -22,6 +25,7 @@ RAY_NAMES = {
     "down_left": "lower-left ray", "down_right": "lower-right ray",
 }
 ACROSS = {"left": "horizontal", "right": "horizontal", "top": "vertical", "bottom": "vertical"}
+SUMMARY = {"n": "rays.up.n", "r": "rays.up.outer", "r_left": "rays.left.outer", "r_right": "rays.right.outer"}
 
 
 def _show(value):
@@ -59,6 +63,14 @@ class _Checker:
         return value
 
     # turns
+
+    def summary(self):
+        """The top-level n and r that the model reads must be the rays' own."""
+        for key, path in SUMMARY.items():
+            value = self.get("measured", key, "number")
+            ray = self.get("measured", path, "number")
+            if None not in (value, ray) and value != ray:
+                self.fail(f"measured: '{key}' is {_show(value)}, but '{path}' reads {_show(ray)}")
 
     def turns(self):
         n = self.get("recorded", "n", "number")
@@ -208,9 +220,17 @@ def check(measured, recorded):
         if not isinstance(value, dict):
             return [f"{source}: expected a JSON object, got {type(value).__name__}"]
     checker = _Checker(measured, recorded)
+    checker.summary()
     checker.turns()
     checker.shield()
     checker.nets()
+    if not checker.failures:
+        from .model import Geometry
+
+        try:
+            Geometry.from_measurement(measured)
+        except ValueError as error:
+            checker.fail(f"measured: the pi model cannot read it ({error})")
     return checker.failures
 
 
@@ -237,7 +257,7 @@ def outline(gds, measured, recorded):
     import klayout.db as db
 
     from ..layers import layer
-    from ..stack import StackError, read_stack
+    from ..stack import read_stack
     from . import layout
     from .measure import MeasureError, load
 
@@ -254,8 +274,9 @@ def outline(gds, measured, recorded):
     centre = measured.get("centre") if isinstance(measured, dict) else None
     if not (isinstance(centre, list) and len(centre) == 2 and all(_is_number(v) for v in centre)):
         return failures + ["measured: no 'centre' to place the rebuilt outline on"]
+    stack = read_stack()
     try:
-        rebuilt = layout.conductors(p, read_stack())
+        rebuilt = layout.conductors(p, stack)
         drawing, cell = load(gds)
     except (ValueError, StackError, MeasureError) as error:
         return failures + [f"outline: {error}"]
@@ -294,9 +315,9 @@ def _read(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m nespi.spiral.check",
                                      description="Check a measured nespi_spiral against its recorded inputs.")
-    parser.add_argument("measured", help="JSON from nespi.spiral.measure")
-    parser.add_argument("inputs", help="the generator's <name>.inputs.json")
-    parser.add_argument("gds", help="the measured GDS, held against the outline rebuilt from the inputs")
+    parser.add_argument("measured", type=given, help="JSON from nespi.spiral.measure")
+    parser.add_argument("inputs", type=given, help="the generator's <name>.inputs.json")
+    parser.add_argument("gds", type=given, help="the measured GDS, held against the outline rebuilt from the inputs")
     args = parser.parse_args(argv)
     try:
         measured, recorded = _read(args.measured), _read(args.inputs)
@@ -305,6 +326,9 @@ def main(argv=None):
         return 2
     try:
         failures = check(measured, recorded) + outline(args.gds, measured, recorded)
+    except StackError as error:
+        print(f"check: {error}", file=sys.stderr)
+        return 2
     except (TypeError, AttributeError, KeyError, ValueError) as error:
         # Anything malformed that the rules did not foresee must still fail.
         print(f"check: cannot compare {args.measured} with {args.inputs} ({error!r})", file=sys.stderr)

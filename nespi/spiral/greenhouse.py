@@ -17,6 +17,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..layers import layer
+from ..outputs import given
 from ..stack import StackError, read_stack
 from . import layout as spiral_layout
 from .measure import load, measure
@@ -442,8 +443,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="nespi spiral greenhouse",
                                      description="Greenhouse sum of spiral GDS files, or of a cases file's coils "
                                                  "against the model's Ls.")
-    parser.add_argument("gds", nargs="*", help="spiral GDS files")
-    parser.add_argument("--cases", help="TOML cases file; each case is drawn into a temporary folder")
+    parser.add_argument("gds", nargs="*", type=given, help="spiral GDS files")
+    parser.add_argument("--cases", type=given, help="TOML cases file; each case is drawn into a temporary folder")
     parser.add_argument("--corner", default="nom", help="metal corner: nom, high or low")
     args = parser.parse_args(argv)
     if not args.gds and not args.cases:

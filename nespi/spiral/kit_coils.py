@@ -8,6 +8,7 @@ import sys
 import tempfile
 from pathlib import Path
 
+from .. import outputs
 from ..stack import StackError, kit_dir, read_stack
 from . import ngspice
 from .layout import Params
@@ -58,10 +59,7 @@ class DrawnCoil:
 # subcircuits
 
 def coil_folder(pdk_root=None, pdk=None):
-    try:
-        folder = kit_dir(pdk_root, pdk) / "libs.ref/sky130_fd_pr/spice"
-    except StackError as error:
-        raise KitCoilError(str(error)) from None
+    folder = kit_dir(pdk_root, pdk) / "libs.ref/sky130_fd_pr/spice"
     if not folder.is_dir():
         raise KitCoilError(f"{folder}: no such folder, so no kit coil can be found")
     return folder
@@ -160,10 +158,7 @@ def kit_inductance(coil, folder, frequency=F_LOW):
 # drawn cells
 
 def kit_gds(pdk_root=None, pdk=None):
-    try:
-        return kit_dir(pdk_root, pdk) / "libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
-    except StackError as error:
-        raise KitCoilError(str(error)) from None
+    return kit_dir(pdk_root, pdk) / "libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
 
 
 def _ray_segments(region, box, dbu):
@@ -343,10 +338,12 @@ def table(rows, frequency=F_LOW):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="nespi spiral kit-coils",
                                      description="Compare the kit's fixed coils with the model's L.")
-    parser.add_argument("--folder", help="keep the ngspice runs here (default: a temporary folder)")
+    parser.add_argument("--folder", type=outputs.given, help="keep the ngspice runs here (default: a temporary folder)")
     parser.add_argument("--freq", type=float, default=F_LOW, help="frequency, Hz")
     args = parser.parse_args(argv)
     try:
+        if args.folder is not None:
+            outputs.check(args.folder, "--folder", folder=True)
         with tempfile.TemporaryDirectory(prefix="nespi-kit-coils-") as scratch:
             rows = compare(args.folder or scratch, frequency=args.freq)
     except (KitCoilError, ngspice.SimulationError, StackError, ValueError) as error:

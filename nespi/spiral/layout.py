@@ -49,8 +49,22 @@ def check_params(p, stack):
         raise ValueError(f"n = {p.n!r} must be a whole number of turns")
     for name in ("n", "w", "s", "r", "strip", "slot", "margin", "frame", "lead"):
         value = getattr(p, name)
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if not isinstance(value, (int, float)) or isinstance(value, float) and not math.isfinite(value) \
+                or value <= 0:
             raise ValueError(f"{name} = {value!r} must be a positive number")
+
+    # A length far past the largest cell overflows the database units, so the
+    # area and the side are held before anything goes onto the grid.
+    side = math.sqrt(MAX_CELL_AREA)
+    for name in ("w", "s", "strip", "slot", "margin", "frame", "lead"):
+        if getattr(p, name) > side:
+            raise ValueError(f"{name} = {getattr(p, name):g} um is more than the largest cell's side of {side:.0f} um")
+    area = cell_area(p)
+    if area > MAX_CELL_AREA:
+        raise ValueError(f"r = {p.r:g} um makes a cell of {area:.6g} um2, more than the largest cell of "
+                         f"{MAX_CELL_AREA:g} um2, so r can be at most {largest_r(p):.6g} um")
+    if p.n > (p.r + p.s) / (p.w + p.s):
+        raise ValueError(f"n = {p.n} turns of w = {p.w:g} um and s = {p.s:g} um cannot fit inside r = {p.r:g} um")
     if p.w < met5.min_width:
         raise ValueError(f"w = {p.w} um is under met5's minimum width of {met5.min_width} um")
     if p.s < met5.min_space:
@@ -65,10 +79,6 @@ def check_params(p, stack):
         raise ValueError(f"frame = {p.frame} um is too narrow for the shield's contact rows (2 um)")
     for name in ("w", "s", "r", "strip", "slot", "margin", "frame", "lead"):
         to_dbu(getattr(p, name), name)
-    area = cell_area(p)
-    if area > MAX_CELL_AREA:
-        raise ValueError(f"r = {p.r:g} um makes a cell of {area:.6g} um2, more than the largest cell of "
-                         f"{MAX_CELL_AREA:g} um2, so r can be at most {largest_r(p):.6g} um")
     pitch = p.w + p.s
     if p.n * pitch - p.s >= p.r:
         raise ValueError(f"n = {p.n} turns of w = {p.w} um and s = {p.s} um need r over "

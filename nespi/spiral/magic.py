@@ -1,11 +1,12 @@
 """Magic's own extraction of the spiral cell: the capacitance from the coil's net to VSS."""
 
-import os
 import re
 import shutil
 import subprocess
 import tempfile
 from pathlib import Path
+
+from ..stack import kit_dir
 
 SCRIPT = """crashbackups stop
 if {{[catch {{
@@ -46,8 +47,8 @@ def extract(gds, cell="nespi_spiral", folder=None, timeout=300):
     """Capacitors that Magic extracts from the cell, with the kit's nominal rules."""
     if not shutil.which("magic"):
         raise MagicError("magic is not on PATH")
-    rc = Path(os.environ.get("PDK_ROOT", ""), os.environ.get("PDK", "sky130A"), "libs.tech/magic",
-              f"{os.environ.get('PDK', 'sky130A')}.magicrc")
+    kit = kit_dir()
+    rc = kit / "libs.tech/magic" / f"{kit.name}.magicrc"
     if not rc.is_file():
         raise MagicError(f"{rc}: no Magic start-up file for the kit")
     gds = Path(gds).resolve()

@@ -32,6 +32,9 @@ PAD = 60.0
 LIMITS = Path(__file__).resolve().parents[2] / "signoff/wakeup.limits.toml"
 # dB over the specification's match_gain, for the wiring and pad that the block adds
 GAIN_MARGIN = 1.0
+# Largest capacitance an option takes, far past any capacitor of the block.
+# Much larger values overflow the response.
+MAX_CAPACITANCE = 100e-12
 
 # search grid of the coil; r steps with the search's shield
 TURNS = range(3, 13)
@@ -306,15 +309,22 @@ def read_limits(path=LIMITS):
     """The s11 maximum and match_gain minimum of a specification, dB."""
     try:
         rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
-        return float(rows["s11"]["max"]), float(rows["match_gain"]["min"])
-    except (OSError, ValueError, KeyError, TypeError) as error:
+        limits = {"s11 max": rows["s11"]["max"], "match_gain min": rows["match_gain"]["min"]}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
         raise ValueError(f"{path}: cannot read the s11 and match_gain rows ({error})") from None
+    for name, value in limits.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{path}: {name} = {value!r} is not a finite number of dB")
+    return float(limits["s11 max"]), float(limits["match_gain min"])
 
 
 def check_value(value, name, unit, least=0.0, open_below=False, most=math.inf):
     """Refuse an option that is not finite or lies outside its range, naming both."""
-    outside = isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-        or value < least or (open_below and value == least) or value > most
+    try:
+        outside = isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or value < least or (open_below and value == least) or value > most
+    except OverflowError:
+        outside = True
     if outside:
         limit = f"above {least:g} {unit}" if open_below else f"at least {least:g} {unit}"
         if math.isfinite(most):
@@ -333,9 +343,10 @@ def check_spacing(s, stack):
 def circuit_of(gate, bypass, pad, frequency):
     """The Circuit of the command line's options (fF, pF, fF or None, Hz), each checked."""
     check_frequency(frequency, "--freq")
-    return Circuit(c_gate=check_value(gate, "--gate", "fF") * 1e-15,
-                   c_bypass=check_value(bypass, "--bypass", "pF", open_below=True) * 1e-12,
-                   c_pad=None if pad is None else check_value(pad, "--pad", "fF") * 1e-15,
+    most = MAX_CAPACITANCE * 1e15
+    return Circuit(c_gate=check_value(gate, "--gate", "fF", most=most) * 1e-15,
+                   c_bypass=check_value(bypass, "--bypass", "pF", open_below=True, most=most / 1e3) * 1e-12,
+                   c_pad=None if pad is None else check_value(pad, "--pad", "fF", most=most) * 1e-15,
                    frequency=float(frequency))
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import configs, gds
+from .. import configs, gds, outputs
 from ..stack import StackError
 from .layout import shield_extent
 
@@ -378,20 +378,28 @@ def measure(gds_path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m nespi.spiral.measure",
                                      description="Measure a nespi_spiral GDS and write the figures as JSON.")
-    parser.add_argument("gds")
-    parser.add_argument("-o", "--output", help="JSON file to write (default: standard output)")
+    parser.add_argument("gds", type=outputs.given)
+    parser.add_argument("-o", "--output", type=outputs.given, help="JSON file to write (default: standard output)")
+    parser.add_argument(outputs.INTO_BUILD, action="store_true",
+                        help="allow an output inside the project's build/, as make does")
     args = parser.parse_args(argv)
     try:
-        output = configs.prepare(args.output) if args.output else None
+        if args.output is not None:
+            outputs.check(args.output, "-o", into_build=args.into_build)
         result = measure(args.gds)
-    except (MeasureError, StackError, configs.OutputError) as error:
+    except (MeasureError, StackError, outputs.OutputError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
     text = json.dumps(result, indent=2) + "\n"
-    if output:
-        output.write_text(text)
-    else:
+    if args.output is None:
         sys.stdout.write(text)
+        return 0
+    try:
+        with outputs.together([args.output]) as (staged,):
+            staged.write_text(text)
+    except OSError as error:
+        print(f"measure: {configs.describe(error)}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -25,6 +25,10 @@ F_MODEL = 0.85e9
 # The inductor thesis holds eq. 6.20 and the pi model to measurements from 0.5 to
 # 10 GHz (sections 5.1 and 6.2.2), so we state no range beyond that.
 F_MAX = 10e9
+# Far below this the shunt admittances vanish beside the series one and the Y
+# matrix loses its precision (1 Hz reads 0.012 nH), so the range starts where
+# the sizer reads the article's low-frequency inductance.
+F_MIN = 1e6
 DBU = spiral_layout.DBU
 OCTAGON = 16 * math.tan(math.pi / 8)   # perimeter over apothem
 
@@ -178,9 +182,10 @@ def _branch(f, cox, r, c):
 
 
 def check_frequency(f, name="freq"):
-    """Refuse a frequency outside the model's range, (0, F_MAX]."""
-    if isinstance(f, bool) or not isinstance(f, (int, float)) or not math.isfinite(f) or not 0 < f <= F_MAX:
-        raise ValueError(f"{name} = {f!r} Hz is outside the model's range, above 0 and up to {F_MAX / 1e9:g} GHz")
+    """Refuse a frequency outside the model's range, F_MIN to F_MAX."""
+    if isinstance(f, bool) or not isinstance(f, (int, float)) or not math.isfinite(f) or not F_MIN <= f <= F_MAX:
+        raise ValueError(f"{name} = {f!r} Hz is outside the model's range, {F_MIN / 1e6:g} MHz "
+                         f"to {F_MAX / 1e9:g} GHz")
     return float(f)
 
 

@@ -7,7 +7,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from ..stack import StackError, kit_dir
+from ..stack import kit_dir
 from . import netlist
 from .model import F_MODEL
 
@@ -19,10 +19,7 @@ class SimulationError(RuntimeError):
 
 
 def kit_library(pdk_root=None, pdk=None):
-    try:
-        path = kit_dir(pdk_root, pdk) / "libs.tech/combined/sky130.lib.spice"
-    except StackError as error:
-        raise SimulationError(str(error)) from None
+    path = kit_dir(pdk_root, pdk) / "libs.tech/combined/sky130.lib.spice"
     if not path.is_file():
         raise SimulationError(f"{path}: no combined sky130 model library")
     return path

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
+from .. import outputs
 from .model import F_MAX, TNOM, check_frequency
 
 PORTS = {"diff": "differential", "se": "single-ended"}
@@ -130,18 +131,22 @@ def run(model, source, frequencies, temp=TNOM, corner="nom", name=None, touchsto
     for line in report(name, frequencies, found, resonant):
         print(line)
 
-    if touchstone_path:
-        touchstone(model, frequencies, touchstone_path, temp, [
-            described,
-            f"from {source}; P1 and P2 referred to VSS; Rs taken at each frequency",
-        ])
-        print(f"wrote {touchstone_path}")
-    if plot_path:
-        from ..views import coil_plot
+    # both files or neither
+    wanted = [path for path in (touchstone_path, plot_path) if path]
+    with outputs.together(wanted) as staged:
+        staged = dict(zip(wanted, staged))
+        if touchstone_path:
+            touchstone(model, frequencies, staged[touchstone_path], temp, [
+                described,
+                f"from {source}; P1 and P2 referred to VSS; Rs taken at each frequency",
+            ])
+        if plot_path:
+            from ..views import coil_plot
 
-        coil_plot.plot(f"{name}, {temp:g} C, metal {corner}", frequencies, found, resonant, plot_path,
-                       mark=model.frequency)
-        print(f"wrote {plot_path}")
+            coil_plot.plot(f"{name}, {temp:g} C, metal {corner}", frequencies, found, resonant,
+                           staged[plot_path], mark=model.frequency)
+    for path in wanted:
+        print(f"wrote {path}")
     return found, resonant
 
 

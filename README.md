@@ -33,13 +33,13 @@ On this machine (8 cores) `make` took about 3 minutes on a fresh clone and `make
 
 `make` builds `.venv-hdl21` with the first of python3.12, python3.11, python3.10, python3.9, python3.8 and python3 on PATH that hdl21 accepts, and stops with a message when none does. Setting `HDL21_BASE_PYTHON=/path/to/python3.11` overrides the choice. A failed build of that venv is removed, so the next `make` starts clean.
 
-`signoff` judges what the build made and builds nothing itself. The last line of its run decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in [signoff/pending](signoff/pending), which is the one list of what is still open, and no release is cut while it holds a row. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail the build.
+`signoff` judges what the build made and builds nothing itself. The last line of its run decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in [signoff/pending](signoff/pending), which is the one list of what is still open, and no release is cut while it holds a row. `SIGNOFF PARTIAL` ends a run that `--only` or `--early` cut short, so it signs nothing off even though it exits 0. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail the build.
 
 The spiral cannot be signed off while signoff stays as it is: a cell with an `inductor` device goes to the kit's KLayout LVS deck, which stops on sky130 (see the `tool:` row in signoff/pending). Our GDS check (`make check-spiral`) stands in for it, and `make` and `make test` run it on the built GDS before signoff, so a failure stops the build with its own message. It reads n, w, s and r back from the GDS, holds the drawn met5, via4 and met4 against the outline rebuilt from the generator's recorded inputs, and counts the shield's strips (doc/spiral.rst).
 
 ## A designer's own coil
 
-A designer's coil goes into a simulation as one subcircuit that holds the whole pi model, written by `nespi spiral model -o FILE`. It is named after the coil (for example `coil_n10_w6_s2_r140`, or `--name`) and has the ports P1, P2 and VSS. Use this subcircuit in your own deck, with the kit's library line, because its metal runs are the kit's met5 and met4 resistor devices. The `inductor` subcircuit is the device that the cell's schematic and the sign-off extraction are built on. It leaves out Cox1, Cox2 and Cp, which the extraction's `nespi_spiral` adds, so used alone it reads close to the series inductance rather than the coil's L and Q at the frequency.
+A designer's coil goes into a simulation as one subcircuit that holds the whole pi model, written by `nespi spiral model -o FILE`. The kit is read from `$PDK_ROOT/$PDK`, which is /opt/pdk/sky130A when neither is set, and `nespi stack` prints on its first line which kit it read. It is named after the coil (for example `coil_n10_w6_s2_r140`, or `--name`) and has the ports P1, P2 and VSS. Use this subcircuit in your own deck, with the kit's library line, because its metal runs are the kit's met5 and met4 resistor devices. The `inductor` subcircuit is the device that the cell's schematic and the sign-off extraction are built on. It leaves out Cox1, Cox2 and Cp, which the extraction's `nespi_spiral` adds, so used alone it reads close to the series inductance rather than the coil's L and Q at the frequency.
 
 ```
 nespi spiral size --l 20e-9 --freq 0.85e9 --area 100000        # n 8, w 6 um, r 136.935 um first
@@ -48,9 +48,28 @@ ngspice -b examples/coil_lq.sp                                  # L and Q at 0.8
 nespi spiral sweep --n 8 --w 6 --s 2 --r 136.935 --touchstone coil.s2p --plot coil.png
 ```
 
-`nespi spiral sweep` prints L, Q and R, differential and single-ended, over a band with the self-resonance of each, and writes the two-port as a Touchstone file and a plot of L and Q (doc/spiral.rst, Designer's coil).
+Before its table of coils, `size` prints two lines on the coil article's example (N 3, w 10 um, s 2 um, 2.5 nH, 209.5 um across). This is the sizer's own check against the article and does not depend on the options given. The sizer lands 9.37 um short of the article, so the example is printed as a compared case that does not gate (doc/spiral.rst, Sizer).
 
-The match for that coil centres its own MiMs: `nespi spiral match --coil 8,6,136.935` prints the trim and series MiM with |S11| and gain at the 27 points, and says so when no centring holds the gain floor. `--s` and `--freq` match a coil sized for another spacing or frequency.
+The example deck examples/coil_lq.sp reads the coil written above. For another coil, write its model file and edit line 6 (the `.include` of that file) and lines 10 and 15 (the subcircuit name on `xdiff` and `xse`). Lines 20 and 21 hold the frequency, line 7 the temperature and line 5 the kit's library under /opt/pdk.
+
+`nespi spiral sweep` prints L, Q and R, differential and single-ended, over a band with the self-resonance of each, and writes the two-port as a Touchstone file and a plot of L and Q (doc/spiral.rst, Designer's coil). Differential is the impedance from P1 to P2 with VSS on ground. Single-ended is the impedance into P1 with P2 grounded, which is 1/Y11 of the two-port. The band is set by three options:
+
+| Option | Default | Range |
+|---|---|---|
+| `--start` | 0.1e9 Hz | 1 MHz to 10 GHz, below `--stop` |
+| `--stop` | 3e9 Hz | 1 MHz to 10 GHz |
+| `--points` | 30 | 2 to 10001, evenly spaced, both ends included |
+
+`--touchstone` must end in .s2p and `--plot` in .png.
+
+The match centres the trim and series MiM for a given coil and prints them with |S11| and gain at the 27 points. The 20 nH example coil does not match the front end at 0.85 GHz. `nespi spiral match --coil 8,6,136.935` exits 2, because no centring holds the 7 dB gain floor (the specification's 6 dB match_gain and the 1 dB `--gain-margin`) at every point. Without the floor its best worst |S11| is -10.45 dB at 5.70 dB of worst gain. The search finds the coil that does match inside the same 100000 um2, which is the default cell's n 10, w 6 um, r 140 um (26.4 nH):
+
+```
+nespi spiral match --area 100000      # picks n 10, w 6, r 140 first
+nespi spiral match --coil 10,6,140    # trim 28.9 fF, series 1323.8 fF; worst |S11| -10.26 dB, worst gain 7.35 dB
+```
+
+`--s` and `--freq` match a coil sized for another spacing or frequency.
 
 ## Layout of the repository
 
@@ -71,7 +90,7 @@ The match for that coil centres its own MiMs: `nespi spiral match --coil 8,6,136
 | doc/ | design notes and the review table, doc/design_review.rst |
 | tests/ | unit tests; cases/ holds our own inputs, faults/ the planted bugs |
 
-The command line is `nespi` (or `python -m nespi`):
+The command line is `nespi` (or `python -m nespi`). No output of it may lie inside build/, because that tree is what signoff judges and only `make` writes it (the Makefile passes `--into-build`). A bad value, an empty one or an output that cannot be written ends the command with one line naming it and a nonzero exit, and a run that fails leaves none of its files behind.
 
 ```
 nespi stack                                   # the kit's stack as read
