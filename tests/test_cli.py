@@ -17,10 +17,6 @@ from nespi.views import coil_plot
 
 ROOT = Path(__file__).resolve().parents[1]
 NESPI = Path(sys.executable).parent / "nespi"
-BUILD = ROOT / "build"
-SPIRAL_GDS = BUILD / "gds/nespi_spiral.gds"
-SPIRAL_INPUTS = BUILD / "gds/nespi_spiral.inputs.json"
-SPIRAL_MEASURED = BUILD / "spiral/nespi_spiral.measured.json"
 HUGE = "1" + "0" * 400
 
 
@@ -77,11 +73,44 @@ def blocker(tmp_path):
     return path
 
 
+def _copy_of_the_project(folder):
+    project = folder / "project"
+    (project / "signoff").mkdir(parents=True)
+    for name in ("Makefile", "requirements.txt", "pyproject.toml", "signoff/wakeup.toml"):
+        shutil.copy(ROOT / name, project / name)
+    # The venv is order-only in make spiral, so a marker newer than its
+    # requirements stands in for it.
+    (project / ".venv").mkdir()
+    (project / ".venv/installed").touch()
+    return project
+
+
+def _make_spiral(project):
+    return subprocess.run(["make", "--no-print-directory", "spiral", f"PYTHON={sys.executable}"], cwd=project,
+                          capture_output=True, text=True, timeout=300)
+
+
 @pytest.fixture(scope="module")
-def built():
-    for path in (SPIRAL_GDS, SPIRAL_INPUTS, SPIRAL_MEASURED):
-        assert path.is_file(), f"{path} is missing; run make first"
-    return SPIRAL_GDS
+def built(tmp_path_factory):
+    """A copy of the project whose build/ holds what make spiral writes and a ccpair GDS,
+    so that nothing here waits on the project's own build."""
+    from nespi.cells import ccpair
+    from nespi.cells.params import PairParams
+
+    project = _copy_of_the_project(tmp_path_factory.mktemp("built"))
+    done = _make_spiral(project)
+    assert done.returncode == 0, done.stderr
+    ccpair.write(project / "build/gds/nespi_ccpair.gds", PairParams())
+    return project / "build"
+
+
+def _paths(built):
+    return {"gds": built / "gds/nespi_spiral.gds", "inputs": built / "gds/nespi_spiral.inputs.json",
+            "measured": built / "spiral/nespi_spiral.measured.json"}
+
+
+def _filled(arguments, **names):
+    return [str(argument).format(**names) for argument in arguments]
 
 
 # the kit, with nothing set
@@ -107,97 +136,84 @@ def test_commands_run_with_nothing_set(home, arguments):
 
 @pytest.mark.parametrize("arguments", [
     ["stack"],
-    ["spiral", "gds", "-o", "{tmp}/coil.gds"],
-    ["spiral", "model", "-o", "{tmp}/coil.spice"],
-    ["spiral", "sweep", "--touchstone", "{tmp}/coil.s2p"],
+    ["spiral", "gds", "-o", "{out}/coil.gds"],
+    ["spiral", "model", "-o", "{out}/coil.spice"],
+    ["spiral", "sweep", "--touchstone", "{out}/coil.s2p"],
     ["spiral", "size", "--l", "20e-9"],
     ["spiral", "ladder"],
     ["spiral", "match", "--coil", "10,6,140"],
-    ["spiral", "measure", SPIRAL_GDS, "-o", "{tmp}/measured.json"],
-    ["spiral", "check", SPIRAL_MEASURED, SPIRAL_INPUTS, SPIRAL_GDS],
-    ["spiral", "greenhouse", SPIRAL_GDS],
-    ["spiral", "kit-coils", "--folder", "{tmp}/runs"],
+    ["spiral", "measure", "{gds}", "-o", "{out}/measured.json"],
+    ["spiral", "check", "{measured}", "{inputs}", "{gds}"],
+    ["spiral", "greenhouse", "{gds}"],
+    ["spiral", "kit-coils", "--folder", "{out}/runs"],
 ], ids=["stack", "gds", "model", "sweep", "size", "ladder", "match", "measure", "check", "greenhouse", "kit_coils"])
 def test_a_kit_that_is_not_there(built, home, tmp_path, arguments):
     out = tmp_path / "out"
     out.mkdir()
-    done = _nespi(home, *[str(argument).format(tmp=out) for argument in arguments], PDK="nokit")
+    done = _nespi(home, *_filled(arguments, out=out, **_paths(built)), PDK="nokit")
     assert "/opt/pdk/nokit" in _line(done.returncode, done.stderr)
     assert _files(out) == []
 
 
 # build/ is make's
 
-BUILD_CASES = [
-    ["gds", "-o", BUILD / "gds/nespi_ccpair.gds"],
-    ["gds", "-o", BUILD / "gds/nespi_spiral.gds"],
-    ["gds", "-o", BUILD / "trial/coil.gds"],
-    ["gds", "-o", BUILD / "gds/../gds/nespi_spiral.gds"],
-    ["model", "--spice", BUILD / "models/inductor.spice"],
-    ["model", "--extracted", BUILD / "extracted/nespi_spiral.spice"],
-    ["model", "-o", BUILD / "gds/nespi_ccpair.gds"],
-    ["measure", SPIRAL_GDS, "-o", BUILD / "spiral/nespi_spiral.measured.json"],
-    ["measure", SPIRAL_GDS, "-o", BUILD / "gds/nespi_spiral.inputs.json"],
-    ["sweep", "--touchstone", BUILD / "coil.s2p"],
-    ["sweep", "--plot", BUILD / "coil.png"],
-    ["kit-coils", "--folder", BUILD],
-]
-BUILD_IDS = ["gds_over_ccpair", "gds_over_spiral", "gds_new_folder", "gds_dotdot", "model_spice",
-             "model_extracted", "model_over_ccpair", "measure_over_measured", "measure_over_inputs",
-             "sweep_touchstone", "sweep_plot", "kit_coils_folder"]
+BUILD_CASES = {
+    "gds_over_ccpair": ["gds", "-o", "{build}/gds/nespi_ccpair.gds"],
+    "gds_over_spiral": ["gds", "-o", "{build}/gds/nespi_spiral.gds"],
+    "gds_new_folder": ["gds", "-o", "{build}/trial/coil.gds"],
+    "gds_dotdot": ["gds", "-o", "{build}/gds/../gds/nespi_spiral.gds"],
+    "model_spice": ["model", "--spice", "{build}/models/inductor.spice"],
+    "model_extracted": ["model", "--extracted", "{build}/extracted/nespi_spiral.spice"],
+    "model_over_ccpair": ["model", "-o", "{build}/gds/nespi_ccpair.gds"],
+    "measure_over_measured": ["measure", "{build}/gds/nespi_spiral.gds", "-o",
+                              "{build}/spiral/nespi_spiral.measured.json"],
+    "measure_over_inputs": ["measure", "{build}/gds/nespi_spiral.gds", "-o", "{build}/gds/nespi_spiral.inputs.json"],
+    "sweep_touchstone": ["sweep", "--touchstone", "{build}/coil.s2p"],
+    "sweep_plot": ["sweep", "--plot", "{build}/coil.png"],
+    "kit_coils_folder": ["kit-coils", "--folder", "{build}"],
+}
 
 
-@pytest.mark.parametrize("arguments", BUILD_CASES, ids=BUILD_IDS)
+@pytest.mark.parametrize("arguments", BUILD_CASES.values(), ids=BUILD_CASES.keys())
 def test_output_inside_build_is_refused(built, capsys, arguments):
-    before = _stamps(BUILD)
-    line = _refused(capsys, "spiral", *arguments)
-    assert f"lies inside {BUILD}, which only make writes because signoff judges it" in line
-    assert _stamps(BUILD) == before
+    before = _stamps(built)
+    line = _refused(capsys, "spiral", *_filled(arguments, build=built))
+    assert f"lies inside {built}, which only make writes because signoff judges it" in line
+    assert _stamps(built) == before
 
 
-def test_relative_build_path_is_refused(built, home):
-    done = _nespi(home, "spiral", "gds", "-o", "build/gds/nespi_ccpair.gds")
+def test_the_project_build_is_refused(capsys):
+    """This tree's own build/, whether or not make has run."""
+    assert f"lies inside {ROOT / 'build'}" in _refused(capsys, "spiral", "gds", "-o",
+                                                       ROOT / "build/gds/nespi_ccpair.gds")
+
+
+def test_relative_build_path_is_refused(home):
+    done = _nespi(home, "spiral", "gds", "-o", "build/gds/nespi_ccpair.gds", cwd=ROOT)
     assert _line(done.returncode, done.stderr).startswith("nespi: -o build/gds/nespi_ccpair.gds lies inside")
 
 
 def test_link_into_build_is_refused(built, capsys, tmp_path):
-    (tmp_path / "gds").symlink_to(BUILD / "gds")
+    (tmp_path / "gds").symlink_to(built / "gds")
+    before = _stamps(built)
     assert "lies inside" in _refused(capsys, "spiral", "gds", "-o", tmp_path / "gds/nespi_ccpair.gds")
+    assert _stamps(built) == before
 
 
-def _copy_of_the_project(tmp_path):
-    project = tmp_path / "project"
-    (project / "signoff").mkdir(parents=True)
-    for name in ("Makefile", "requirements.txt", "pyproject.toml", "signoff/wakeup.toml"):
-        shutil.copy(ROOT / name, project / name)
-    # The venv is order-only in make spiral, so a marker newer than its
-    # requirements stands in for it.
-    (project / ".venv").mkdir()
-    (project / ".venv/installed").touch()
-    return project
-
-
-def test_build_of_a_copy_is_refused(capsys, tmp_path):
-    project = _copy_of_the_project(tmp_path)
-    assert "lies inside" in _refused(capsys, "spiral", "gds", "-o", project / "build/gds/nespi_spiral.gds")
-    assert not (project / "build").exists()
-
-
-def test_make_spiral_writes_build(tmp_path):
+def test_make_spiral_writes_build(built):
     """make spiral in a copy, as signoff's faults run it, with the command taken from this tree."""
-    project = _copy_of_the_project(tmp_path)
-    done = subprocess.run(["make", "--no-print-directory", "spiral", f"PYTHON={sys.executable}"], cwd=project,
-                          capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stderr
-    for name in ("gds/nespi_spiral.gds", "gds/nespi_spiral.inputs.json", "spiral/nespi_spiral.measured.json",
-                 "models/inductor.spice", "extracted/nespi_spiral.spice"):
-        assert (project / "build" / name).is_file(), name
-    assert not [path for path in (project / "build").rglob(".*")]
+    for path in _paths(built).values():
+        assert path.is_file(), path
+    for name in ("models/inductor.spice", "extracted/nespi_spiral.spice"):
+        assert (built / name).is_file(), name
+    assert not [path for path in built.rglob(".*")]
 
 
 def test_into_build_writes_there(capsys, tmp_path):
     project = _copy_of_the_project(tmp_path)
     path = project / "build/gds/nespi_spiral.gds"
+    assert "lies inside" in _refused(capsys, "spiral", "gds", "-o", path)
+    assert not (project / "build").exists()
     assert cli.main(["spiral", "gds", "--into-build", "-o", str(path)]) == 0
     assert path.is_file() and path.with_suffix(".inputs.json").is_file()
 
@@ -223,9 +239,9 @@ EMPTY_CASES = [
     (["match", "--coil", ""], "--coil"),
     (["match", "--limits", ""], "--limits"),
     (["kit-coils", "--folder", ""], "--folder"),
-    (["measure", SPIRAL_GDS, "-o", ""], "-o/--output"),
+    (["measure", "coil.gds", "-o", ""], "-o/--output"),
     (["greenhouse", "--cases", ""], "--cases"),
-    (["check", "", SPIRAL_INPUTS, SPIRAL_GDS], "measured"),
+    (["check", "", "coil.inputs.json", "coil.gds"], "measured"),
 ]
 
 
@@ -308,7 +324,7 @@ def test_arithmetic_warning_is_one_line(capsys, monkeypatch):
 
 @pytest.fixture(scope="module")
 def measured(built):
-    return json.loads(SPIRAL_MEASURED.read_text())
+    return json.loads(_paths(built)["measured"].read_text())
 
 
 def _changed(measured, tmp_path, path, value):
@@ -333,16 +349,17 @@ def _changed(measured, tmp_path, path, value):
     ("underpass.width", float("nan"), "measured: the pi model cannot read it"),
     ("leads.P1.length", "long", "measured: the pi model cannot read it"),
 ], ids=["r_nan", "n_ten", "n_other", "r_other", "r_left_inf", "r_right_none", "underpass_nan", "lead_text"])
-def test_check_refuses_a_garbled_summary(capsys, measured, tmp_path, path, value, message):
+def test_check_refuses_a_garbled_summary(built, capsys, measured, tmp_path, path, value, message):
     written = _changed(measured, tmp_path, path, value)
-    code = check.main([str(written), str(SPIRAL_INPUTS), str(SPIRAL_GDS)])
+    code = check.main([str(written), str(_paths(built)["inputs"]), str(_paths(built)["gds"])])
     captured = capsys.readouterr()
     assert f"check: 1 failure(s) in {written}" == _line(code, captured.err)
     assert message in captured.out
 
 
 def test_check_passes_the_built_measurement(capsys, built):
-    assert check.main([str(SPIRAL_MEASURED), str(SPIRAL_INPUTS), str(SPIRAL_GDS)]) == 0
+    paths = _paths(built)
+    assert check.main([str(paths["measured"]), str(paths["inputs"]), str(paths["gds"])]) == 0
     assert "check: pass" in capsys.readouterr().out
 
 
