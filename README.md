@@ -19,7 +19,7 @@ make bench    # time a full sizer search and one Greenhouse summation (printed o
 make plots    # doc/spiral_lq.png and doc/match_corners.png
 ```
 
-On this machine (8 cores) `make` took about 3 minutes on a fresh clone and `make test` about 5, venvs included. The `nespi` command lives in `.venv`: run `.venv/bin/nespi ...`, or `source .venv/bin/activate` first.
+On this machine (8 cores, shared with other jobs) a fresh clone took 2.7 minutes for `make` and 8 minutes for `make test`, venvs included (`git clone`, then `time make` or `time make test` in the new folder). The `nespi` command lives in `.venv`: run `.venv/bin/nespi ...`, or `source .venv/bin/activate` first.
 
 | Tool | Used for |
 |---|---|
@@ -33,13 +33,13 @@ On this machine (8 cores) `make` took about 3 minutes on a fresh clone and `make
 
 `make` builds `.venv-hdl21` with the first of python3.12, python3.11, python3.10, python3.9, python3.8 and python3 on PATH that hdl21 accepts, and stops with a message when none does. Setting `HDL21_BASE_PYTHON=/path/to/python3.11` overrides the choice. A failed build of that venv is removed, so the next `make` starts clean.
 
-`signoff` judges what the build made and builds nothing itself. The last line of its run decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in [signoff/pending](signoff/pending), which is the one list of what is still open, and no release is cut while it holds a row. `SIGNOFF PARTIAL` ends a run that `--only` or `--early` cut short, so it signs nothing off even though it exits 0. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail the build.
+`signoff` judges what the build made and builds nothing itself. The last line of its run decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in [signoff/pending](signoff/pending), which is the one list of what is still open, and no release is cut while it holds a row. `SIGNOFF PARTIAL` ends a run that `--only` or `--early` cut short, so it signs nothing off even though it exits 0. `make test` prints it for the variants, whose run takes only DRC and LVS. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail the build.
 
 The spiral cannot be signed off while signoff stays as it is: a cell with an `inductor` device goes to the kit's KLayout LVS deck, which stops on sky130 (see the `tool:` row in signoff/pending). Our GDS check (`make check-spiral`) stands in for it, and `make` and `make test` run it on the built GDS before signoff, so a failure stops the build with its own message. It reads n, w, s and r back from the GDS, holds the drawn met5, via4 and met4 against the outline rebuilt from the generator's recorded inputs, and counts the shield's strips (doc/spiral.rst).
 
 ## A designer's own coil
 
-A designer's coil goes into a simulation as one subcircuit that holds the whole pi model, written by `nespi spiral model -o FILE`. The kit is read from `$PDK_ROOT/$PDK`, which is /opt/pdk/sky130A when neither is set, and `nespi stack` prints on its first line which kit it read. It is named after the coil (for example `coil_n10_w6_s2_r140`, or `--name`) and has the ports P1, P2 and VSS. Use this subcircuit in your own deck, with the kit's library line, because its metal runs are the kit's met5 and met4 resistor devices. The `inductor` subcircuit is the device that the cell's schematic and the sign-off extraction are built on. It leaves out Cox1, Cox2 and Cp, which the extraction's `nespi_spiral` adds, so used alone it reads close to the series inductance rather than the coil's L and Q at the frequency.
+A designer's coil goes into a simulation as one subcircuit that holds the whole pi model, written by `nespi spiral model -o FILE`. It is named after the coil (for example `coil_n10_w6_s2_r140`, or `--name`) and has the ports P1, P2 and VSS. Use this subcircuit in your own deck, with the kit's library line, because its metal runs are the kit's met5 and met4 resistor devices. The `inductor` subcircuit is the device that the cell's schematic and the sign-off extraction are built on. It leaves out Cox1, Cox2 and Cp, which the extraction's `nespi_spiral` adds, so used alone it reads close to the series inductance rather than the coil's L and Q at the frequency.
 
 ```
 nespi spiral size --l 20e-9 --freq 0.85e9 --area 100000        # n 8, w 6 um, r 136.935 um first
@@ -90,7 +90,7 @@ nespi spiral match --coil 10,6,140    # trim 28.9 fF, series 1323.8 fF; worst |S
 | doc/ | design notes and the review table, doc/design_review.rst |
 | tests/ | unit tests; cases/ holds our own inputs, faults/ the planted bugs |
 
-The command line is `nespi` (or `python -m nespi`). No output of it may lie inside build/, because that tree is what signoff judges and only `make` writes it (the Makefile passes `--into-build`). A bad value, an empty one or an output that cannot be written ends the command with one line naming it and a nonzero exit, and a run that fails leaves none of its files behind.
+The command line is `nespi` (or `python -m nespi`). It reads the kit from `$PDK_ROOT/$PDK`, which is /opt/pdk/sky130A when neither is set, and `nespi stack` prints on its first line which kit it read. No output of it may lie inside build/, because that tree is what signoff judges and only `make` writes it (the Makefile passes `--into-build`). A bad value, an empty one or an output that cannot be written ends the command with one line naming it and a nonzero exit, and a run that fails leaves none of its files behind.
 
 ```
 nespi stack                                   # the kit's stack as read
