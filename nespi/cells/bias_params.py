@@ -25,7 +25,7 @@ class BiasParams:
     pair_units: int = 4         # per side, ABBA over BAAB
     nmos_w: float = 2.0         # um, tail mirror and start-up units
     nmos_l: float = 4.0
-    tail_diode: int = 2         # NG diode units against one tail unit
+    tail_diode: int = 3         # NG diode units against one tail unit
     dummies: int = 1            # at each end of every row
     pnp: str = "default"        # configuration of nespi_pnp_array
     xres: str = "ptat"          # configuration of nespi_xres_array
