@@ -9,6 +9,7 @@ from .bias_measure import MeasureError, environment
 from .cells import xres_model
 from .cells.xres_params import DEFAULT, Params, widths
 from .spiral.ngspice import NUMBER, SimulationError, read_values, run
+from .stack import StackError
 from .xres_temperature import ScaleError, resistor_corner, scale_file, temperature
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -81,12 +82,12 @@ def measure(bench, folder, header, netlist, temp, process, res):
     values = printed(output)
     read_values(output, required + ["xres_probe_ohm"])
     error = probe_error_pct(values.pop("xres_probe_ohm"), temp, process, resistor_corner(res))
+    check_probe(error)
     for name, value in values.items():
         print(f"{name} = {value:.10g}")
     print(f"body_factor = {factor:.6g}")
     print(f"bodies = {count}")
     print(f"probe_error_pct = {error:.5f}")
-    check_probe(error)
 
 
 def main(argv=None):
@@ -101,7 +102,8 @@ def main(argv=None):
         process = environment("SIGNOFF_PROCESS", args.bench)
         res = environment("SIGNOFF_RES", args.bench)
         measure(args.bench, folder, header, netlist, temp, process, res)
-    except (MeasureError, ScaleError, SimulationError, xres_model.ModelError, OSError, ValueError) as error:
+    except (MeasureError, ScaleError, SimulationError, xres_model.ModelError, StackError, OSError,
+            ValueError) as error:
         print(f"temperature_benches: {error}", file=sys.stderr)
         return 1
     return 0

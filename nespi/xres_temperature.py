@@ -12,6 +12,7 @@ from . import corners
 from .cells import xres_model
 from .cells.gate_cap import GateCapError, read_params
 from .cells.xres_params import DEFAULT
+from .stack import StackError
 
 # every width of the kit's device, and the device itself
 DEVICE = re.compile(r"sky130_fd_pr__res_xhigh_po(?:_\d+p\d+)?", re.I)
@@ -63,7 +64,7 @@ def body(res, pdk_root=None, pdk=None):
             raise ScaleError(f"{files['models']}: rbody0 is not proportional to a sheet-resistance parameter")
         switch = sheet.group(1)
         corner = read_params(files["res"])
-    except (xres_model.ModelError, GateCapError) as error:
+    except (xres_model.ModelError, GateCapError, StackError) as error:
         raise ScaleError(str(error)) from None
     if switch not in corner:
         raise ScaleError(f"{files['res']}: no .param {switch}")

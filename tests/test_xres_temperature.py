@@ -6,10 +6,11 @@ from pathlib import Path
 
 import pytest
 
+import benchroot
 from nespi import temperature_benches, xres_temperature
 from nespi.bias_measure import MeasureError
 from nespi.cells import xres_model
-from nespi.cells.xres_params import Params
+from nespi.cells.xres_params import DEFAULT, Params
 from nespi.spiral.ngspice import SimulationError, kit_library, read_values, run
 from nespi.xres_temperature import ScaleError
 
@@ -463,3 +464,39 @@ def test_the_bench_fails_outside_signoff(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert temperature_benches.main(["det_ac"]) == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+# the bias bench end to end, on the schematic at 85 C
+
+@pytest.fixture(scope="module")
+def bias_inputs(tmp_path_factory):
+    root = tmp_path_factory.mktemp("bias_tc")
+    benchroot.schematic("nespi.netlists.bias", root / "nespi_bias.spice")
+    (root / "header.spice").write_text(f".lib {kit_library()} tt\n.temp 85\n.param vdd=1.8\n")
+    (root / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    return root
+
+
+def _bias_bench(root, folder, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(root))
+    temperature_benches.measure("bias_op", folder, root / "header.spice", root / "nespi_bias.spice", 85.0, "tt", "typ")
+
+
+def test_the_bias_bench_reads_the_restored_resistor(bias_inputs, tmp_path, monkeypatch, capsys):
+    _bias_bench(bias_inputs, tmp_path, monkeypatch)
+    values = read_values(capsys.readouterr().out, ["r_kohm", "core_over_ptat", "body_factor", "bodies",
+                                                   "probe_error_pct"])
+    assert values["r_kohm"] == pytest.approx(xres_model.resistance(DEFAULT, 85.0) / 1e3, rel=0.005)
+    assert values["body_factor"] == pytest.approx(xres_temperature.body("nom").factor(85.0), rel=1e-5)
+    assert values["bodies"] == 6
+    assert abs(values["probe_error_pct"]) < 0.01
+    assert 0.9 < values["core_over_ptat"] < 1.1
+
+
+def test_the_probe_fails_an_override_that_ngspice_ignores(bias_inputs, tmp_path, monkeypatch, capsys):
+    # a plain number loses to the kit's switch, which ngspice has made a function because it calls GAUSS
+    monkeypatch.setattr(xres_temperature.Body, "override",
+                        lambda card, temp: f".param {card.switch} = {card.factor(temp) * card.rs:.6g}")
+    with pytest.raises(MeasureError, match=r"reads \+16\.\d+ % off .* not scaled as written"):
+        _bias_bench(bias_inputs, tmp_path, monkeypatch)
+    assert "core_na" not in capsys.readouterr().out
