@@ -25,7 +25,8 @@ output is PG. RB drives the side of the load diode (LD), so PG rises with
 V(RB) - V(EA). More current makes the resistor's drop grow faster than
 ΔVbe, so RB rises above EA, PG rises and the bank is turned back. That is the
 negative sign of the loop. The tail of the OTA is an nfet mirror whose diode
-NG takes one bank unit, so the OTA runs at half the core current.
+NG, three units against the tail's one, takes one bank unit, so the OTA runs
+at a third of the core current.
 
 Note that the OTA's own tail comes from the core, so the state with no
 current anywhere is a second solution, which the start-up branch removes.
@@ -73,23 +74,37 @@ vdsat of about 2 U_T in weak inversion, where the drain current is still
 Device                   Terminals    I (nA)    Vds     vdsat   Margin
                          (d g s)                (V)     (V)     (mV)
 =======================  ===========  ========  ======  ======  =======
-bank leg A               EA PG VDD    67.3      0.867   0.064   787
-bank leg B               RB PG VDD    67.3      0.868   0.064   788
-bank output leg          IOUT PG VDD  67.5      1.082   0.064   1002
-bank tail reference      NG PG VDD    67.5      1.043   0.064   963
-OTA load diode           LD LD VDD    8.0       1.035   0.038   954
-OTA load output          PG LD VDD    8.0       1.136   0.038   1055
-OTA input, EA side       PG EA TAIL   4.0       0.235   0.032   155
-OTA input, RB side       LD RB TAIL   4.0       0.336   0.032   256
-tail diode               NG NG VSS    33.7      0.577   0.037   497
-OTA tail                 TAIL NG VSS  32.1      0.249   0.037   169
+bank leg A               EA PG VDD    67.0      0.867   0.064   787
+bank leg B               RB PG VDD    67.0      0.869   0.064   788
+bank output leg          IOUT PG VDD  67.2      1.082   0.064   1002
+bank tail reference      NG PG VDD    67.2      1.057   0.064   977
+OTA load diode           LD LD VDD    5.3       1.015   0.036   935
+OTA load output          PG LD VDD    5.3       1.136   0.036   1055
+OTA input, EA side       PG EA TAIL   2.7       0.226   0.032   145
+OTA input, RB side       LD RB TAIL   2.7       0.346   0.032   266
+tail diode               NG NG VSS    22.4      0.563   0.035   482
+OTA tail                 TAIL NG VSS  21.3      0.259   0.035   178
 =======================  ===========  ========  ======  ======  =======
 
-The emitters sit at 0.753 V (EA) and 0.710 V (EB), and the resistor carries
-42.6 mV. The smallest margin over the seven corners is the OTA tail at ss,
-85 C, 55 mV (Vds 0.178 V against 4 U_T = 123 mV), because the emitters fall
-to 0.50 V there. The OTA's input units are W 10 um for that reason. With
-W 5 um units the same margin was 27 mV.
+The emitters sit at 0.752 V (EA) and 0.710 V (EB), and the resistor carries
+42.6 mV. The OTA tail has the least room where the emitters are lowest and
+the current is highest. That is at ss and 85 C with the resistor and the MiM
+low, a crossing that none of the seven locked corners holds, so
+``signoff/wakeup.toml`` adds it as the corner ``ss_hot_rc_low`` and every row
+runs there. The emitters fall to 0.50 V and the core carries 139 nA, and the
+tail's Vds is 0.182 V against 4 U_T = 123 mV, a margin of 58.1 mV (row
+``bias_margin``). With the resistor's temperature coefficient restored (see
+Results) the core carries 159 nA and the margin is 56.6 mV.
+
+Two choices give the tail that room. The OTA's input units are W 10 um,
+which keeps their Vgs low, and the tail runs at a third of the core current
+rather than half. With two diode units (``tail_diode = 2`` in
+``bias_params.py``) the same bench read 43.9 mV at ``ss_hot_rc_low``, and
+42.4 mV with the coefficient. Wider input units reach the same margin too
+(56.1 mV at W 14 um), but they slow the start from the zero state at ff_cold
+from 58 us to 1.06 ms. These figures come from ``signoff sim
+signoff/wakeup.toml bias_margin --corner ss_hot_rc_low`` and ``bias_start
+--corner ff_cold`` with the sizes changed in ``bias_params.py``.
 
 Sizes
 ~~~~~
@@ -104,7 +119,7 @@ Row        Device       Unit W x L   Units
 pbank      pfet_01v8    2 x 4 um     IOUT (``ratio``, 1), EA, RB, NG, dummies
 ota_load   pfet_01v8    2 x 4 um     LD PG PG LD, start-up switch, dummies
 ota_pair   nfet_01v8    10 x 2 um    ABBA over BAAB, four a side, dummies
-tail       nfet_01v8    2 x 4 um     NG TAIL NG, start-up pull-downs, dummies
+tail       nfet_01v8    2 x 4 um     NG TAIL NG NG, start-up pull-downs, dummies
 =========  ===========  ===========  ==============================================
 
 The pnp array is the default ``nespi_pnp_array`` (3.40 um emitters, 1:8), the
@@ -124,14 +139,15 @@ and EA a Vbe above VSS. It is most positive at ff, 85 C, where it is 0.53 V.
 The branch then draws 2 to 7 pA, under 0.005 % of the core current.
 
 The start-up only pulls PG part of the way. When SU has fallen, the OTA
-finishes the start on its own small tail current, which takes up to 77 us
-from the zero state (ff, -40 C).
+finishes the start on its own small tail current, which takes up to 58 us
+from the zero state (ff_cold, bench ``bias_start``).
 
 Compensation
 ~~~~~~~~~~~~
 
 The OTA, the gate line and the two emitter branches form a loop with about
-40 dB of gain at DC. The MiM puts its dominant pole on PG, near 710 Hz at tt.
+40 dB of gain at DC. The MiM puts its dominant pole on PG, near 430 Hz at tt
+(the loop gain that ``bias_loop`` writes to ``loop.txt``).
 The loop gain is measured by Middlebrook's double injection at PG. The bench
 (``python -m nespi.bias_measure loop``) reads the cell's netlist, moves the
 OTA's output devices from PG to a net of their own, and puts a voltage and a
@@ -146,33 +162,88 @@ Results
 -------
 
 The operating point, loop, kick, margin and start-up figures below come from
-``signoff run signoff/wakeup.toml`` on the extracted cell, in the work tree
-of the commit that added the cell to it. The operating point reads the same
-on the schematic (``signoff sim signoff/wakeup.toml BENCH --corner CORNER
+``signoff run signoff/wakeup.toml`` on the extracted cell, at the seven
+corners of the limits file and the crossing ``ss_hot_rc_low`` (ss, 1.62 V,
+85 C, resistor and MiM low). The operating point reads the same on the
+schematic (``signoff sim signoff/wakeup.toml BENCH --corner CORNER
 --schematic``) to the digits shown, and the second computations and the
-mismatch run below were made on the schematic. In ngspice the resistor is flat over temperature,
-because ngspice 45 drops the temperature coefficients of the kit's
-res_xhigh_po body. The currents below are therefore U_T ln 8 over a constant
-R. The kit's model has the resistor 17.7 % higher at -40 C and 13.4 % lower at
-85 C, so on silicon the cold currents will be lower and the hot ones higher
-than the table shows. The rows compare the core with U_T ln 8 / R from the
-same ngspice, which this does not touch.
+mismatch run below were made on the schematic.
+
+Temperature coefficient of the resistor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff loads the kit's combined library, ``libs.tech/combined/sky130.lib.spice``.
+Its ``continuous/models_resistors.spice`` writes the res_xhigh_po body as an
+expression resistor, ``rbody t1 t2 resbody r = {rbody*(...)}``, whose value
+holds v(t1,t2) and v(sub,r1) for the voltage and substrate coefficients.
+ngspice 45 turns such a resistor into a behavioural source and drops its model
+card, ``.model resbody r tc1 = {-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs}
+tc2 = 2.7e-6 tnom = 25``. The two heads are plain resistors and keep their
+own card (tc1 = -4.3e-4, tc2 = -1.3e-5), but they are under 0.1 % of a bar. So
+in ngspice the body is flat over temperature, where the card gives
+
+    R_body(T) = R_body(25 C) (1 + tc1 (T - 25) + tc2 (T - 25)^2),  tc1 = -1.47e-3 - 5e-7 rs
+
+with rs the sheet resistance of the resistor corner (``sw_sky130_fd_pr__res_xhigh_po_rs``
+in ``parameters_res_*.spice``):
+
+==================  ============  ==========  ===============  ===============
+Resistor corner     rs (ohm/sq)   tc1 (1/K)   Factor, -40 C    Factor, 85 C
+==================  ============  ==========  ===============  ===============
+typ (nom)           2000          -2.47e-3    x 1.1720         x 0.8615
+high                2300          -2.62e-3    x 1.1817         x 0.8525
+low                 1700          -2.32e-3    x 1.1622         x 0.8705
+==================  ============  ==========  ===============  ===============
+
+One 0.35 x 38.16 um bar reads 281.25 kohm at -40, 27 and 85 C in ngspice.
+A plain resistor chain with the cards' coefficients reads 17.76 % more at
+-40 C and 13.42 % less at 85 C than at 27 C (``tests/test_xres_temperature.py``).
+
+``nespi/xres_temperature.py`` puts the coefficient back on a copy of a
+netlist. It reads the card and the corner's rs from the kit's files, and
+appends one line that sets ``sw_sky130_fd_pr__res_xhigh_po_rs`` to the kit's
+own expression times the factor above. The body is rs times its squares, so
+the body alone scales, and the heads and the bar's capacitance to substrate
+(which follows l) stay as the kit has them. ngspice keeps the last definition
+of that parameter, so the copy must be included after the models. The same
+test holds a scaled bar against the plain chain within 0.01 % at -40 and
+85 C at every resistor corner, with the heads and the capacitance unchanged.
+A netlist with no res_xhigh_po, or one that was scaled before, is refused.
+By hand, with signoff's corner in SIGNOFF_TEMP and SIGNOFF_RES or given::
+
+    python -m nespi.xres_temperature CELLS.spice -o scaled.spice --temp 85 --res low
+
+The bench ``bias_op_tc`` (``python -m nespi.temperature_benches bias_op``)
+runs ``benches/tb_bias_op.sp`` on such a copy of the extracted bias and of
+the reference arrays at every corner, with rows on its supply and its ratio
+to U_T ln 8 / R. A single bar of the PTAT array in the same run is held to the
+card within 0.5 %, so the bench fails if the scaling did not reach the model.
 
 Operating point (bench ``bias_op``, MN0 as four nfet_01v8 units of W 2.5 L
-2.5 um on IOUT):
+2.5 um on IOUT), with the core current and the supply of ``bias_op_tc``
+beside them:
 
-=======  ==========  =========  ======  ==========  ==============  ===========
-Corner   Core (nA)   Out (nA)   Ratio   IDD (uA)    Core over       Offset
-                                                    U_T ln 8 / R    (mV)
-=======  ==========  =========  ======  ==========  ==============  ===========
-tt       99.36       99.53      1.0016  0.446       0.998           -0.97
-ss_cold  67.29       67.50      1.0031  0.302       1.000           -0.88
-ss_hot   103.07      103.15     1.0008  0.462       0.997           -1.18
-ff_cold  90.97       91.22      1.0028  0.408       0.999           -0.72
-ff_hot   139.41      139.53     1.0008  0.625       0.997           -1.07
-sf       86.42       86.60      1.0021  0.388       0.998           -0.98
-fs       116.80      116.94     1.0012  0.523       0.997           -0.97
-=======  ==========  =========  ======  ==========  ==============  ===========
+=============  =========  ========  ======  ========  ============  ========  =========  =========
+Corner         Core       Out       Ratio   IDD       Core over     Offset    Core, tc   IDD, tc
+               (nA)       (nA)              (uA)      U_T ln 8 / R  (mV)      restored   restored
+                                                                              (nA)       (uA)
+=============  =========  ========  ======  ========  ============  ========  =========  =========
+tt             99.03      99.20     1.0016  0.428     0.994         -1.15     99.52      0.430
+ss_cold        67.03      67.24     1.0031  0.290     0.996         -1.04     56.81      0.246
+ss_hot         102.75     102.83    1.0008  0.444     0.994         -1.38     120.41     0.521
+ff_cold        90.67      90.92     1.0028  0.392     0.996         -0.86     78.09      0.338
+ff_hot         138.99     139.11    1.0008  0.601     0.994         -1.27     159.56     0.690
+sf             86.13      86.31     1.0021  0.373     0.994         -1.16     86.58      0.375
+fs             116.42     116.56    1.0012  0.503     0.993         -1.14     116.95     0.505
+ss_hot_rc_low  138.70     138.78    1.0006  0.600     0.992         -1.42     159.20     0.688
+=============  =========  ========  ======  ========  ============  ========  =========  =========
+
+With the coefficient the current follows U_T ln 8 over a resistor that falls
+with temperature, so it spans 57 to 160 nA instead of 67 to 139 nA, and the
+supply reaches 0.690 uA at ff_hot against the 0.8 uA of the rows
+``bias_supply`` and ``bias_supply_tc``. The core stays within 0.991 to 0.997
+of U_T ln 8 / R (row ``bias_ptat_tc``). At 27 C the restored figures sit
+0.5 % above the flat ones, because the card's tnom is 25 C.
 
 The core current is read on a second ``nespi_xres_array`` whose ends are held
 at V(RB) and V(EB) of the core, and R on a third one at 10 mV. The offset is
@@ -183,22 +254,23 @@ is 0.13 V above PG at tt).
 Loop, kick, margin and start-up draw (benches ``bias_loop``, ``bias_kick``
 and ``bias_margin``):
 
-=======  ==========  =========  ==============  ===========  =================  ==========
-Corner   UGF (kHz)   PM (deg)   Kick swing (%)  Kick end     Smallest margin    Start-up
-                                                error (%)    (mV)               draw (%)
-=======  ==========  =========  ==============  ===========  =================  ==========
-tt       66.9        66.7       0.48            < 1e-4       119, OTA tail      0.0019
-ss_cold  52.5        67.6       0.55            < 1e-4       155, OTA input EA  0.0024
-ss_hot   54.6        69.3       0.36            < 1e-4       55, OTA tail       0.0038
-ff_cold  83.8        63.8       0.68            < 1e-4       188, OTA tail      0.0022
-ff_hot   86.7        65.6       0.45            < 1e-4       70, OTA tail       0.0047
-sf       66.3        64.2       0.54            < 1e-4       144, OTA tail      0.0023
-fs       68.7        69.0       0.42            < 1e-4       93, OTA tail       0.0016
-=======  ==========  =========  ==============  ===========  =================  ==========
+=============  ==========  =========  ==============  ===========  =================  ==========
+Corner         UGF (kHz)   PM (deg)   Kick swing (%)  Kick end     Smallest margin    Start-up
+                                                      error (%)    (mV)               draw (%)
+=============  ==========  =========  ==============  ===========  =================  ==========
+tt             44.8        70.2       0.47            < 1e-4       131, OTA tail      0.0019
+ss_cold        35.1        70.7       0.56            < 1e-4       145, OTA input EA  0.0024
+ss_hot         36.6        72.6       0.38            < 1e-4       69, OTA tail       0.0038
+ff_cold        56.0        67.4       0.66            < 1e-4       198, OTA tail      0.0022
+ff_hot         58.2        69.5       0.44            < 1e-4       84, OTA tail       0.0048
+sf             44.4        68.1       0.54            < 1e-4       155, OTA tail      0.0023
+fs             46.0        72.1       0.42            < 1e-4       105, OTA tail      0.0016
+ss_hot_rc_low  56.2        69.4       0.44            < 1e-4       58, OTA tail       0.0028
+=============  ==========  =========  ==============  ===========  =================  ==========
 
-The extracted wiring (342 fF in all, 68 fF of it on PG) lowers the
-schematic's unity-gain frequency by about 7 % and its phase margin by 2 to
-5 deg, from 67.7 to 72.9 deg on the schematic.
+The extracted wiring (346 fF in all, 71 fF of it on PG) lowers the
+schematic's unity-gain frequency by about 7 % and its phase margin by 3 to
+4 deg, from 71.1 to 75.9 deg on the schematic.
 
 The kick is 2 nA for 200 ns into PG at 10 us. The swing is the peak-to-peak
 change of the core current after it, and the end error is taken 290 us after
@@ -206,25 +278,25 @@ the kick.
 
 Start-up (bench ``bias_start``): the time at which the core current last
 enters 5 % of its operating point. Ramps run from 0 V to the corner's supply,
-and the zero state starts from PG held at VDD for the initial point. At 1.5 ms
-every case is within 0.0002 % of the operating point.
+and the zero state starts from PG held at VDD for the initial point.
 
-=======  ===========  ==========  ==============
-Corner   10 us ramp   1 ms ramp   Zero state
-         (us)         (us)        (us)
-=======  ===========  ==========  ==============
-tt       13.0         876         26.5
-ss_cold  20.4         1136        10.5
-ss_hot   13.7         918         11.0
-ff_cold  12.7         913         114.0
-ff_hot   10.5         763         6.9
-sf       13.6         965         74.0
-fs       12.7         806         6.8
-=======  ===========  ==========  ==============
+=============  ===========  ==========  ==============
+Corner         10 us ramp   1 ms ramp   Zero state
+               (us)         (us)        (us)
+=============  ===========  ==========  ==============
+tt             15.1         898         15.6
+ss_cold        23.9         1162        12.7
+ss_hot         16.5         946         4.7
+ff_cold        14.2         925         57.5
+ff_hot         12.0         785         4.7
+sf             15.5         982         52.1
+fs             14.8         829         5.7
+ss_hot_rc_low  14.0         930         7.3
+=============  ===========  ==========  ==============
 
 On the 1 ms ramp the core comes within 5 % between about 1.4 V and the full
-supply, and at ss_cold, whose supply is 1.62 V, only 136 us after the ramp
-ends. Every case is within 0.006 % of its operating point at 1.5 ms.
+supply, and at ss_cold, whose supply is 1.62 V, only 162 us after the ramp
+ends. Every case is within 0.002 % of its operating point at 1.5 ms.
 The start and kick decks set reltol to 1e-4. With ngspice's default, the
 start from the zero state at tt took 332 us with a 1 us step limit and 34 us
 with a 20 ns one (one load unit a side). With reltol at 1e-4 the 1 us limit
@@ -238,7 +310,7 @@ Second computations
 ===============================================  ==========  ==========  ======
 Figure                                           Bench       Hand        Error
 ===============================================  ==========  ==========  ======
-core current, hand R = 537.29 kohm from the      99.36 nA    100.10 nA   -0.7 %
+core current, hand R = 537.29 kohm from the      99.03 nA    100.10 nA   -1.1 %
 kit's sheet resistance and the drawn squares
 dVbe of EA and EB at -40 C                       42.55 mV    41.78 mV    +1.8 %
 dVbe at 27 C                                     54.61 mV    53.78 mV    +1.5 %
@@ -263,19 +335,19 @@ Mismatch
 ==========================  ======  ======  ======  ======
 Figure                      Mean    Sigma   Least   Greatest
 ==========================  ======  ======  ======  ======
-output over core current    1.007   0.048   0.898   1.149
-core current (nA)           99.27   3.97    91.54   108.27
-core over U_T ln 8 / R      0.999   0.046   0.928   1.110
-OTA offset (mV)             -0.79   1.61    -3.43   4.72
-supply current (uA)         0.445   0.025   0.396   0.488
+output over core current    1.009   0.044   0.895   1.121
+core current (nA)           98.90   3.89    92.95   109.60
+core over U_T ln 8 / R      0.990   0.040   0.932   1.113
+OTA offset (mV)             -0.97   1.61    -3.59   4.52
+supply current (uA)         0.429   0.024   0.381   0.478
 ==========================  ======  ======  ======  ======
 
 The stretch row ``bias_ratio_sigma`` of ``signoff/wakeup.toml`` runs the same
 30 seeds on the extracted cell in every signoff run and reads a sigma of
-0.054 (``signoff run signoff/wakeup.toml`` on commit e1439d8).
+0.046 (``signoff run signoff/wakeup.toml``).
 
 The ratio's spread comes from the single W 2 L 4 um units of the output leg
-and leg B. Its three-sigma range, 0.86 to 1.15, stays inside the 0.8 to 1.25
+and leg B. Its three-sigma range, 0.88 to 1.14, stays inside the 0.8 to 1.25
 of the ratio row, which is held at the corners without mismatch. The OTA's
 offset adds to ΔVbe, so 1.6 mV of sigma is 3 % of sigma on the current. With one
 load unit a side the same 30 seeds gave 2.1 mV, which is why the load has two.
@@ -334,31 +406,31 @@ two nets too close fails in the generator rather than in DRC.
 Area
 ~~~~
 
-The outline is 53.52 x 113.71 um, 6085 um2 or 61 % of the 0.01 mm2 budget.
+The outline is 58.53 x 113.71 um, 6655 um2 or 67 % of the 0.01 mm2 budget.
 
 ==========================  ===============  ==========
 Part                        Size (um)        Area (um2)
 ==========================  ===============  ==========
 ``nespi_bias_ota_pair``     24.74 x 31.46    778
-``nespi_bias_tail``         38.41 x 8.23     316
+``nespi_bias_tail``         43.53 x 8.23     358
 ``nespi_bias_pbank``        33.40 x 8.94     299
 ``nespi_bias_ota_load``     38.52 x 8.34     321
-``nespi_pnp_array``         23.39 x 20.61    482
+``nespi_pnp_array``         23.38 x 20.61    482
 ``nespi_xres_array``        7.67 x 25.56     196
 ``nespi_mim_comp``          23.80 x 23.80    566
 Routing channel             15.0 x 113.7     1706
-Cell outline                53.52 x 113.71   6085
+Cell outline                58.53 x 113.71   6655
 ==========================  ===============  ==========
 
-The subcells take 2959 um2 (49 %). The channel takes 28 %, and the rest is
+The subcells take 3000 um2 (45 %). The channel takes 26 %, and the rest is
 the 2 um gaps and the room beside rows narrower than the tail row. With
 ``ratio = 4`` (the ``mirror_ratio_4x`` fault) the bank row grows and the
 outline is 7250 um2.
 
-The extraction adds 342 fF of wiring capacitance, 68 fF of it on PG against
+The extraction adds 346 fF of wiring capacitance, 71 fF of it on PG against
 the 1 pF MiM. These figures come from ``signoff run signoff/wakeup.toml``
-(DRC on the kit's KLayout deck and Magic's full rules, LVS with 48 devices and
-3 ports matched, PEX) in the work tree of the commit that added the cell.
+(DRC on the kit's KLayout deck and Magic's full rules, LVS with 49 devices and
+3 ports matched, PEX).
 The rows of the table are the subcells' bounding boxes in the built GDS.
 
 Benches
@@ -370,6 +442,8 @@ Bench                     Figures
 ``bias_op``               core_na, out_na, ratio, idd_ua, r_kohm, ptat_na,
                           core_over_ptat, ut_ln8_mv, dvbe_mv, offset_mv and
                           the inner node voltages
+``bias_op_tc``            the same with the resistor's coefficient restored,
+                          and body_factor, bodies and probe_error_pct
 ``bias_margin``           margin_mv (and the device, on a line of its own),
                           startup_na, startup_pct
 ``bias_loop``             ugf_khz, pm_deg
@@ -386,4 +460,4 @@ whose devices are meant to be off or in triode once the core runs.
 
 The fault ``mirror_ratio_4x`` sets ``ratio`` to 4 in ``bias_params.py``, so
 schematic and layout both get four output units. On the schematic it gives a
-ratio of 4.004 at tt and 4.001 at ff, 85 C, with 0.74 and 1.04 uA of supply.
+ratio of 4.004 at tt and 4.001 at ff, 85 C, with 0.73 and 1.02 uA of supply.

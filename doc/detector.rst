@@ -122,13 +122,19 @@ filtered once more before it reaches the outputs. It costs 12 % of bandwidth,
 which is why it is the small ``ptat`` array and not a second load.
 
 The budget is set at ss_cold, where the resistor and the MiM are both high.
-ngspice 45 drops the temperature coefficients of the kit's res_xhigh_po body,
-so the resistors are flat over temperature in every figure below. The kit's
-model has the resistor 17.7 % higher at -40 C, so on silicon ss_cold loses
-that much bandwidth against the table. C_F was sized so that ss_cold, 13.0 kHz
-in simulation of the extracted cell, stays at about 11.1 kHz with that
-coefficient, with the full 0.75 pF of load on each output. At the hot corners the resistor is lower on
-silicon, so their bandwidth only rises.
+The kit's combined library, which signoff loads, writes the res_xhigh_po body
+as an expression resistor with v() in it, and ngspice 45 turns it into a
+behavioural source and drops its card, tc1 = -1.47e-3 - 5e-7 rs and
+tc2 = 2.7e-6 about 25 C (doc/bias.rst). In ngspice R_L and R_F are therefore
+flat over temperature, while the card puts them 18.2 % higher at ss_cold
+(rs 2300 ohm/sq, tc1 = -2.62e-3) and 14.7 % lower at ss_hot. C_F was sized so
+that ss_cold keeps 10 kHz with the coefficient and the full 0.75 pF of load
+on each output. The bench ``det_ac_tc`` (``python -m nespi.temperature_benches
+det_ac``) runs ``benches/tb_det_ac.sp`` on a copy of the extracted cell whose
+bodies ``nespi/xres_temperature.py`` has scaled by the card, and the row
+``det_bandwidth_tc`` holds it at 10 kHz or more at every corner. ss_cold reads
+11.18 kHz there against 13.02 kHz flat. At the hot corners the resistors are
+lower, so their bandwidth rises.
 
 Results
 -------
@@ -171,29 +177,36 @@ Baseband (bench ``det_ac``, ``benches/tb_det_ac.sp``), RF (bench ``det_rf``,
 ``benches/tb_det_rf.sp``) and capacitance at DET (bench ``det_cap``,
 ``benches/tb_det_cap.sp``):
 
-=======  ========  =========  ==========  ========  =========
-Corner   Gain at   BW (kHz)   Output      OUTP      C_DET
-         100 Hz                (mV)       falls     (fF)
-=======  ========  =========  ==========  ========  =========
-tt       11.32     15.74      1.091       yes       119.3
-ss_cold  15.33     13.02      1.809       yes       124.3
-ss_hot   10.62     12.71      0.869       yes       116.5
-ff_cold  12.60     20.02      1.486       yes       124.2
-ff_hot   8.48      19.66      0.696       yes       116.5
-sf       12.83     14.88      1.236       yes       119.2
-fs       9.77      17.05      0.950       yes       119.3
-=======  ========  =========  ==========  ========  =========
+=============  ========  =========  ==========  ==========  ========  =========
+Corner         Gain at   BW (kHz)   BW, tc      Output      OUTP      C_DET
+               100 Hz               restored    (mV)        falls     (fF)
+                                    (kHz)
+=============  ========  =========  ==========  ==========  ========  =========
+tt             11.32     15.74      15.81       1.091       yes       119.3
+ss_cold        15.33     13.02      11.18       1.809       yes       124.3
+ss_hot         10.62     12.71      14.78       0.869       yes       116.5
+ff_cold        12.60     20.02      17.39       1.486       yes       124.2
+ff_hot         8.48      19.66      22.45       0.696       yes       116.5
+sf             12.83     14.88      14.96       1.236       yes       119.2
+fs             9.77      17.05      17.13       0.950       yes       119.3
+ss_hot_rc_low  8.11      19.63      22.42       0.670       yes       116.5
+=============  ========  =========  ==========  ==========  ========  =========
+
+The restored column is bench ``det_ac_tc`` of the same run. The last row is
+the crossing that ``signoff/wakeup.toml`` adds for the bias (ss, 1.62 V,
+85 C, resistor and MiM low).
 
 The baseband gain is taken against DET - VB. The 10 Mohm that holds DET at
 VB moves VB by about 3.5 % of DET at baseband, and MN2 sees that move. The
 extracted wiring (about 34 fF on each drain and 27 fF on each output) takes
 3 % off the schematic's bandwidth, 13.10 to 20.73 kHz.
 
-The output reaches 1 mV at four of the seven corners. It misses at ss_hot
-(0.87 mV), fs (0.95 mV) and ff_hot (0.70 mV). The bench feeds a fixed 100 nA,
-while the bias delivers 103, 117 and 140 nA at those corners (doc/bias.rst).
-Scaled by that current the outputs come near 0.90, 1.11 and 0.97 mV, so
-ss_hot stays short in the block. The 1 mV row is a stretch row
+The output reaches 1 mV at four of the eight corners. It misses at ss_hot
+(0.87 mV), fs (0.95 mV), ff_hot (0.70 mV) and ss_hot_rc_low (0.67 mV). The
+bench feeds a fixed 100 nA, while the bias delivers 103, 116, 139 and 139 nA
+at those corners (doc/bias.rst). Scaled by that current the outputs come
+near 0.89, 1.11, 0.97 and 0.93 mV, so ss_hot and the crossing stay short in
+the block. The 1 mV row is a stretch row
 and gates nothing. Raising R_L by about 30 % would reach it at ss_hot in this
 bench, but it multiplies the offset by the same factor and needs a smaller
 filter MiM for the same bandwidth, so we leave that to the block's design

@@ -473,7 +473,10 @@ the body as a resistor whose value depends on v() and ngspice applies no
 model tc1 or tc2 to such a resistor. The kit's model falls by 13.4 % from
 27 C to 85 C and rises by 17.7 % at -40 C, but in simulation the array stays
 within 0.02 %. A bias that depends on this resistor's temperature
-coefficient must therefore not rely on ngspice to show it. The sign check
+coefficient must therefore not rely on ngspice to show it.
+``nespi/xres_temperature.py`` puts the coefficient back on a copy of a
+netlist, and the benches ``bias_op_tc`` and ``det_ac_tc`` run through it
+(doc/bias.rst). The sign check
 that the issue asks for is ``tests/test_xres_array.py``'s listed miss, an
 expected failure that turns into a failure once ngspice applies the
 coefficients, and the ``xres`` bench prints ``cold_rise_pct`` and
