@@ -249,7 +249,7 @@ The core current is read on a second ``nespi_xres_array`` whose ends are held
 at V(RB) and V(EB) of the core, and R on a third one at 10 mV. The offset is
 V(RB) - V(EA), the OTA's systematic offset, which takes about 2 % off the
 current. The two sides of the OTA do not sit at the same drain voltages (LD
-is 0.13 V above PG at tt).
+is 0.15 V above PG at tt).
 
 Loop, kick, margin and start-up draw (benches ``bias_loop``, ``bias_kick``
 and ``bias_margin``):
