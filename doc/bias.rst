@@ -419,7 +419,7 @@ extracted cell by gate net and the pair of end nets, so a unit that the reader
 misses or a transistor outside the rows stops the bench. The OTA pair also
 gets the gate centroids of ``nespi_ccpair``, EA against RB.
 
-The signoff bench ``bias_order`` reads 32 units, 10 dummies, no order error,
+The signoff bench ``bias_order`` reads 33 units, 10 dummies, no order error,
 every ring closed and 0 um between the pair's centroids on the default build
 (``signoff run signoff/wakeup.toml``). Its rows are ``bias_order`` (order
 errors, 0), ``bias_rings`` (1), ``bias_pair_centroid`` (0.005 um) and

@@ -5,8 +5,9 @@ Every finding of the design reviews is held by a test or a run, or waits for
 the step of the order of work that builds the part it concerns. DR findings
 come from the review of the architecture, R2 cases from the second review of
 the plan, R3 from the review of the spiral cell as built and R4 from the
-review of the bias core and the offset loop, and R5 from the review of the
-match and the detector after the coil change. Test names are pytest node ids
+review of the bias core and the offset loop, R5 from the review of the
+match and the detector after the coil change, and R6 from the review of the
+core and the block before they were drawn. Test names are pytest node ids
 under ``tests/``, and a signoff run means ``signoff run signoff/wakeup.toml``.
 
 .. list-table::
@@ -262,6 +263,66 @@ under ``tests/``, and a signoff run means ``signoff run signoff/wakeup.toml``.
        signoff run, the seven planted faults in ``test_order.py`` (each
        caught), and the fault ``mirror_reference_at_end`` (caught by
        ``nmirror_leg_centroid``)
+   * - R6-1. The coil's return path through the detector's own VB wiring
+       (0.5 um met3 and met4, one via3, 2 um met2 and met3 to VSS, about
+       15.6 ohm at 0.85 GHz) fails S11
+     - serious
+     - The coil gets its own return through the bypass on wide straps and
+       via arrays, held under 1.5 ohm from P2 to VSS, and the core and the
+       block are extracted with resistance on the RF nets
+     - Not built yet (core and block issues)
+   * - R6-2. The clamped-output bench reports the drain shift, about 8.8
+       times below the output
+     - serious
+     - The change of the clamp currents is taken as the rectified current
+       and drawn from the released outputs at DC, compared with det_rf at the
+       bias's own current
+     - Not built yet (core issue)
+   * - R6-3. A stepped carrier cannot check the block's bandwidth
+     - serious
+     - The block's bandwidth is held against a current step into DP and
+       against det_ac at the bias's current
+     - Not built yet (core and block issues)
+   * - R6-4. ngspice drops the res_xhigh_po temperature coefficient, so the
+       bandwidth margin is smaller than the runs say
+     - serious
+     - A netlist step (``nespi/xres_temperature.py``) scales every
+       res_xhigh_po body of an extraction by 1 + tc1 (T - 25) + tc2
+       (T - 25)^2 with the card's tc1 = -1.47e-3 - 5e-7 rs at the corner's
+       resistor corner, through the kit's rs switch, so the heads and the
+       capacitance stay the kit's. The detector's bandwidth and the bias's
+       operating point run through it at every corner. enable_noisy_r stays
+       out of signoff's decks, because it changes the mismatch draw of every
+       bar after the first
+     - The rows ``det_bandwidth_tc`` (11.18 kHz at ss_cold against 13.02 kHz
+       flat), ``bias_supply_tc`` (0.690 uA at ff_hot against 0.601 uA flat)
+       and ``bias_ptat_tc`` of every signoff run;
+       ``test_xres_temperature.py`` (the kit bar reads 281.25 kohm at -40, 27
+       and 85 C against 329.57 and 242.32 kohm from the card, the scaled bar
+       within 0.5 % of the card at -40 and 85 C at every resistor corner, the
+       bar's noise 1.93 nV/rtHz without enable_noisy_r and 68.28 nV/rtHz with
+       it). The crossing ss, resistor and MiM low, 85 C is the corner
+       ``ss_hot_rc_low``, where ``bias_margin`` reads 58.12 mV after the OTA
+       tail went to a third of the core current (43.9 mV before)
+   * - R6-5. Matched rows inside the new cells pass every check when
+       misdrawn
+     - serious
+     - Every MOS row of the bias and the detector read from its row subcell
+       and held to the generator's record (``nespi/cells/order.py``), with
+       the pair rows' gate centroids. The pnp, MiM and resistor arrays read
+       on their own and where the bias and the detector place them
+       (``nespi/cells/array_order.py``): the pnp's emitter roles traced to
+       their buses and its guard ring in tap and met1, the MiM's units and
+       dummies with their ties, the resistor's bars and dummies
+     - The rows ``detector_order``, ``detector_rings``,
+       ``detector_pair_centroid``, ``detector_pair_area``, the same four of
+       the bias, ``pnp_roles``, ``pnp_centroid``, ``pnp_ring``, ``mim_order``,
+       ``mim_bypass_order``, ``xres_order``, ``xres_ring``,
+       ``bias_array_order``, ``bias_array_rings``, ``bias_pnp_centroid``,
+       ``detector_array_order`` and ``detector_array_rings`` of every signoff
+       run. The eleven planted faults and a source and drain swap in the
+       detector's pair are tests on copies of the built GDS in
+       ``test_row_order.py`` and ``test_array_order.py``, and each is caught
 
 The minor finds of the spiral review are mended too. The silicon under the
 shield stays a capacitor only, with its estimated effect in
@@ -270,3 +331,10 @@ NaN after a finite value fails (``test_check.py::test_bad_fields_fail``).
 Least and greatest picks are tested on unequal values in both orders
 (``test_check.py::test_worst_in_either_order``), and the stretch row carries
 no ``tool:`` prefix.
+
+Of the minor finds of the core review, the crossing at ss with the resistor
+and MiM low and 85 C now runs in every signoff run as the corner
+``ss_hot_rc_low`` (R6-4 above). The C_DET that the match must read without the
+series MiM's bottom plate and the trim, the offset OTA's input capacitance
+and the ratio of the model's Cox to Magic's reading wait for the core and the
+block.

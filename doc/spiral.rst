@@ -489,8 +489,9 @@ Rs falls behind the model's, so a sweep to several GHz should take the
 Touchstone file or a model file written at a higher ``--freq``.
 
 ``examples/coil_lq.sp`` runs as it stands with ``ngspice -b
-examples/coil_lq.sp`` from any folder, once PDK_ROOT is /opt/pdk (otherwise
-edit its ``.lib`` line). It prints L and Q at 0.85 GHz, differential (P1 to
+examples/coil_lq.sp`` from any folder when the kit sits at /opt/pdk/sky130A,
+whatever PDK_ROOT says, because its ``.lib`` line names that path (edit the
+line for a kit elsewhere). It prints L and Q at 0.85 GHz, differential (P1 to
 P2 with VSS on ground) and single-ended (P2 and VSS on ground).
 
 .. list-table::

@@ -226,9 +226,10 @@ def test_netlist_of_the_whole_cell(built, tmp_path):
     # inner nets in lower case, as the extraction names them
     order.against_netlist(assembly, _netlist(record, tmp_path / "lower.spice",
                                              case=lambda net: net if net in ("VDD", "VSS") else net.lower()))
-    with pytest.raises(order.OrderError, match="the GDS holds 32 units and the netlist .* 31 transistors"):
+    units = sum(len(row) for rows in record["rows"].values() for row in rows["units"])
+    with pytest.raises(order.OrderError, match=f"the GDS holds {units} units and the netlist .* {units - 1} transistors"):
         order.against_netlist(assembly, _netlist(record, tmp_path / "short.spice", skip=1))
-    with pytest.raises(order.OrderError, match="the GDS holds 32 units and the netlist .* 33 transistors"):
+    with pytest.raises(order.OrderError, match=f"the GDS holds {units} units and the netlist .* {units + 1} transistors"):
         order.against_netlist(assembly, _netlist(record, tmp_path / "extra.spice", extra=["PG EA VSS VSS"]))
 
 

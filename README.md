@@ -78,10 +78,12 @@ nespi spiral match --coil 10,6,140    # trim 28.9 fF, series 1323.8 fF; worst |S
 | nespi/stack.py | layer stack read at run time from the kit's LEF, Magic technology file and resistor models |
 | nespi/corners.py | signoff's resistor and MiM corner names, read into the stack's |
 | nespi/spiral/ | geometry, layout, measurement and check, pi model and its ladder comparison, Greenhouse summation, sizer, match search, kit coil comparison, SPICE views, ngspice and Magic runners |
-| nespi/cells/ | transistor primitives (mirror, ccpair, their shared row builder mos.py), the MiM, resistor and pnp arrays, the centroid and drawn-order readers, the gate capacitance and resistor hand calculations, the bias and detector cells with their shared placement and channel router, and the variants |
+| nespi/cells/ | transistor primitives (mirror, ccpair, their shared row builder mos.py), the MiM, resistor and pnp arrays, the centroid and drawn-order readers (order.py for MOS rows, array_order.py for the passive arrays), the gate capacitance and resistor hand calculations, the bias and detector cells with their shared placement and channel router, and the variants |
 | nespi/netlists/ | Hdl21 generators of the primitives' schematics, run in `.venv-hdl21` |
 | nespi/original.py | our check that no GDS of ours holds a cell of the kit's sky130_fd_pr library |
 | nespi/bias_measure.py, nespi/detector_measure.py | the command benches of the bias and the detector |
+| nespi/xres_temperature.py, nespi/temperature_benches.py | the netlist step that puts the res_xhigh_po temperature coefficient back, and the benches that run through it |
+| nespi/outputs.py | the command line's output checks and writes |
 | nespi/views/ | plots for the docs and for a designer's coil |
 | examples/ | a designer's coil model and a deck that prints its L and Q |
 | netlists/ | the spiral's schematic, plain SPICE |
