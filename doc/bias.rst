@@ -209,7 +209,7 @@ of that parameter, so the copy must be included after the models. The same
 test holds a scaled bar against the plain chain within 0.01 % at -40 and
 85 C at every resistor corner, with the heads and the capacitance unchanged.
 A netlist with no res_xhigh_po, or one that was scaled before, is refused.
-By hand, with signoff's corner in SIGNOFF_TEMP and SIGNOFF_RES or given::
+Outside signoff, the corner comes from SIGNOFF_TEMP and SIGNOFF_RES or from the options::
 
     python -m nespi.xres_temperature CELLS.spice -o scaled.spice --temp 85 --res low
 

@@ -19,7 +19,7 @@ import klayout.db as db
 from .. import gds
 from ..grid import DBU
 from ..stack import StackError
-from . import mim_array_params, pnp_array_params, xres_params
+from . import extracted, mim_array_params, pnp_array_params, xres_params
 from .centroid import show
 from .order import OPEN, UNLABELLED, OrderError, load_record
 
@@ -409,16 +409,7 @@ def drawn_devices(readings, labels):
 
 def netlist_devices(path, labels):
     """Devices of an extracted netlist by kind, size and nets, for the kinds that the arrays draw."""
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as failure:
-        raise OrderError(f"{path}: cannot read the netlist ({failure})") from None
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = extracted.lines(path, OrderError)
     upper = {label.upper() for label in labels}
 
     def net(name):

@@ -15,22 +15,26 @@ class Transistor:
     l: float    # um
 
 
-def transistors(path, error=ValueError):
-    """Every MOS line (X or M, a model name holding "fet"); raises error on an unreadable
-    file, a transistor without a readable w and l, or a netlist without transistors."""
+def lines(path, error=ValueError):
+    """The netlist's lines with continuation lines joined; raises error on an unreadable file."""
     try:
         text = Path(path).read_text()
     except (OSError, UnicodeDecodeError) as failure:
         raise error(f"{path}: cannot read the netlist ({failure})") from None
-    lines = []
+    joined = []
     for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
         else:
-            lines.append(line)
+            joined.append(line)
+    return joined
 
+
+def transistors(path, error=ValueError):
+    """Every MOS line (X or M, a model name holding "fet"); raises error on an unreadable
+    file, a transistor without a readable w and l, or a netlist without transistors."""
     found = []
-    for line in lines:
+    for line in lines(path, error):
         tokens = line.split()
         if not tokens or tokens[0][0].lower() not in "xm" or not any("fet" in token for token in tokens):
             continue
