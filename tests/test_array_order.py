@@ -5,10 +5,10 @@ import shutil
 import klayout.db as db
 import pytest
 
+import plant
 from nespi.cells import array_order, bias, detector, mim_array, pnp_array, xres_array
 from nespi.cells.mim_array_params import CONFIGS as MIM_CONFIGS
 from nespi.cells.order import SLACK, OrderError
-from nespi.layers import layer
 
 PITCH = 6.65        # um, pnp unit pitch of the default array
 CENTROID_LIMIT = 0.005
@@ -35,21 +35,11 @@ def built(tmp_path_factory):
 def _copy(built, name, folder, edit):
     """A copy of a built cell with one planted fault, and the generator's record."""
     path, record = built[name]
-    layout = db.Layout()
-    layout.read(str(path))
-    edit(layout, record)
-    target = folder / path.name
-    layout.write(str(target))
-    shutil.copy(path.with_suffix(".inputs.json"), target.with_suffix(".inputs.json"))
-    return target, record
+    return plant.copy(path, folder, lambda layout, cell, own: edit(layout, own), record), record
 
 
-def _shapes(layout, cell, name):
-    return cell.shapes(layout.layer(*layer(name)))
-
-
-def _dbu(value):
-    return round(value * 1000)
+_shapes = plant.shapes
+_dbu = plant.um
 
 
 def _figures(path, record):

@@ -21,7 +21,7 @@ from ..grid import DBU
 from ..stack import StackError
 from . import extracted, mim_array_params, pnp_array_params, xres_params
 from .centroid import show
-from .order import OPEN, UNLABELLED, OrderError, load_record
+from .order import OPEN, UNLABELLED, OrderError, inside, load_record
 
 # Poly less the resistor body keeps a bar's two heads apart, diff less poly a
 # gate's source and drain, and via3 over capm reaches the top plate while via3
@@ -126,11 +126,6 @@ class Context:
         return "+".join(sorted(self.names.get(net.cluster_id, ()))) or UNLABELLED, net.cluster_id
 
 
-def _inside(polygon):
-    """A point inside a rectilinear polygon."""
-    return polygon.decompose_convex()[0].bbox().center()
-
-
 def _hull(polygon):
     return db.Polygon(list(polygon.each_point_hull()))
 
@@ -156,8 +151,8 @@ def read_pnp(context, name, trans, outline):
     for emitter in _pieces(context, "diff.drawing", window):
         middle = emitter.bbox().center()
         around = [piece for piece in bases if _hull(piece).inside(middle) and not piece.inside(middle)]
-        base = context.net("tap", _inside(around[0])) if around else (OPEN, None)
-        units.append(_unit(emitter.bbox(), trans, (context.net("sd", _inside(emitter)), base)))
+        base = context.net("tap", inside(around[0])) if around else (OPEN, None)
+        units.append(_unit(emitter.bbox(), trans, (context.net("sd", inside(emitter)), base)))
     return Reading(name, "pnp", _sorted(units), _ring(context, window, units, trans))
 
 
@@ -165,7 +160,7 @@ def read_mim(context, name, trans, outline):
     window = outline.transformed(trans)
     units = []
     for plate in _pieces(context, "capm.drawing", window):
-        point = _inside(plate)
+        point = inside(plate)
         units.append(_unit(plate.bbox(), trans, (context.net("capm", point), context.net("met3", point))))
     return Reading(name, "mim", _sorted(units))
 
@@ -202,7 +197,7 @@ def _ring(context, window, units, trans):
             if not nwell.interacting(db.Region(piece)).count()]
 
     def nets(layer, pieces):
-        return tuple(sorted({context.net(layer, _inside(piece))[0] for piece in pieces}))
+        return tuple(sorted({context.net(layer, inside(piece))[0] for piece in pieces}))
 
     def loops(pieces):
         return [piece for piece in pieces if all(_hull(piece).inside(centre) for centre in centres)]

@@ -94,7 +94,7 @@ def _region(layout, top, name):
     return db.Region(top.begin_shapes_rec(number)) if number is not None else db.Region()
 
 
-def _inside(polygon):
+def inside(polygon):
     """A point inside a rectilinear polygon."""
     return polygon.decompose_convex()[0].bbox().center()
 
@@ -148,7 +148,7 @@ def _read_cell(layout, top, path):
     closed, net = False, OPEN
     if tap.count() == 1:
         ring = next(tap.each())
-        net = name("tap", _inside(ring))
+        net = name("tap", inside(ring))
         if ring.holes() == 1:
             opening = db.Region(db.Polygon(list(ring.each_point_hole(0))))
             closed = (gates - opening).is_empty()
