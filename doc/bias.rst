@@ -138,9 +138,18 @@ switch's threshold at every corner, because PG is the bank's Vsg below VDD
 and EA a Vbe above VSS. It is most positive at ff, 85 C, where it is 0.53 V.
 The branch then draws 2 to 7 pA, under 0.005 % of the core current.
 
+The branch acts on a discharged core. After a supply dip while the core runs,
+EA, RB and EB keep their charge and the MiM lifts PG with VDD, so the switch
+stays off, and the core restarts only once junction leakage has discharged
+the emitters. That is far slower than the start from the zero state, and
+slowest when cold. The start-up figures below hold for a supply that rises
+from 0 V with the cell discharged.
+
 The start-up only pulls PG part of the way. When SU has fallen, the OTA
 finishes the start on its own small tail current, which takes up to 58 us
-from the zero state (ff_cold, bench ``bias_start``).
+from the zero state with the resistor flat over temperature (ff_cold, bench
+``bias_start``). The card's temperature coefficient, which ngspice drops,
+makes the -40 C starts slower.
 
 Compensation
 ~~~~~~~~~~~~
@@ -278,21 +287,23 @@ the kick.
 
 Start-up (bench ``bias_start``): the time at which the core current last
 enters 5 % of its operating point. Ramps run from 0 V to the corner's supply,
-and the zero state starts from PG held at VDD for the initial point.
+and the zero state starts from PG held at VDD for the initial point. The
+bench does not go through the resistor step of ``bias_op_tc``, so every
+column holds the resistor flat over temperature.
 
-=============  ===========  ==========  ==============
-Corner         10 us ramp   1 ms ramp   Zero state
-               (us)         (us)        (us)
-=============  ===========  ==========  ==============
-tt             15.1         898         15.6
-ss_cold        23.9         1162        12.7
-ss_hot         16.5         946         4.7
-ff_cold        14.2         925         57.5
-ff_hot         12.0         785         4.7
-sf             15.5         982         52.1
-fs             14.8         829         5.7
-ss_hot_rc_low  14.0         930         7.3
-=============  ===========  ==========  ==============
+=============  =============  =============  =============
+Corner         10 us ramp,    1 ms ramp,     Zero state,
+               flat R (us)    flat R (us)    flat R (us)
+=============  =============  =============  =============
+tt             15.1           898            15.6
+ss_cold        23.9           1162           12.7
+ss_hot         16.5           946            4.7
+ff_cold        14.2           925            57.5
+ff_hot         12.0           785            4.7
+sf             15.5           982            52.1
+fs             14.8           829            5.7
+ss_hot_rc_low  14.0           930            7.3
+=============  =============  =============  =============
 
 On the 1 ms ramp the core comes within 5 % between about 1.4 V and the full
 supply, and at ss_cold, whose supply is 1.62 V, only 162 us after the ramp

@@ -196,6 +196,12 @@ The restored column is bench ``det_ac_tc`` of the same run. The last row is
 the crossing that ``signoff/wakeup.toml`` adds for the bias (ss, 1.62 V,
 85 C, resistor and MiM low).
 
+The Output column holds R_L flat over temperature at a fixed 100 nA. With the
+card's coefficient it falls at 85 C and rises at -40 C by about the
+resistor's factor (doc/bias.rst, Temperature coefficient of the resistor), so
+the 85 C misses are about an eighth deeper. Fed by the bias, whose current
+rises as R falls, the output does not move with the coefficient.
+
 The baseband gain is taken against DET - VB. The 10 Mohm that holds DET at
 VB moves VB by about 3.5 % of DET at baseband, and MN2 sees that move. The
 extracted wiring (about 34 fF on each drain and 27 fF on each output) takes
